@@ -1,0 +1,39 @@
+# kranpath: `make` builds the default band and signs it off, `make test` runs the tests.
+
+PYTHON ?= python3
+VENV := .venv
+BAND ?= npath_gm
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all setup build signoff test lef pending clean
+
+all: build signoff
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+build: setup
+	kranpath build designs/$(BAND).toml
+
+signoff: setup
+	signoff run signoff/$(BAND).toml
+
+test: setup
+	$(VENV)/bin/python -m pytest -q
+
+# Refresh the committed LEF from the last build
+lef:
+	cp build/$(BAND)/$(BAND).lef lef/$(BAND).lef
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

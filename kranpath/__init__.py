@@ -1,0 +1,1 @@
+"""Sizing, netlists, layout and views of N-path-loaded gm stages on IHP SG13G2."""

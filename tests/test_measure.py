@@ -1,0 +1,447 @@
+"""Tests of the twotone post step on synthetic ngspice records."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kranpath import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Bench settings
+FLO = 1.1e9
+WINDOW = 400e-9
+LOOKBACK = 200e-9
+STEP = 200e-12
+TSTOP = 800e-9
+VIN = 1e-3
+OFFSETS = {"tone1": -5e6, "tone2": 2.5e6, "tone3": 7.5e6, "blocker": 80e6}
+PHASES = {"tone1": 0.3, "tone2": -1.1, "tone3": 2.0, "blocker": 0.7}
+IDD = 3.2e-3
+
+# Weights of the quadratic through offsets -5, +2.5 and +7.5 MHz at 0 (Lagrange by hand):
+# (-2.5)(-7.5) / ((-7.5)(-12.5)) = 0.2, (5)(-7.5) / ((7.5)(-5)) = 1, (5)(-2.5) / ((12.5)(5)) = -0.2
+WEIGHTS = {"tone1": 0.2, "tone2": 1.0, "tone3": -0.2}
+
+
+def plan_lines(**changes):
+    values = {
+        "flo": FLO,
+        "tone1": FLO + OFFSETS["tone1"],
+        "tone2": FLO + OFFSETS["tone2"],
+        "tone3": FLO + OFFSETS["tone3"],
+        "blocker": FLO + OFFSETS["blocker"],
+        "tstop": TSTOP,
+        "window": WINDOW,
+        "lookback": LOOKBACK,
+        "vin_amp": VIN,
+    }
+    values.update(changes)
+    return [f"{name} = {value:.6E}" for name, value in values.items() if value is not None]
+
+
+def write_plan(rundir, **changes):
+    (rundir / "twotone.plan").write_text("\n".join(plan_lines(**changes)) + "\n")
+
+
+def synth(gains, *, envelope=None, vin_amplitude=None, idd=None, stop=TSTOP, start=0.0, step=STEP):
+    """Columns of a record where tone `name` sees the complex gain gains[name]."""
+    index = np.arange(round(start / step), round(stop / step) + 1)
+    time = index * step
+    vin = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for name, gain in gains.items():
+        frequency = FLO + OFFSETS[name]
+        amplitude = (vin_amplitude or {}).get(name, VIN)
+        carrier = np.exp(1j * (2 * np.pi * frequency * time + PHASES[name]))
+        scale = envelope[name](index) if envelope and name in envelope else 1.0
+        vin += amplitude * carrier.real
+        vout += (gain * amplitude * carrier).real * scale
+    if idd is None:
+        idd = -IDD + 2e-4 * np.cos(2 * np.pi * 2 * FLO * time)
+    return {"time": time, "vout": vout, "vin": vin, "idd": idd * np.ones_like(time)}
+
+
+def write_record(rundir, columns, *, fmt="% .15e", order=("time", "vout", "vin", "idd")):
+    table = np.column_stack([columns[name] for name in order])
+    header = " " + " ".join(f"{name:<22}" for name in order)
+    with open(rundir / "twotone.dat", "w") as handle:
+        np.savetxt(handle, table, fmt=fmt, header=header, comments="")
+
+
+def run_main(rundir, capsys):
+    code = measure.main(["twotone", str(rundir)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def figures(text):
+    lines = text.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["gain_db", "sel_db", "idd_ma"]
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def expect_failure(rundir, capsys, *words):
+    code, out, err = run_main(rundir, capsys)
+    assert code != 0
+    assert out == ""
+    assert len(err.strip().splitlines()) == 1
+    for word in words:
+        assert word in err, err
+    return err
+
+
+def fitted_gain_db(gains):
+    inverse = sum(WEIGHTS[name] / abs(gains[name]) ** 2 for name in WEIGHTS)
+    return -10 * math.log10(inverse)
+
+
+# Reference record, 1/|A|^2 = 0.01, 1/144 and 1/64 in band
+GAINS = {"tone1": 10.0, "tone2": 12.0 * np.exp(-0.4j), "tone3": 8.0 * np.exp(0.9j), "blocker": 1.5j}
+HAND_GAIN_DB = -10 * math.log10(0.2 / 100 + 1 / 144 - 0.2 / 64)
+
+
+@pytest.fixture
+def rundir(tmp_path):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS))
+    return tmp_path
+
+
+# Normal operation
+
+def test_plan_echo_format(rundir):
+    plan = measure.parse_plan(rundir / "twotone.plan")
+    assert plan["flo"] == 1.1e9
+    assert plan["window"] == 4e-7
+    assert "vin_amp" not in plan
+
+
+def test_hand_calculation(rundir, capsys):
+    plan = measure.parse_plan(rundir / "twotone.plan")
+    record = measure.read_record(rundir / "twotone.dat")
+    late, early = measure.window_slices(record["time"], plan)
+    assert late.stop - late.start == 2000
+    assert (late.start, early.start) == (2000, 1000)
+
+    lo_bin, bins = measure.tone_bins(plan)
+    assert lo_bin == 440
+    assert bins == {"tone1": 438, "tone2": 441, "tone3": 443, "blocker": 472}
+
+    vout = measure.tone_phasors(record["vout"][late], bins)
+    vin = measure.tone_phasors(record["vin"][late], bins)
+    for name, gain in GAINS.items():
+        assert 20 * math.log10(abs(vout[name]) / (abs(gain) * VIN)) == pytest.approx(0, abs=0.01)
+        assert 20 * math.log10(abs(vin[name]) / VIN) == pytest.approx(0, abs=0.01)
+
+    # The fit at f_LO is 0.002 + 0.0069444 - 0.003125 = 0.0058194
+    gain_db = HAND_GAIN_DB
+    sel_db = gain_db - 20 * math.log10(1.5)
+    assert gain_db == pytest.approx(22.3512, abs=1e-4)
+
+    code, out, err = run_main(rundir, capsys)
+    assert (code, err) == (0, "")
+    result = figures(out)
+    assert result["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert result["sel_db"] == pytest.approx(sel_db, abs=0.01)
+
+
+def test_first_order_bandpass(tmp_path, capsys):
+    peak, centre, bandwidth = 20.0, FLO + 3e6, 40e6
+
+    def response(frequency):
+        return peak / (1 + 2j * (frequency - centre) / bandwidth)
+
+    write_plan(tmp_path)
+    write_record(tmp_path, synth({name: response(FLO + offset) for name, offset in OFFSETS.items()}))
+    code, out, err = run_main(tmp_path, capsys)
+    assert code == 0, err
+    result = figures(out)
+
+    expected = 20 * math.log10(abs(response(FLO)))
+    assert result["gain_db"] == pytest.approx(expected, abs=0.01)
+    assert result["sel_db"] == pytest.approx(expected - 20 * math.log10(abs(response(FLO + 80e6))), abs=0.01)
+
+    # The answer is neither the peak nor any tone's own gain
+    for frequency in [centre] + [FLO + OFFSETS[name] for name in ("tone1", "tone2", "tone3")]:
+        assert abs(expected - 20 * math.log10(abs(response(frequency)))) > 0.05
+
+
+@pytest.mark.parametrize("gains", [(6.0, 10.0, 14.0), (14.0, 10.0, 6.0)])
+def test_unequal_gains_both_orders(tmp_path, capsys, gains):
+    tones = dict(zip(("tone1", "tone2", "tone3"), gains), blocker=2.0)
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(tones))
+    code, out, err = run_main(tmp_path, capsys)
+    assert code == 0, err
+    result = figures(out)
+
+    # By hand: 18.3758 dB for (6, 10, 14) and 22.6243 dB for (14, 10, 6)
+    expected = fitted_gain_db(tones)
+    assert expected == pytest.approx({6.0: 18.3758, 14.0: 22.6243}[gains[0]], abs=1e-3)
+    assert result["gain_db"] == pytest.approx(expected, abs=0.01)
+    assert result["sel_db"] == pytest.approx(expected - 20 * math.log10(2.0), abs=0.01)
+    for gain in gains:
+        assert abs(result["gain_db"] - 20 * math.log10(gain)) > 0.25
+
+
+def test_fit_ignores_tone_order():
+    points = [(-2, 1 / 36), (1, 1 / 100), (3, 1 / 196)]
+    reference = measure.fit_at_lo(*zip(*points))
+    for order in ([2, 0, 1], [1, 2, 0], [2, 1, 0]):
+        shuffled = [points[i] for i in order]
+        assert measure.fit_at_lo(*zip(*shuffled)) == pytest.approx(reference, rel=1e-12)
+
+
+def test_plan_keys_permuted(tmp_path, capsys):
+    # Same record as the (6, 10, 14) case, but tone1 and tone3 trade frequencies in the plan
+    write_plan(tmp_path, tone1=FLO + OFFSETS["tone3"], tone3=FLO + OFFSETS["tone1"])
+    write_record(tmp_path, synth({"tone1": 6.0, "tone2": 10.0, "tone3": 14.0, "blocker": 2.0}))
+    code, out, err = run_main(tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["gain_db"] == pytest.approx(18.3758, abs=0.01)
+
+
+def test_record_past_tstop(tmp_path, capsys):
+    # Samples after tstop are outside both windows and must not count
+    after = round(TSTOP / STEP)
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, stop=1e-6, envelope={"tone2": lambda index: np.where(index > after, 3.0, 1.0)}))
+    code, out, err = run_main(tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["gain_db"] == pytest.approx(HAND_GAIN_DB, abs=0.01)
+
+
+def test_usage(capsys):
+    assert measure.main(["noise"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_idd_sign_and_value(tmp_path, capsys):
+    write_plan(tmp_path)
+    columns = synth(GAINS)
+    rng = np.random.default_rng(7)
+    columns["idd"] = -4.75e-3 + 1e-4 * rng.standard_normal(columns["time"].size)
+    write_record(tmp_path, columns)
+    code, out, err = run_main(tmp_path, capsys)
+    assert code == 0, err
+    expected = -1e3 * columns["idd"][2000:4000].mean()
+    assert expected > 0
+    assert figures(out)["idd_ma"] == pytest.approx(expected, abs=1e-4)
+    assert figures(out)["idd_ma"] == pytest.approx(4.75, abs=0.02)
+
+
+def test_idd_wrong_sign_fails(tmp_path, capsys):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, idd=+IDD))
+    expect_failure(tmp_path, capsys, "idd_ma", "not positive")
+
+
+def test_rundir_from_environment(rundir, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(rundir))
+    assert measure.main(["twotone"]) == 0
+    assert figures(capsys.readouterr().out)["idd_ma"] == pytest.approx(IDD * 1e3, abs=1e-4)
+
+
+def test_module_entry(rundir):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "kranpath.measure", "twotone", str(rundir)]
+    good = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=60)
+    assert good.returncode == 0, good.stderr
+    assert figures(good.stdout)["gain_db"] == pytest.approx(HAND_GAIN_DB, abs=0.01)
+
+    (rundir / "twotone.dat").unlink()
+    bad = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=60)
+    assert bad.returncode != 0
+    assert bad.stdout == ""
+    assert "twotone.dat" in bad.stderr and "not found" in bad.stderr
+
+
+# Settling
+
+def test_settle_limit_amplitudes():
+    late = {"tone1": 1.0, "tone2": 1.0, "tone3": 1.0, "blocker": 0.25}
+    for name in late:
+        passing = dict(late, **{name: late[name] * 10 ** (0.04 / 20)})
+        assert measure.check_settled(passing, late) == pytest.approx(0.04)
+        failing = dict(late, **{name: late[name] * 10 ** (-0.06 / 20)})
+        with pytest.raises(measure.MeasureError, match=f"{name}: .*-0.0600 dB.*not settled"):
+            measure.check_settled(failing, late)
+
+
+def step_envelope(change_db):
+    # Tone amplitude is lower by a factor ratio before tstop - window, so the early window
+    # averages (ratio + 1) / 2 of the final amplitude.
+    ratio = 2 * 10 ** (-change_db / 20) - 1
+    boundary = round((TSTOP - WINDOW) / STEP)
+    return lambda index: np.where(index < boundary, ratio, 1.0)
+
+
+@pytest.mark.parametrize("tone", ["tone1", "tone2", "tone3", "blocker"])
+@pytest.mark.parametrize("change_db, settled", [(0.04, True), (0.06, False)])
+def test_settle_limit_record(tmp_path, capsys, tone, change_db, settled):
+    gains = {"tone1": 10.0, "tone2": 10.0, "tone3": 10.0, "blocker": 2.5}
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(gains, envelope={tone: step_envelope(change_db)}))
+    if settled:
+        code, out, err = run_main(tmp_path, capsys)
+        assert code == 0, err
+        assert figures(out)["gain_db"] == pytest.approx(20.0, abs=0.01)
+    else:
+        expect_failure(tmp_path, capsys, f"{tone}: ", "+0.06", "not settled")
+
+
+def test_unsettled_record(tmp_path, capsys):
+    rising = {name: (lambda index: 1 - np.exp(-index * STEP / 150e-9)) for name in OFFSETS}
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, envelope=rising))
+    expect_failure(tmp_path, capsys, "not settled", "dB")
+
+
+# Broken inputs
+
+def test_truncated_record(tmp_path, capsys):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, stop=0.7e-6))
+    expect_failure(tmp_path, capsys, "twotone.dat", "before tstop", "truncated")
+
+
+def test_record_too_short_for_lookback(tmp_path, capsys):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, start=0.3e-6))
+    expect_failure(tmp_path, capsys, "twotone.dat", "too short")
+
+
+def test_missing_record(tmp_path, capsys):
+    write_plan(tmp_path)
+    expect_failure(tmp_path, capsys, "twotone.dat", "not found")
+
+
+def test_missing_plan(tmp_path, capsys):
+    write_record(tmp_path, synth(GAINS))
+    expect_failure(tmp_path, capsys, "twotone.plan", "not found")
+
+
+def test_empty_record(rundir, capsys):
+    (rundir / "twotone.dat").write_text("\n")
+    expect_failure(rundir, capsys, "twotone.dat", "empty")
+
+
+def test_garbled_line(rundir, capsys):
+    path = rundir / "twotone.dat"
+    lines = path.read_text().splitlines()
+    lines[41] = " 8.000000000000000e-09 -1.2e-03 0x1f -3.2e-03"
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(rundir, capsys, "twotone.dat line 42", "cannot parse", "0x1f")
+
+
+def test_short_line(rundir, capsys):
+    path = rundir / "twotone.dat"
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(rundir, capsys, f"twotone.dat line {len(lines)}", "1 fields for 4 columns")
+
+
+def test_nonfinite_sample(tmp_path, capsys):
+    columns = synth(GAINS)
+    columns["vin"][3210] = np.nan
+    write_plan(tmp_path)
+    write_record(tmp_path, columns)
+    expect_failure(tmp_path, capsys, "twotone.dat line 3212", "vin sample nan", "not finite")
+
+
+def test_missing_column(tmp_path, capsys):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS), order=("time", "vout", "vin"))
+    expect_failure(tmp_path, capsys, "twotone.dat", "column 'idd' missing")
+
+
+def test_columns_found_by_name(tmp_path, capsys):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS), order=("time", "idd", "vin", "vout"))
+    code, out, err = run_main(tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["sel_db"] == pytest.approx(fitted_gain_db(GAINS) - 20 * math.log10(1.5), abs=0.01)
+
+
+def test_tone_off_bin(tmp_path, capsys):
+    write_plan(tmp_path, tone2=FLO + 2.6e6)
+    write_record(tmp_path, synth(GAINS))
+    expect_failure(tmp_path, capsys, "twotone.plan", "tone2", "not on a DFT bin")
+
+
+def test_lo_off_bin(tmp_path, capsys):
+    write_plan(tmp_path, flo=FLO + 1e6)
+    write_record(tmp_path, synth(GAINS))
+    expect_failure(tmp_path, capsys, "flo", "not on a DFT bin")
+
+
+def test_tones_on_same_bin(tmp_path, capsys):
+    write_plan(tmp_path, tone3=FLO + OFFSETS["tone2"])
+    write_record(tmp_path, synth(GAINS))
+    expect_failure(tmp_path, capsys, "tone3 and tone2", "same DFT bin")
+
+
+def test_missing_plan_key(tmp_path, capsys):
+    write_plan(tmp_path, lookback=None)
+    write_record(tmp_path, synth(GAINS))
+    expect_failure(tmp_path, capsys, "twotone.plan", "'lookback' missing")
+
+
+def test_garbled_plan_line(rundir, capsys):
+    with open(rundir / "twotone.plan", "a") as handle:
+        handle.write("stray text\n")
+    expect_failure(rundir, capsys, "twotone.plan line", "cannot parse", "stray text")
+
+
+def test_zero_input_tone(tmp_path, capsys):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, vin_amplitude={"tone3": 0.0}))
+    expect_failure(tmp_path, capsys, "tone3", "no input")
+
+
+def test_nonuniform_step(tmp_path, capsys):
+    columns = synth(GAINS)
+    columns["time"][2500] += 0.01 * STEP
+    write_plan(tmp_path)
+    write_record(tmp_path, columns)
+    expect_failure(tmp_path, capsys, "twotone.dat", "not uniform")
+
+
+@pytest.mark.parametrize("fmt, passes", [("% .15e", True), ("% .8e", False)])
+def test_wrdata_precision(tmp_path, capsys, fmt, passes):
+    # A 195.3125 ps step needs more than the 9 digits wrdata prints by default
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, step=WINDOW / 2048), fmt=fmt)
+    if passes:
+        code, out, err = run_main(tmp_path, capsys)
+        assert code == 0, err
+        assert figures(out)["gain_db"] == pytest.approx(HAND_GAIN_DB, abs=0.01)
+    else:
+        expect_failure(tmp_path, capsys, "not uniform", "numdgt")
+
+
+def test_window_not_whole_samples(tmp_path, capsys):
+    write_plan(tmp_path, window=WINDOW + 0.5 * STEP)
+    write_record(tmp_path, synth(GAINS))
+    expect_failure(tmp_path, capsys, "twotone.dat", "not a whole number")
+
+
+def test_blocker_above_nyquist(tmp_path, capsys):
+    # 920 samples a window put Nyquist at bin 460, between tone3 (443) and the blocker (472)
+    write_plan(tmp_path)
+    write_record(tmp_path, synth(GAINS, step=WINDOW / 920))
+    expect_failure(tmp_path, capsys, "blocker on bin 472", "outside")
+
+
+def test_fit_not_positive(tmp_path, capsys):
+    # 0.2/100 + 1/100 - 0.2/4 is negative
+    write_plan(tmp_path)
+    write_record(tmp_path, synth({"tone1": 10.0, "tone2": 10.0, "tone3": 2.0, "blocker": 1.0}))
+    expect_failure(tmp_path, capsys, "gain_db", "not positive")
