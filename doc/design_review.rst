@@ -1,0 +1,119 @@
+Design review table
+===================
+
+Each finding of the plan's design review has a row here, with what was done about it and what shows it. A row stays open until the part that covers it is built and its check runs in CI. The open rows name that part, and each one also stands on ``signoff/pending``. Cases from the second review of the plan are at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 36 8
+
+   * - Key
+     - Severity
+     - Fix taken
+     - Covered by
+     - State
+   * - O1
+     - serious
+     - The benches measure the real output node, with the 50 fF load, the extracted wiring and the harmonics that the bank sees. The harmonic-sum model as code is not written yet.
+     - The twotone bench on the extracted netlist at every corner and band point (``signoff run``). The model will be covered by ``kranpath/equations.py`` and its comparison with a bank transient (``kranpath:equations:load_check``, ``kranpath:proof:equations``).
+     - open
+   * - O2
+     - serious
+     - The starting sizes were moved together (R_D, bleed, switch width, C_C and the path capacitors) against schematic twotone runs at all corners and band points, see ``doc/starting_point.md``. The joint sizing with an end check of every row is not built.
+     - The sizing flow (``kranpath:sizing:from_band``). Until then the spec rows of ``signoff run``.
+     - open
+   * - O3
+     - serious
+     - The path capacitors float between the same-phase nodes of the two banks, so the tank left at 80 MHz is a quarter of that of grounded capacitors of the same area. C_C is 7.8 pF.
+     - ``sel_db`` at every corner and band point on the extracted netlist.
+     - open until the sizing flow sizes C_B from the full out-of-band impedance
+   * - O4
+     - moderate
+     - Three in-band tones at -5, +2.5 and +7.5 MHz, whose images miss each other, and a quadratic fit of 1/|A_V|^2 that gives the gain at f_LO.
+     - ``tests/test_measure.py`` (``test_first_order_bandpass`` with the peak off f_LO, ``test_unequal_gains_both_orders``).
+     - closed
+   * - L1
+     - serious
+     - A current-reuse PMOS bleed carries most of the current, and a common-mode loop sets the output level at 0.66 VDD. M1 is 360 um and M3 120 um, so that every transistor keeps 50 mV above V_Dsat at 1.08 V.
+     - ``tests/test_opcheck.py`` prints each output's DC level and every transistor's margin at ss_hot and ff_hot, and fails under 50 mV. The check at every corner inside the sizing flow is not built.
+     - open until the sizing flow checks it
+   * - L2
+     - serious
+     - Not built. The switch width is near the selectivity optimum in the starting point.
+     - The planted fault ``kranpath:fault:switch_w_halved`` and the sizing record's selectivity with W halved.
+     - open
+   * - L3
+     - moderate
+     - The locked corners set the passives against the transistors (ss with bcs, ff with wcs).
+     - The five corners of every spec row. The full crossing of process, supply, temperature and passives is ``kranpath:corners:crossings``.
+     - open
+   * - B1
+     - serious
+     - The starting point was worked from ngspice operating points of each device at its own density. The gm/ID tables are not swept yet.
+     - ``kranpath:gmid:tables`` and ``kranpath:sizing:from_band``.
+     - open
+   * - B2
+     - serious
+     - Floating path capacitors (7.8 pF between the banks, 15.6 pF per side for a differential signal) plus 0.6 pF to ground per node.
+     - ``sel_db`` at ss_hot, the corner with the lowest R and C.
+     - open until the sizing flow sizes C_B at that corner
+   * - B3
+     - serious
+     - The capacitors are sized with the area in view. The bounding box is measured by ``signoff`` from the layout.
+     - The ``area_um2`` row (at most 100,000 um2) of ``signoff run``.
+     - closed for the default band; the retarget is ``npath_gm_low``
+   * - B4
+     - serious
+     - One extracted twotone run at 1.5 GHz is timed on one thread, and CI is timed whole. Settling comes from the band file (200 ns).
+     - The closing figures of each CI run. Budgets of the later benches are set when those benches exist.
+     - open
+   * - B5
+     - moderate
+     - Not built.
+     - ``kranpath:gmid:tables``.
+     - open
+   * - R1
+     - serious
+     - C_C is in every bench. The bank model with C_C is not written yet.
+     - ``kranpath:equations:load_check`` and ``kranpath:proof:equations``.
+     - open
+   * - R2
+     - serious
+     - Not built. The starting switch width (16 um) was chosen from runs at 8, 12, 16 and 20 um.
+     - ``kranpath:sizing:from_band`` and ``kranpath:fault:switch_w_halved``.
+     - open
+   * - R3
+     - serious
+     - The bleed is 80 um at L = 0.2 um. Its drain capacitance is counted by the extracted benches. The trade against C_node from the tables is not built.
+     - ``kranpath:sizing:from_band``.
+     - open
+   * - R4
+     - moderate
+     - The transient starts from the operating point without uic. The post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window 200 ns earlier.
+     - ``tests/test_measure.py`` (``test_settle_limit_amplitudes``, ``test_settle_limit_record``, ``test_unsettled_record``) and every twotone run of ``signoff run``.
+     - closed
+   * - R5
+     - moderate
+     - The locked pending list names ``npath_gm_low``.
+     - ``signoff lock`` in every ``signoff run``.
+     - closed
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - Case
+     - What held
+     - Fix and coverage
+     - State
+   * - 1
+     - Every bench started from the operating point with VDD applied, so a bias reference that cannot start would still pass.
+     - The ``startup`` bench ramps VDD from 0 V in 10 ns and in 10 us with every node discharged (uic), at every corner on the extracted netlist, and the row ``startup_us`` requires the supply current to stay within 10% of its operating point from at most 5 us after the ramp. Note that the constant-gm reference also starts in these runs with the start-up device MS1 removed, because its zero-current state is not stable in the kit's models. The bench therefore catches a block that does not start, but it cannot show that the start-up branch itself works.
+     - fixed, with that limit
+   * - 2
+     - Grounded path capacitors use a quarter of the differential capacitance that the same plate area gives.
+     - The path capacitors float between the same-phase nodes of the two banks, with 0.6 pF to ground per node for common mode. At 1.5 GHz in schematic runs this gave 5 to 6 dB more selectivity than grounded capacitors of about the same area, at the same gain (``doc/starting_point.md``).
+     - fixed

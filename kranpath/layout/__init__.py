@@ -1,0 +1,1 @@
+"""Layout of the block from SG13_dev PCells."""
