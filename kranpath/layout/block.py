@@ -1,0 +1,126 @@
+"""Floorplan and wiring of npath_gm, from the sizing record to GDS and LEF.
+
+The two banks share one column in the middle, with the P bank left of the
+centre line and the N bank right of it, because every path capacitor floats
+between the same-phase nodes of both banks. The four path capacitors sit at
+the corners around the banks, the coupling capacitors beside the gm core,
+and the input capacitors and the bias along the bottom edge. The P half is
+the mirror image of the N half wherever the circuit allows it.
+"""
+
+from pathlib import Path
+
+from .. import lef
+from . import devices, modules
+from .draw import Block
+
+# Finger-pair patterns of the interdigitated rows (D is a dummy)
+INPUT_PATTERN = "D" + "ABBA" * 18 + "D"
+BLEED_PATTERN = "D" + "ABBA" * 4 + "D"
+STEER_PATTERN = "DABBAD"
+SWITCH_PATTERN = "ABCEECBA"
+MIRROR_PATTERN = "D" + "ABCEE" * 2 + "FG" + "EECBA" * 2 + "D"
+MIRROR_DEVICES = "ABCEFG"  # MB3, MB4, MB5, MB6, MA4, MA5
+RBS_SEGMENTS = 3
+
+PORTS = lef.NPATH_GM_PORTS
+
+
+def um(value):
+    return round(value * 1e6, 4)
+
+
+def finger_width(device):
+    return um(device["w"]) / device["fingers"]
+
+
+def pattern_fingers(pattern):
+    return 2 * len(pattern)
+
+
+def check_pattern(name, device, pattern, letters):
+    """Each device of a row must get the fingers that the record gives it."""
+    counts = modules.finger_counts(pattern, letters)
+    for letter, size in zip(letters, device):
+        if counts[letter] != size["fingers"]:
+            raise ValueError(f"pattern of {name}: {letter} gets {counts[letter]} fingers, "
+                             f"the record gives {size['fingers']}")
+
+
+def library_entries(dev):
+    """The PCells of the block: one per module, rows sized by their patterns."""
+    mos = devices.mos_row
+    entries = [
+        mos("ROW_INPUT", "nmos", pattern_fingers(INPUT_PATTERN), finger_width(dev["M1"]), um(dev["M1"]["l"])),
+        mos("ROW_CASCODE", "nmos", dev["M3"]["fingers"], finger_width(dev["M3"]), um(dev["M3"]["l"])),
+        mos("ROW_BLEED", "pmos", pattern_fingers(BLEED_PATTERN), finger_width(dev["M5"]), um(dev["M5"]["l"])),
+        mos("ROW_STEER", "nmos", pattern_fingers(STEER_PATTERN), finger_width(dev["MA1"]), um(dev["MA1"]["l"])),
+        mos("ROW_SWITCH", "nmos", pattern_fingers(SWITCH_PATTERN), finger_width(dev["SW"]), um(dev["SW"]["l"])),
+        mos("ROW_MIRROR", "pmos", pattern_fingers(MIRROR_PATTERN), finger_width(dev["MB3"]), um(dev["MB3"]["l"])),
+    ]
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3"):
+        size = dev[name]
+        entries.append(mos(name, size["kind"], size["fingers"], finger_width(size), um(size["l"])))
+    for name, size in dev.items():
+        if size["kind"] in ("rppd", "rhigh", "rsil", "cmim"):
+            length = um(size["l"])
+            # The long rsil is drawn as equal straight pieces in series
+            if name == "RBS":
+                length = round(round(length / RBS_SEGMENTS / 0.005) * 0.005, 3)
+            entries.append({"name": name, "pcell": size["kind"],
+                            "params": {"w": f"{um(size['w']):g}u", "l": f"{length:g}u"}})
+    return entries
+
+
+def check_rows(dev):
+    check_pattern("the input pair", [dev["M1"], dev["M1"]], INPUT_PATTERN, "AB")
+    check_pattern("the bleeds", [dev["M5"], dev["M5"]], BLEED_PATTERN, "AB")
+    check_pattern("the steering pair", [dev["MA1"], dev["MA1"]], STEER_PATTERN, "AB")
+    check_pattern("a bank", [dev["SW"]] * 4, SWITCH_PATTERN, "ABCE")
+    check_pattern("the mirror row", [dev["MB3"], dev["MB3"], dev["MB3"], dev["MB6"], dev["MA4"], dev["MA4"]],
+                  MIRROR_PATTERN, MIRROR_DEVICES)
+    widths = {finger_width(dev[name]) for name in ("MB3", "MB6", "MA4")}
+    lengths = {dev[name]["l"] for name in ("MB3", "MB6", "MA4")}
+    if len(widths) != 1 or len(lengths) != 1:
+        raise ValueError("MB3, MB6 and MA4 share one row, so their fingers must have one width and length")
+
+
+def modules_of(library, dev):
+    """Every module cell with its ports."""
+    cells = {}
+    cells["input"] = modules.mos_group("input_pair", library["ROW_INPUT"], INPUT_PATTERN, "AB",
+                                       shared_source=True, dummy_net="S")
+    cells["cascode"] = modules.mos("cascode", library["ROW_CASCODE"])
+    cells["bleed"] = modules.mos_group("bleeds", library["ROW_BLEED"], BLEED_PATTERN, "AB",
+                                       shared_source=True, dummy_net="S")
+    cells["steer"] = modules.mos_group("steering_pair", library["ROW_STEER"], STEER_PATTERN, "AB",
+                                       shared_source=True, dummy_net="S")
+    cells["switch"] = modules.mos_group("bank_switches", library["ROW_SWITCH"], SWITCH_PATTERN, "ABCE",
+                                        shared_source=True, dummy_net="S")
+    cells["mirror"] = modules.mos_group("pmos_mirrors", library["ROW_MIRROR"], MIRROR_PATTERN, MIRROR_DEVICES,
+                                        shared_source=True, dummy_net="S")
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3"):
+        cells[name] = modules.mos(name.lower(), library[name])
+    for name, size in dev.items():
+        if size["kind"] == "cmim":
+            cells[name] = modules.capacitor(f"cap_{name.lower()}", library[name])
+        elif size["kind"] in ("rppd", "rhigh", "rsil"):
+            cells[name] = modules.resistor(f"res_{name.lower()}", library[name])
+    return cells
+
+
+def build(rec, folder):
+    """Draw the block of one sizing record into folder: devices.gds, CELL.gds and CELL.lef."""
+    folder = Path(folder)
+    dev = rec["devices"]
+    check_rows(dev)
+    library_path = devices.build_library(library_entries(dev), folder / "devices.gds")
+    library = devices.load_library(library_path)
+    cells = modules_of(library, dev)
+
+    from .floorplan import assemble
+    block = assemble(rec["cell"], cells)
+    gds = folder / f"{rec['cell']}.gds"
+    block.library().write_gds(str(gds))
+    lef.write_lef(gds, rec["cell"], PORTS, folder / f"{rec['cell']}.lef")
+    return gds

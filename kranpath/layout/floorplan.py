@@ -1,0 +1,670 @@
+"""Placement of the npath_gm modules and the wiring of every net.
+
+Wiring keeps to one scheme: module ports are Metal2 rails, verticals run on
+Metal3, trunks on Metal4, capacitor plates on Metal5 and TopMetal1. The P
+half is drawn and the N half is its mirror image about the centre line,
+except for the bias and the common-mode loop, which sit on the centre line.
+"""
+
+from . import modules
+from .channel import PITCH, Net, Terminal, route
+from .draw import WIRE, Block
+from .route import snap
+
+# Columns: left capacitors, channel, centre, channel, right capacitors
+CAP = 73.2
+CHANNEL = 8.0
+CENTRE = 80.0
+LEFT = 0.0
+MIDDLE_X0 = LEFT + CAP + CHANNEL
+RIGHT = MIDDLE_X0 + CENTRE + CHANNEL
+WIDTH = RIGHT + CAP
+AXIS = WIDTH / 2
+
+# Rows: inputs and bias, gm core, banks, common-mode capacitors
+ROW_A = 0.0
+ROW_B = 56.0
+ROW_C = 138.0
+ROW_D = 222.0
+
+POWER = 1.0  # supply trunks and verticals
+LOW = 0.40  # wires that carry the core current
+GAP = 3.0  # between small modules, room for side taps
+RBS_SEGMENTS = 3
+
+# Columns that carry nets between the bias and the core
+VSS_COLUMN = 87.5
+VDD_COLUMN = 155.0
+VBP_COLUMN = 91.5
+CM_COLUMN = 93.3
+GATE_COLUMN = 112.7
+TOP_HALF = 0.9  # half of a TopMetal1 landing
+SPINE_COLUMN = 163.0
+
+
+def size(module):
+    (x0, y0), (x1, y1) = module[0].bounding_box()
+    return x1 - x0, y1 - y0
+
+
+def mirror(x):
+    return snap(2 * AXIS - x)
+
+
+def mirror_left(x, width):
+    """Left edge of the mirror image of a module whose left edge is x."""
+    return 2 * AXIS - x - width
+
+
+def middle(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+
+
+def place_pair(block, name_p, name_n, module, x, y, flip_y=False):
+    width, _ = size(module)
+    block.place(name_p, module, x, y, flip_y=flip_y)
+    block.place(name_n, module, mirror_left(x, width), y, flip_x=True, flip_y=flip_y)
+
+
+def link(block, rail_a, rail_b, x, width=WIRE):
+    """Metal3 from one Metal2 rail to another straight above or below it."""
+    ya, yb = middle(rail_a)[1], middle(rail_b)[1]
+    block.cut("Via2", x, ya)
+    block.cut("Via2", x, yb)
+    block.vwire("Metal3", x, ya, yb, width)
+
+
+def spread(box, count, margin=0.4):
+    """count x positions spread over a rail, margin in from its ends."""
+    x0, x1 = box[0] + margin, box[2] - margin
+    if count == 1:
+        return [snap((x0 + x1) / 2)]
+    step = (x1 - x0) / (count - 1)
+    return [snap(x0 + index * step) for index in range(count)]
+
+
+def side_tap(block, rail, side, length):
+    """A Metal2 extension of a rail sideways; returns the x of a drop at its far end."""
+    y0, y1 = rail[1], rail[3]
+    if y1 - y0 < 0.3:
+        y0, y1 = snap((y0 + y1) / 2 - 0.15), snap((y0 + y1) / 2 + 0.15)
+    if side == "left":
+        block.box("Metal2", (rail[0] - length, y0, rail[0] + 0.3, y1))
+        return snap(rail[0] - length + 0.25), (rail[0] - length, y0, rail[2], y1)
+    block.box("Metal2", (rail[2] - 0.3, y0, rail[2] + length, y1))
+    return snap(rail[2] + length - 0.25), (rail[0], y0, rail[2] + length, y1)
+
+
+def strap(block, plate, side, at, reach=4.0, height=2.0):
+    """TopMetal1 from a capacitor's top plate out past its edge, and a stack down to Metal4.
+
+    side is where the strap leaves the plate, at the coordinate along that
+    side. Returns the centre of the landing.
+    """
+    if side in ("left", "right"):
+        y = at
+        if side == "right":
+            x = snap(plate[2] + 0.69 + reach)
+            block.box("TopMetal1", (plate[2] - 2.0, y - height / 2, x + 0.9, y + height / 2))
+        else:
+            x = snap(plate[0] - 0.69 - reach)
+            block.box("TopMetal1", (x - 0.9, y - height / 2, plate[0] + 2.0, y + height / 2))
+    else:
+        x = at
+        if side == "top":
+            y = snap(plate[3] + 0.69 + reach)
+            block.box("TopMetal1", (x - height / 2, plate[3] - 2.0, x + height / 2, y + 0.9))
+        else:
+            y = snap(plate[1] - 0.69 - reach)
+            block.box("TopMetal1", (x - height / 2, y - 0.9, x + height / 2, plate[1] + 2.0))
+    block.via("Metal4", "TopMetal1", x, y)
+    return x, y
+
+
+def strap_out(block, name, side, at):
+    """A strap whose landing clears the capacitor's own Metal5 plate; returns the landing."""
+    plate, outline = block.port(name, "PLUS"), block.outline(name)
+    clear = 0.6 + TOP_HALF + 0.05
+    reach = {"top": outline[3] + clear - plate[3], "bottom": plate[1] - outline[1] + clear,
+             "right": outline[2] + clear - plate[2], "left": plate[0] - outline[0] + clear}[side] - 0.69
+    return strap(block, plate, side, at, reach=snap(reach))
+
+
+def tab(block, minus, x):
+    """Via stack from a capacitor's Metal5 tab down to Metal4 at x; returns the landing."""
+    y = middle(minus)[1]
+    block.via("Metal4", "Metal5", x, y)
+    return x, y
+
+
+def up_to(block, x, y_from, y_to, width=WIRE):
+    """Metal3 from a Metal4 landing at y_from to a trunk at y_to, with both Via3."""
+    block.cut("Via3", x, y_from)
+    block.vwire("Metal3", x, y_from, y_to, width)
+    block.cut("Via3", x, y_to)
+
+
+def assemble(name, cells):
+    block = Block(name)
+    place_capacitors(block, cells)
+    place_core(block, cells)
+    place_bias(block, cells)
+    place_banks(block, cells)
+    core = wire_core(block)
+    wire_bias(block, core)
+    wire_banks(block)
+    wire_inputs(block)
+    block.normalize()
+    return block
+
+
+# Placement
+
+def place_capacitors(block, cells):
+    place_pair(block, "CINP", "CINN", cells["CIN"], LEFT, ROW_A)
+    place_pair(block, "CCP", "CCN", cells["CC"], LEFT, ROW_B, flip_y=True)
+    place_pair(block, "CF2", "CF3", cells["CF"], LEFT, ROW_C, flip_y=True)
+    place_pair(block, "CF0", "CF1", cells["CF"], LEFT, ROW_D)
+
+    # Current-reuse coupling capacitors just above the core, towards the bleed gates
+    width, _ = size(cells["CP"])
+    place_pair(block, "CPP", "CPN", cells["CP"], AXIS - 1.0 - width, ROW_C)
+
+    # Grounded path capacitors in a three by three grid over the banks, centre left free
+    width, height = size(cells["CG"])
+    pitch_x, pitch_y = width + 4.8, height + 2.4
+    x0 = AXIS - 1.5 * width - 4.8
+    slots = [(0, 0), (0, 1), (0, 2), (1, 2), (2, 2), (2, 1), (2, 0), (1, 0)]
+    names = ["CG0P", "CG1P", "CG2P", "CG3P", "CG3N", "CG2N", "CG1N", "CG0N"]
+    for name, (column, row) in zip(names, slots):
+        block.place(name, cells["CG"], x0 + column * pitch_x, ROW_D + 0.5 + row * pitch_y)
+
+
+def place_core(block, cells):
+    width, _ = size(cells["input"])
+    block.place("input", cells["input"], AXIS - width / 2, ROW_B + 2.0)
+    top = block.outline("input")[3]
+
+    width, _ = size(cells["cascode"])
+    place_pair(block, "M3", "M4", cells["cascode"], AXIS - 4.0 - width, top + 2.0)
+    cascode_top = block.outline("M3")[3]
+
+    width, _ = size(cells["bleed"])
+    block.place("bleed", cells["bleed"], AXIS - width / 2, cascode_top + 5.0)
+    bleed = block.outline("bleed")
+
+    width, _ = size(cells["RD"])
+    place_pair(block, "RDP", "RDN", cells["RD"], bleed[0] - 0.8 - width, bleed[1])
+    place_pair(block, "RSP", "RSN", cells["RS"], MIDDLE_X0 + 13.0, bleed[1])
+    width, _ = size(cells["RBP"])
+    place_pair(block, "RBPP", "RBPN", cells["RBP"], block.outline("RDP")[0] - 3.0 - width, bleed[1] + 5.0)
+
+    # Cascode bias diode and its resistor on the centre line between M3 and M4
+    width, _ = size(cells["MC"])
+    block.place("MC", cells["MC"], AXIS - 1.5 - width, top + 1.0)
+    block.place("RC", cells["RC"], AXIS + 1.0, top + 1.0)
+
+
+def place_bias(block, cells):
+    left = LEFT + size(cells["CIN"])[0] + 2.0
+    right = WIDTH - size(cells["CIN"])[0] - 2.0
+
+    # PMOS mirrors with the bleed master and the start-up pull-up in one well
+    width, height = size(cells["mirror"])
+    block.place("mirror", cells["mirror"], AXIS - width / 2, ROW_A + 33.0)
+    mirror_box = block.outline("mirror")
+    block.place("MS2", cells["MS2"], mirror_box[2] + 1.0, mirror_box[1])
+    block.place("MA3", cells["MA3"], mirror_box[0] - 1.0 - size(cells["MA3"])[0], mirror_box[1])
+
+    # NMOS row below, with room for side taps
+    x = AXIS - 26.0
+    for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAS", "MAT"):
+        block.place(name, cells[name], x, ROW_A + 8.0)
+        x = block.outline(name)[2] + GAP + 1.0
+
+    # Steering pair of the common-mode loop and the vcas decoupling on the right
+    block.place("steer", cells["steer"], right - size(cells["steer"])[0], ROW_A + 8.0)
+    block.place("CD", cells["CD"], right - size(cells["CD"])[0], ROW_A + 21.0)
+
+    # Resistors on the left, standing side by side
+    x = left
+    for name, cell in (("RB", "RB"), ("RBS1", "RBS"), ("RBS2", "RBS"), ("RBS3", "RBS"),
+                       ("RGP", "RG"), ("RGN", "RG"), ("RV1", "RV1"), ("RV2", "RV2")):
+        block.place(name, cells[cell], x, ROW_A + 4.0)
+        x = block.outline(name)[2] + GAP
+
+
+def place_banks(block, cells):
+    width, _ = size(cells["switch"])
+    cp_top = block.outline("CPP")[3]
+    place_pair(block, "SWP", "SWN", cells["switch"], AXIS - 6.0 - width, cp_top + 8.0)
+    sw = block.outline("SWP")
+    width, _ = size(cells["RX"])
+    place_pair(block, "RXP", "RXN", cells["RX"], sw[0] - 4.0 - width, sw[1])
+
+
+def wire_core(block):
+    """Nets inside the gm core, and the trunks in the gap below it that lead to the bias."""
+    inp = {name: block.port("input", name) for name in ("S", "B", "D_A", "D_B", "G_A", "G_B")}
+    m3 = {name: block.port("M3", name) for name in ("S", "D", "G", "B")}
+    m4 = {name: block.port("M4", name) for name in ("S", "D", "G", "B")}
+    bleed = {name: block.port("bleed", name) for name in ("S", "B", "D_A", "D_B", "G_A", "G_B")}
+    cascode_top = block.outline("M3")[3]
+    bleed_bottom = block.outline("bleed")[1]
+
+    # Cascode sources from the input pair drains
+    links = spread(m3["S"], 6)
+    for x in links:
+        link(block, inp["D_A"], m3["S"], x, LOW)
+        link(block, inp["D_B"], m4["S"], mirror(x), LOW)
+
+    # Cascode drains up to the bleed drains
+    shared = (max(m3["D"][0], bleed["D_A"][0]), 0, min(m3["D"][2], bleed["D_A"][2]) - 1.2, 0)
+    outputs = spread(shared, 3)
+    for x in outputs:
+        link(block, m3["D"], bleed["D_A"], x, LOW)
+        link(block, m4["D"], bleed["D_B"], mirror(x), LOW)
+
+    # Output trunks between the cascodes and the bleeds, reaching the coupling capacitors
+    y_vcas = snap(cascode_top + 1.2)
+    y_out = snap(cascode_top + 2.4)
+    for side, plate, rd, rs, drain in (
+            ("P", block.port("CCP", "PLUS"), block.port("RDP", "MINUS"), block.port("RSP", "MINUS"), m3["D"]),
+            ("N", block.port("CCN", "PLUS"), block.port("RDN", "MINUS"), block.port("RSN", "MINUS"), m4["D"])):
+        edge = "right" if side == "P" else "left"
+        landing, _ = strap(block, plate, edge, y_out)
+        x_drain = snap(drain[0] + 0.45) if side == "P" else snap(drain[2] - 0.45)
+        x_rd, x_rs = middle(rd)[0], middle(rs)[0]
+        block.hwire("Metal4", y_out, landing, x_rd, LOW)
+        block.drop(drain, x_drain, y_out, layer="Metal4", width=LOW)
+        block.drop(rd, x_rd, y_out, layer="Metal4", width=LOW)
+        block.drop(rs, x_rs, y_out, layer="Metal4")
+
+    # Cascode gates, the bias diode and the decoupling below
+    mc = {name: block.port("MC", name) for name in ("G", "D", "S", "B")}
+    rc = {name: block.port("RC", name) for name in ("PLUS", "MINUS")}
+    x_m3g = snap(m3["G"][2] - 0.45)
+    x_vcas = snap(AXIS - 0.3)
+    x_mc = middle(mc["D"])[0]
+    block.hwire("Metal4", y_vcas, x_m3g, mirror(x_m3g))
+    block.drop(m3["G"], x_m3g, y_vcas, layer="Metal4")
+    block.drop(m4["G"], mirror(x_m3g), y_vcas, layer="Metal4")
+    block.drop(mc["D"], x_mc, y_vcas, layer="Metal4")
+    block.box("Metal2", (mc["G"][0], mc["D"][1], mc["G"][2], mc["G"][3]))  # diode
+
+    # Cascode bias resistor: MC source across to the top of RC, bottom of RC to VSS
+    x_rc = middle(rc["PLUS"])[0]
+    reach = (mc["S"][0], mc["S"][1], rc["PLUS"][2], mc["S"][3])
+    block.box("Metal2", reach)
+    link(block, reach, rc["PLUS"], x_rc)
+
+    # Core ground: trunk under the input pair, drops from every tap and source
+    y_vss = snap(block.outline("input")[1] - 1.0)
+    block.hwire("Metal4", y_vss, VSS_COLUMN, SPINE_COLUMN, POWER)
+    block.cut("Via3", VSS_COLUMN, y_vss)
+    block.cut("Via3", SPINE_COLUMN, y_vss)
+    for x in (96.0, 100.0):
+        block.drop(inp["B"], x, y_vss, layer="Metal4")
+        block.drop(inp["B"], mirror(x), y_vss, layer="Metal4")
+        block.drop(inp["S"], x + 2.0, y_vss, layer="Metal4")
+        block.drop(inp["S"], mirror(x + 2.0), y_vss, layer="Metal4")
+    x_b = snap(links[0] + 1.2)
+    block.drop(m3["B"], x_b, y_vss, layer="Metal4")
+    block.drop(m4["B"], mirror(x_b), y_vss, layer="Metal4")
+    block.drop(mc["B"], middle(mc["B"])[0], y_vss, layer="Metal4")
+    block.drop(rc["MINUS"], x_rc, y_vss, layer="Metal4")
+
+    # Core supply: trunk over the bleeds and loads
+    rd_top = block.outline("RDP")[3]
+    y_vdd = snap(rd_top + 1.2)
+    y_cm = snap(y_vdd + 1.2)
+    block.hwire("Metal4", y_vdd, block.outline("RDP")[0], VDD_COLUMN, POWER)
+    block.cut("Via3", VDD_COLUMN, y_vdd)
+    x_rd_top = middle(block.port("RDP", "PLUS"))[0]
+    block.drop(block.port("RDP", "PLUS"), x_rd_top, y_vdd, layer="Metal4")
+    block.drop(block.port("RDN", "PLUS"), mirror(x_rd_top), y_vdd, layer="Metal4")
+    for x in (118.4, 123.9):
+        block.drop(bleed["S"], x, y_vdd, layer="Metal4")
+    for x in (119.6, 122.7):
+        block.drop(bleed["B"], x, y_vdd, layer="Metal4")
+
+    # Common-mode sense ends, then down to the steering pair
+    x_rs = middle(block.port("RSP", "PLUS"))[0]
+    block.hwire("Metal4", y_cm, CM_COLUMN, mirror(x_rs))
+    block.drop(block.port("RSP", "PLUS"), x_rs, y_cm, layer="Metal4")
+    block.drop(block.port("RSN", "PLUS"), mirror(x_rs), y_cm, layer="Metal4")
+
+    # Bleed gates: up to the current-reuse capacitors, across to the gate resistors
+    rbp = block.port("RBPP", "PLUS")
+    y_jog = snap(block.outline("bleed")[3] + 1.6)
+    for side in ("P", "N"):
+        gate = bleed["G_A"] if side == "P" else bleed["G_B"]
+        x = GATE_COLUMN if side == "P" else mirror(GATE_COLUMN)
+        plate = block.port("CPP" if side == "P" else "CPN", "PLUS")
+        landing = strap(block, plate, "bottom", x, reach=5.0)
+        block.drop(gate, x, landing[1], layer="Metal4")
+        x_r = middle(rbp)[0] if side == "P" else mirror(middle(rbp)[0])
+        resistor = rbp if side == "P" else block.port("RBPN", "PLUS")
+        block.hwire("Metal4", y_jog, x_r, x)
+        block.cut("Via3", x, y_jog)
+        block.drop(resistor, x_r, y_jog, layer="Metal4")
+
+    # Bleed gate bias: the other ends of the gate resistors on one trunk
+    y_vbp = snap(y_out + 1.2)
+    x_rbp = middle(block.port("RBPP", "MINUS"))[0]
+    block.hwire("Metal4", y_vbp, VBP_COLUMN, mirror(x_rbp))
+    block.drop(block.port("RBPP", "MINUS"), x_rbp, y_vbp, layer="Metal4")
+    block.drop(block.port("RBPN", "MINUS"), mirror(x_rbp), y_vbp, layer="Metal4")
+
+    # Input gates down to the gap above the bias
+    x_gate = snap(inp["G_A"][0] + 0.45)
+    return {"y_vcas": y_vcas, "x_vcas": x_vcas, "y_vdd": y_vdd, "y_cm": y_cm, "y_vbp": y_vbp,
+            "y_vss": y_vss, "x_gate": x_gate}
+
+
+
+def wire_banks(block):
+    """Switches, LO lines, bank nodes to the path capacitors, and the coupling capacitor tabs."""
+    sw = mos_ports(block, "SWP")
+    sw_n = mos_ports(block, "SWN")
+    rx = mos_ports(block, "RXP")
+    rx_n = mos_ports(block, "RXN")
+    top = max(block.outline(name)[3] for name in block.outlines)
+    letters = "ABCE"
+
+    # Columns over the P bank, mirrored on the N bank
+    x0 = sw["S"][0] + 0.45
+    x_gate = [snap(x0 + PITCH * index) for index in range(4)]
+    x_drain = [snap(x0 + PITCH * (5 + index)) for index in range(4)]
+    x_source = snap(x0 + PITCH * 10)
+    x_body = snap(x0 + PITCH * 12)
+
+    # LO trunks above the banks, LO pins on the top edge
+    sw_top = block.outline("SWP")[3]
+    y_lo = [snap(sw_top + 1.5 + PITCH * index) for index in range(4)]
+    x_pin = [snap(AXIS - 2.7 + 1.8 * index) for index in range(4)]
+    for k, letter in enumerate(letters):
+        block.hwire("Metal4", y_lo[k], x_gate[k], mirror(x_gate[k]))
+        block.drop(sw[f"G_{letter}"], x_gate[k], y_lo[k], layer="Metal4")
+        block.drop(sw_n[f"G_{letter}"], mirror(x_gate[k]), y_lo[k], layer="Metal4")
+        block.vwire("Metal3", x_pin[k], y_lo[k], top - 0.2)
+        block.cut("Via3", x_pin[k], y_lo[k])
+        block.pin(f"LO{k}", "Metal3", (x_pin[k] - 0.15, top - 1.2, x_pin[k] + 0.15, top))
+
+    # Bank nodes: one trunk per node in the gap under the upper capacitors
+    gap_bottom = block.outline("CF2")[3]
+    y_node = {}
+    for k in range(4):
+        y_node[f"bp{k}"] = snap(gap_bottom + 0.6 + PITCH * k)
+        y_node[f"bn{k}"] = snap(gap_bottom + 0.6 + PITCH * (4 + k))
+    for k, letter in enumerate(letters):
+        block.drop(sw[f"D_{letter}"], x_drain[k], y_node[f"bp{k}"], layer="Metal4")
+        block.drop(sw_n[f"D_{letter}"], mirror(x_drain[k]), y_node[f"bn{k}"], layer="Metal4")
+    reach = {net: [x_drain[int(net[2])] if net[1] == "p" else mirror(x_drain[int(net[2])])] for net in y_node}
+
+    def node_from(net, x, y):
+        """A landing at (x, y) joined to the trunk of its bank node."""
+        up_to(block, x, y, y_node[net])
+        reach[net].append(x)
+
+    # Path capacitors: top plates into the side channels, tabs straight down or up
+    for k, name, side in ((2, "CF2", "P"), (0, "CF0", "P"), (3, "CF3", "N"), (1, "CF1", "N")):
+        plate, minus = block.port(name, "PLUS"), block.port(name, "MINUS")
+        top_net = f"b{'p' if side == 'P' else 'n'}{k}"
+        bottom_net = f"b{'n' if side == 'P' else 'p'}{k}"
+        upper_row = name in ("CF0", "CF1")
+        y_strap = snap(plate[1] + 6.0) if upper_row else snap(plate[3] - 6.0)
+        length = 3.8 if upper_row else 2.6
+        if side == "P":
+            landing = strap(block, plate, "right", y_strap, reach=length)
+            x_tab = snap(minus[2] - 2.0 - (1.0 if upper_row else 0.0))
+        else:
+            landing = strap(block, plate, "left", y_strap, reach=length)
+            x_tab = snap(minus[0] + 2.0 + (1.0 if upper_row else 0.0))
+        node_from(top_net, landing[0], landing[1])
+        x, y = tab(block, minus, x_tab)
+        node_from(bottom_net, x, y)
+
+    # Grounded parts: top plates to the trunks, bottom plates joined on Metal5
+    for k in range(4):
+        for side in "PN":
+            name = f"CG{k}{side}"
+            plate = block.port(name, "PLUS")
+            outline = block.outline(name)
+            net = f"b{'p' if side == 'P' else 'n'}{k}"
+            if outline[1] < gap_bottom + 10.0:
+                x = snap(plate[0] + 3.0) if outline[0] < AXIS else snap(plate[2] - 3.0)
+                landing = strap(block, plate, "bottom", x, reach=4.6)
+            elif outline[0] < AXIS - 20.0:
+                landing = strap(block, plate, "left", snap(plate[1] + 4.0), reach=1.66 + 1.2 * (k - 1))
+            elif outline[2] > AXIS + 20.0:
+                landing = strap(block, plate, "right", snap(plate[1] + 4.0), reach=1.66 + 1.2 * (k - 1))
+            else:
+                landing = strap(block, plate, "bottom", snap(plate[0] + 6.0), reach=4.6)
+            node_from(net, landing[0], landing[1])
+    for first, second in (("CG0P", "CG0N"), ("CG0N", "CG1N"), ("CG1P", "CG2N"), ("CG2P", "CG3P"), ("CG3P", "CG3N")):
+        a, b = block.outline(first), block.outline(second)
+        left_box, right_box = (a, b) if a[0] < b[0] else (b, a)
+        block.box("Metal5", (left_box[2] - 1.0, left_box[1], right_box[0] + 1.0, left_box[1] + 2.5))
+    for first, second in (("CG0P", "CG1P"), ("CG1P", "CG2P"), ("CG1N", "CG2N"), ("CG2N", "CG3N")):
+        a, b = block.outline(first), block.outline(second)
+        block.box("Metal5", (a[0], a[3] - 1.0, a[0] + 2.5, b[1] + 1.0))
+
+    for net, xs in reach.items():
+        block.hwire("Metal4", y_node[net], min(xs), max(xs))
+
+    # Coupling capacitor tabs to the bank inputs, with the bank bias resistors
+    y_x = snap(block.outline("SWP")[1] - 1.5)
+    for side in "PN":
+        ports, resistor = (sw, rx) if side == "P" else (sw_n, rx_n)
+        flip = (lambda value: value) if side == "P" else mirror
+        minus = block.port("CCP" if side == "P" else "CCN", "MINUS")
+        x_channel = flip(78.4)
+        x_tab = snap(minus[2] - 2.0) if side == "P" else snap(minus[0] + 2.0)
+        landing = tab(block, minus, x_tab)
+        block.hwire("Metal4", landing[1], landing[0], x_channel)
+        block.cut("Via3", x_channel, landing[1])
+        block.vwire("Metal3", x_channel, landing[1], y_x)
+        block.cut("Via3", x_channel, y_x)
+        block.hwire("Metal4", y_x, x_channel, flip(x_source))
+        block.drop(ports["S"], flip(x_source), y_x, layer="Metal4")
+        x_rx, rx_top = side_tap(block, resistor["PLUS"], "right" if side == "P" else "left", 1.2)
+        block.drop(rx_top, x_rx, y_x, layer="Metal4")
+
+    # Ground of the banks: a trunk under them and a spine in the right channel from the core
+    y_ground = snap(y_x - 1.2)
+    x_spine = SPINE_COLUMN
+    cg = block.port("CG1N", "MINUS")
+    y_cg = middle(cg)[1]
+    block.vwire("Metal3", x_spine, block.outline("input")[1] - 1.0, y_cg, POWER)
+    block.cut("Via3", x_spine, y_ground)
+    block.via("Metal3", "Metal5", snap(cg[2] - 1.0), y_cg)
+    block.hwire("Metal4", y_cg, snap(cg[2] - 1.0), x_spine)
+    block.cut("Via3", x_spine, y_cg)
+    rx_low = []
+    for side in "PN":
+        ports, resistor = (sw, rx) if side == "P" else (sw_n, rx_n)
+        flip = (lambda value: value) if side == "P" else mirror
+        block.drop(ports["B"], flip(x_body), y_ground, layer="Metal4")
+        x_rx, rx_bottom = side_tap(block, resistor["MINUS"], "left" if side == "P" else "right", 1.2)
+        block.drop(rx_bottom, x_rx, y_ground, layer="Metal4")
+        rx_low.append(x_rx)
+    block.hwire("Metal4", y_ground, min(rx_low), x_spine, POWER)
+    return {"x_body": x_body, "y_ground": y_ground, "x_spine": x_spine}
+
+
+def mos_ports(block, name):
+    return {port: box for port, (_, box) in block.ports[name].items()}
+
+
+def tie(block, upper, lower):
+    """Metal2 over the whole gap between two rails of one net in a module (a diode, a tied source)."""
+    block.box("Metal2", (max(upper[0], lower[0]), lower[1], min(upper[2], lower[2]), upper[3]))
+
+
+def stack_link(block, rails, x):
+    """One Metal3 vertical through several rails of one net, a Via2 on each."""
+    centres = [middle(rail)[1] for rail in rails]
+    for y in centres:
+        block.cut("Via2", x, y)
+    block.vwire("Metal3", x, min(centres), max(centres))
+
+
+def wire_bias(block, core):
+    """The bias under the core: reference, start-up, mirrors, common-mode loop and resistors."""
+    mirror_rails = mos_ports(block, "mirror")
+    nmos = {name: mos_ports(block, name) for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAS", "MAT")}
+    steer = mos_ports(block, "steer")
+    ms2, ma3 = mos_ports(block, "MS2"), mos_ports(block, "MA3")
+    res = {name: mos_ports(block, name) for name in
+           ("RB", "RBS1", "RBS2", "RBS3", "RGP", "RGN", "RV1", "RV2")}
+
+    # Diodes and tied gates inside the modules
+    tie(block, nmos["MB1"]["G"], nmos["MB1"]["D"])
+    tie(block, nmos["MR1"]["G"], nmos["MR1"]["D"])
+    tie(block, ma3["G"], ma3["D"])
+    for name in ("MS1", "MS3", "MB1", "MR1", "MAS", "MAT"):
+        tie(block, nmos[name]["S"], nmos[name]["B"])
+    tie(block, nmos["MB2"]["B"], nmos["MB2"]["B"])
+    tie(block, ms2["S"], ms2["B"])
+    tie(block, ma3["S"], ma3["B"])
+    tie(block, mirror_rails["S"], mirror_rails["B"])
+    left, right = mirror_rails["D_A"][0], mirror_rails["D_A"][2]
+    stack_link(block, [mirror_rails[name] for name in ("D_A", "G_A", "G_B", "G_C", "G_E")], snap(left + 0.45))
+    stack_link(block, [mirror_rails[name] for name in ("D_F", "G_F", "G_G")], snap(right - 0.45))
+
+    # Resistor chain of R_B: RB, then the rsil pieces in series
+    def bar(upper_or_lower, first, second):
+        a, b = res[first][upper_or_lower], res[second][upper_or_lower]
+        block.box("Metal2", (a[0], a[1], b[2], a[3]))
+    bar("MINUS", "RB", "RBS1")
+    bar("PLUS", "RBS1", "RBS2")
+    bar("MINUS", "RBS2", "RBS3")
+    bar("MINUS", "RV1", "RV2")
+
+    # Columns the core and the bias share
+    x_vss, x_vdd = VSS_COLUMN, VDD_COLUMN
+    block.vwire("Metal3", x_vss, ROW_A + 0.5, core["y_vss"], 2.0)
+    block.vwire("Metal3", x_vdd, ROW_A + 0.5, core["y_vdd"], 2.0)
+
+    x_ma3_s, ma3_s = side_tap(block, ma3["S"], "left", 1.0)
+
+    # Gap between the bias and the core: nets that go up, one trunk each
+    top = block.outline("mirror")[3]
+    x_steer = [snap(steer["G_A"][0] + 0.5 + index * PITCH) for index in range(6)]
+    cin = strap_out(block, "CINP", "top", snap(block.port("CINP", "PLUS")[2] - 6.0))
+    cd = strap_out(block, "CD", "top", snap(block.port("CD", "PLUS")[0] + 4.0))
+    strap_out(block, "CINN", "top", mirror(cin[0]))
+    gap = [
+        Net("gp", [Terminal(core["x_gate"], block.port("input", "G_A")),
+                   Terminal(middle(res["RGP"]["PLUS"])[0], res["RGP"]["PLUS"]),
+                   Terminal(cin[0], None, cin[1])]),
+        Net("vcas", [Terminal(core["x_vcas"], None, core["y_vcas"]),
+                     Terminal(snap(mirror_rails["D_E"][0] + 6.0), mirror_rails["D_E"]),
+                     Terminal(cd[0], None, cd[1])]),
+        Net("cm", [Terminal(CM_COLUMN, None, core["y_cm"]), Terminal(x_steer[0], steer["G_A"])]),
+        Net("vbp", [Terminal(VBP_COLUMN, None, core["y_vbp"]),
+                    Terminal(snap(mirror_rails["D_G"][0] + 7.2), mirror_rails["D_G"])]),
+        Net("VDD", [Terminal(x_vdd, None, None)] + [
+            Terminal(snap(mirror_rails["S"][0] + 9.0 + 3.0 * index), mirror_rails["S"]) for index in range(4)] + [
+            Terminal(snap(ms2["S"][0] + 1.0), ms2["S"]), Terminal(x_ma3_s, ma3_s),
+            Terminal(x_steer[1], steer["D_B"])], width=POWER),
+        Net("gn", [Terminal(mirror(core["x_gate"]), block.port("input", "G_B")),
+                   Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
+                   Terminal(mirror(cin[0]), None, cin[1])]),
+    ]
+    route(block, gap, snap(top + 1.2))
+
+    # Side taps where a narrow module has more nets than room for verticals
+    x_ms1_g, ms1_g = side_tap(block, nmos["MS1"]["G"], "left", 1.2)
+    x_ms3_g, ms3_g = side_tap(block, nmos["MS3"]["G"], "left", 1.2)
+    x_rgp, rgp_low = side_tap(block, res["RGP"]["MINUS"], "right", 1.6)
+    x_rgn, rgn_low = side_tap(block, res["RGN"]["MINUS"], "right", 1.6)
+    x_mas = middle(nmos["MAS"]["D"])[0]
+    x_mat = middle(nmos["MAT"]["D"])[0]
+    x_mb2 = middle(nmos["MB2"]["D"])[0]
+
+    # Between the NMOS row and the mirrors
+    row_top = max(block.outline(name)[3] for name in nmos)
+    mid = [
+        Net("p1", [Terminal(snap(right - 11.6), mirror_rails["D_A"]),
+                   Terminal(snap(x_mb2 - 1.2), nmos["MB2"]["D"]),
+                   Terminal(middle(nmos["MS1"]["D"])[0], nmos["MS1"]["D"])]),
+        Net("n1", [Terminal(snap(right - 10.4), mirror_rails["D_B"]),
+                   Terminal(x_mb2, nmos["MB2"]["G"]),
+                   Terminal(middle(nmos["MB1"]["D"])[0], nmos["MB1"]["D"]),
+                   Terminal(snap(x_mas + 0.3), nmos["MAS"]["G"]),
+                   Terminal(snap(x_mat + 0.3), nmos["MAT"]["G"])]),
+        Net("vbn", [Terminal(snap(right - 9.2), mirror_rails["D_C"]),
+                    Terminal(middle(nmos["MR1"]["D"])[0], nmos["MR1"]["D"]),
+                    Terminal(x_rgp, rgp_low), Terminal(x_rgn, rgn_low)]),
+        Net("vcas", [Terminal(snap(right - 8.0), mirror_rails["D_E"]), Terminal(x_ms3_g, ms3_g)]),
+        Net("st", [Terminal(x_ms1_g, ms1_g), Terminal(middle(nmos["MS3"]["D"])[0], nmos["MS3"]["D"]),
+                   Terminal(snap(ms2["D"][0] + 2.2), ms2["D"])]),
+        Net("vbp", [Terminal(snap(right - 6.8), mirror_rails["D_G"]),
+                    Terminal(snap(x_mas - 0.3), nmos["MAS"]["D"]),
+                    Terminal(middle(ma3["D"])[0], ma3["D"])]),
+        Net("tl", [Terminal(snap(x_mat - 0.3), nmos["MAT"]["D"]), Terminal(x_steer[2], steer["S"])]),
+        Net("da", [Terminal(snap(right - 1.6), mirror_rails["D_F"]), Terminal(x_steer[3], steer["D_A"])]),
+        Net("sb", [Terminal(middle(res["RB"]["PLUS"])[0], res["RB"]["PLUS"]),
+                   Terminal(snap(x_mb2 + 1.2), nmos["MB2"]["S"])]),
+        Net("vref", [Terminal(snap((res["RV1"]["MINUS"][2] + res["RV2"]["MINUS"][0]) / 2), res["RV1"]["MINUS"]
+                              and (res["RV1"]["MINUS"][0], res["RV1"]["MINUS"][1], res["RV2"]["MINUS"][2],
+                                   res["RV1"]["MINUS"][3])),
+                     Terminal(x_steer[4], steer["G_B"])]),
+        Net("VDD", [Terminal(middle(res["RV1"]["PLUS"])[0], res["RV1"]["PLUS"]), Terminal(x_vdd, None, None)],
+            width=POWER),
+        Net("VSS", [Terminal(middle(res["RBS3"]["PLUS"])[0], res["RBS3"]["PLUS"]),
+                    Terminal(middle(res["RV2"]["PLUS"])[0], res["RV2"]["PLUS"]),
+                    Terminal(x_vss, None, None)], width=POWER),
+    ]
+    route(block, mid, snap(row_top + 1.4))
+
+    # Ground along the bottom edge
+    cd_minus = block.port("CD", "MINUS")
+    x_cd = snap(cd_minus[0] + 2.0)
+    block.via("Metal3", "Metal5", x_cd, middle(cd_minus)[1])
+    low = [Net("VSS", [Terminal(x_vss, None, None), Terminal(x_cd, None, middle(cd_minus)[1]),
+                       Terminal(x_steer[5], steer["B"]), Terminal(snap(ms2["G"][0] + 4.5), ms2["G"])] + [
+        Terminal(snap(middle(nmos[name]["B"])[0] + (0.0 if name not in ("MAS", "MAT") else 0.0)), nmos[name]["B"])
+        for name in ("MS1", "MS3", "MB1", "MR1", "MAS", "MAT")] + [
+        Terminal(snap(nmos["MB2"]["B"][0] + 0.6), nmos["MB2"]["B"])], width=POWER)]
+    route(block, low, snap(ROW_A + 2.5))
+    return {}
+
+
+def wire_inputs(block):
+    """Input tabs to the current-reuse capacitor tabs, and the pins of the block."""
+    for side in "PN":
+        flip = (lambda value: value) if side == "P" else mirror
+        cin = block.port("CINP" if side == "P" else "CINN", "MINUS")
+        cp = block.port("CPP" if side == "P" else "CPN", "MINUS")
+        x_start = snap(cin[2] - 1.7) if side == "P" else snap(cin[0] + 1.7)
+        y_start = middle(cin)[1]
+        y_turn = snap(block.outline("CCP")[1] - 1.0)
+        x_channel = flip(75.0)
+        y_end = middle(cp)[1]
+        x_end = snap(cp[0] + 2.0) if side == "P" else snap(cp[2] - 2.0)
+        block.via("Metal3", "Metal5", x_start, y_start)
+        block.vwire("Metal3", x_start, y_start, y_turn)
+        block.cut("Via3", x_start, y_turn)
+        block.hwire("Metal4", y_turn, x_start, x_channel)
+        block.cut("Via3", x_channel, y_turn)
+        block.vwire("Metal3", x_channel, y_turn, y_end)
+        block.cut("Via3", x_channel, y_end)
+        block.hwire("Metal4", y_end, x_channel, x_end)
+        block.via("Metal4", "Metal5", x_end, y_end)
+
+        # Pins: inputs on the input tabs, outputs on the coupling capacitor plates
+        name = "INP" if side == "P" else "INN"
+        x_pin = snap(cin[0] + 4.0) if side == "P" else snap(cin[2] - 8.0)
+        block.pin(name, "Metal5", (x_pin, cin[1] + 0.2, x_pin + 4.0, cin[3] - 0.2))
+        plate = block.port("CCP" if side == "P" else "CCN", "PLUS")
+        x_out = snap(plate[0] + 10.0) if side == "P" else snap(plate[2] - 14.0)
+        y_out = snap(plate[1] + 30.0)
+        block.pin("OUTP" if side == "P" else "OUTN", "TopMetal1", (x_out, y_out, x_out + 4.0, y_out + 4.0))
+
+    # Supplies on the bottom edge, on their columns
+    bottom = ROW_A + 0.5 - 1.0
+    block.pin("VSS", "Metal3", (VSS_COLUMN - 1.0, bottom, VSS_COLUMN + 1.0, bottom + 2.0))
+    block.pin("VDD", "Metal3", (VDD_COLUMN - 1.0, bottom, VDD_COLUMN + 1.0, bottom + 2.0))
