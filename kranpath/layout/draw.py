@@ -9,6 +9,7 @@ from .rules import LABEL_DATATYPE, LAYERS, PIN_DATATYPE, RULES, VIAS
 WIRE = 0.30  # signal wires on Metal2 to Metal4
 PAD = 0.40  # landing square of a via between two of Metal2 to Metal5
 TOP_PAD = 1.80  # landing square of a stack that reaches TopMetal1
+SHORT_DROP = 0.40
 LEVELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
@@ -89,7 +90,11 @@ class Block:
         if not rail[0] + 0.15 <= x <= rail[2] - 0.15:
             raise ValueError(f"drop at x = {x} misses the rail {rail}")
         self.cut("Via2", x, middle)
-        self.vwire("Metal3", x, middle, y, width)
+        # A very short drop runs on past the rail to keep the Metal3 minimum area
+        start = middle
+        if abs(y - middle) < SHORT_DROP:
+            start = snap(y - SHORT_DROP) if y > middle else snap(y + SHORT_DROP)
+        self.vwire("Metal3", x, start, y, width)
         if layer == "Metal4":
             self.cut("Via3", x, y)
         return (x, y)

@@ -152,10 +152,39 @@ def assemble(name, cells):
     place_banks(block, cells)
     core = wire_core(block)
     wire_bias(block, core)
-    wire_banks(block)
+    banks = wire_banks(block)
     wire_inputs(block)
+    place_rings(block, core, banks)
     block.normalize()
     return block
+
+
+def ring(block, name, instances):
+    """A ptap guard ring around some placed modules, returned with its ground rail."""
+    inner = union([block.outline(instance) for instance in instances])
+    module = modules.guard_ring(name, inner, "ptap", net="VSS")
+    (x0, y0), _ = module[0].bounding_box()
+    block.place(name, module, x0, y0)
+    return block.port(name, "VSS")
+
+
+def union(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def place_rings(block, core, banks):
+    """Guard rings around the core and around each bank, tied to the ground next to them."""
+    rail = ring(block, "ring_core", ["input", "M3", "M4", "bleed", "RDP", "RDN", "RSP", "RSN",
+                                     "RBPP", "RBPN", "MC", "RC"])
+    for x in (96.0, 110.0, 132.4, 146.4):
+        block.via("Metal2", "Metal4", x, core["y_vss"])
+    for side, instances in (("P", ["SWP", "RXP"]), ("N", ["SWN", "RXN"])):
+        rail = ring(block, f"ring_bank_{side.lower()}", instances)
+        x = snap(rail[0] + 2.2) if side == "P" else snap(rail[2] - 2.2)
+        y = middle(rail)[1]
+        block.cut("Via2", x, y)
+        block.vwire("Metal3", x, y, banks["y_ground"])
+        block.cut("Via3", x, banks["y_ground"])
 
 
 # Placement
@@ -559,6 +588,9 @@ def wire_bias(block, core):
         Net("gp", [Terminal(core["x_gate"], block.port("input", "G_A")),
                    Terminal(middle(res["RGP"]["PLUS"])[0], res["RGP"]["PLUS"]),
                    Terminal(cin[0], None, cin[1])]),
+        Net("gn", [Terminal(mirror(core["x_gate"]), block.port("input", "G_B")),
+                   Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
+                   Terminal(mirror(cin[0]), None, cin[1])]),
         Net("vcas", [Terminal(core["x_vcas"], None, core["y_vcas"]),
                      Terminal(snap(mirror_rails["D_E"][0] + 6.0), mirror_rails["D_E"]),
                      Terminal(cd[0], None, cd[1])]),
@@ -569,9 +601,6 @@ def wire_bias(block, core):
             Terminal(snap(mirror_rails["S"][0] + 9.0 + 3.0 * index), mirror_rails["S"]) for index in range(4)] + [
             Terminal(snap(ms2["S"][0] + 1.0), ms2["S"]), Terminal(x_ma3_s, ma3_s),
             Terminal(x_steer[1], steer["D_B"])], width=POWER),
-        Net("gn", [Terminal(mirror(core["x_gate"]), block.port("input", "G_B")),
-                   Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
-                   Terminal(mirror(cin[0]), None, cin[1])]),
     ]
     route(block, gap, snap(top + 1.2))
 
