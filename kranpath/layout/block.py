@@ -15,8 +15,8 @@ from . import devices, modules
 from .draw import Block
 
 # Finger-pair patterns of the interdigitated rows (D is a dummy)
-INPUT_PATTERN = "D" + "ABBA" * 18 + "D"
-BLEED_PATTERN = "D" + "ABBA" * 4 + "D"
+INPUT_PATTERN = "D" + "ABBA" * 5 + "D"
+BLEED_PATTERN = "ABBA" * 2
 STEER_PATTERN = "DABBAD"
 SWITCH_PATTERN = "ABCEECBA"
 MIRROR_PATTERN = "D" + "ABCEE" * 2 + "FG" + "EECBA" * 2 + "D"

@@ -30,6 +30,7 @@ class Block:
         self.cells = {}
         self.ports = {}
         self.outlines = {}
+        self.shift = (0, 0)
 
     def place(self, instance, module, x, y, flip_x=False, flip_y=False):
         """Place a module so that its bounding box starts at (x, y); returns its ports."""
@@ -111,6 +112,7 @@ class Block:
         """Move the top cell so that its bounding box starts at (0, 0)."""
         (x0, y0), _ = self.cell.bounding_box()
         shift = (-snap(x0), -snap(y0))
+        self.shift = shift
         if shift == (0, 0):
             return
         for polygon in self.cell.polygons:

@@ -9,7 +9,8 @@ except for the bias and the common-mode loop, which sit on the centre line.
 from . import modules
 from .channel import PITCH, Net, Terminal, route
 from .draw import WIRE, Block
-from .route import snap
+from .route import cut_array, snap
+from .rules import VIAS
 
 # Columns: left capacitors, channel, centre, channel, right capacitors
 CAP = 73.2
@@ -28,6 +29,9 @@ ROW_C = 138.0
 ROW_D = 222.0
 
 POWER = 1.0  # supply trunks and verticals
+WIDE = 2.0  # core supply trunks
+COLUMN = 3.0  # supply columns between the bias and the core
+CORE_CHANNEL = 5.0  # between the input row and the bleed row
 LOW = 0.40  # wires that carry the core current
 GAP = 3.0  # between small modules, room for side taps
 RBS_SEGMENTS = 3
@@ -37,7 +41,6 @@ VSS_COLUMN = 87.5
 VDD_COLUMN = 155.0
 VBP_COLUMN = 91.5
 CM_COLUMN = 93.3
-GATE_COLUMN = 112.7
 TOP_HALF = 0.9  # half of a TopMetal1 landing
 SPINE_COLUMN = 163.0
 
@@ -72,6 +75,24 @@ def link(block, rail_a, rail_b, x, width=WIRE):
     block.cut("Via2", x, ya)
     block.cut("Via2", x, yb)
     block.vwire("Metal3", x, ya, yb, width)
+
+
+def free_columns(box, reserved, step=1.2, margin=0.45, clearance=0.6):
+    """x positions along a rail, step apart, each clear of the reserved columns."""
+    xs, x = [], box[0] + margin
+    while x <= box[2] - margin:
+        if all(abs(x - other) >= clearance - 1e-6 for other in reserved):
+            xs.append(snap(x))
+        x += step
+    return xs
+
+
+def join(block, x, y, width_v, width_h, via="Via3"):
+    """An array of cuts where a vertical and a horizontal power wire cross."""
+    route_box = (x - width_v / 2, y - width_h / 2, x + width_v / 2, y + width_h / 2)
+    inset = 0.06
+    cut_array(block.cell, VIAS[via], (route_box[0] + inset, route_box[1] + inset,
+                                      route_box[2] - inset, route_box[3] - inset))
 
 
 def spread(box, count, margin=0.4):
@@ -176,8 +197,9 @@ def place_rings(block, core, banks):
     """Guard rings around the core and around each bank, tied to the ground next to them."""
     rail = ring(block, "ring_core", ["input", "M3", "M4", "bleed", "RDP", "RDN", "RSP", "RSN",
                                      "RBPP", "RBPN", "MC", "RC"])
-    for x in (96.0, 110.0, 132.4, 146.4):
-        block.via("Metal2", "Metal4", x, core["y_vss"])
+    # The ground drops of the input row cross the ring's rail, so a cut there ties it
+    for x in core["ground_x"][::4]:
+        block.cut("Via2", x, middle(rail)[1])
     for side, instances in (("P", ["SWP", "RXP"]), ("N", ["SWN", "RXN"])):
         rail = ring(block, f"ring_bank_{side.lower()}", instances)
         x = snap(rail[0] + 2.2) if side == "P" else snap(rail[2] - 2.2)
@@ -210,28 +232,29 @@ def place_capacitors(block, cells):
 
 
 def place_core(block, cells):
+    """Input pair between the two cascodes, the bleeds and loads one channel above."""
     width, _ = size(cells["input"])
-    block.place("input", cells["input"], AXIS - width / 2, ROW_B + 2.0)
-    top = block.outline("input")[3]
+    block.place("input", cells["input"], AXIS - width / 2, ROW_B + 2.5)
+    row = block.outline("input")
 
     width, _ = size(cells["cascode"])
-    place_pair(block, "M3", "M4", cells["cascode"], AXIS - 4.0 - width, top + 2.0)
-    cascode_top = block.outline("M3")[3]
+    place_pair(block, "M3", "M4", cells["cascode"], row[0] - 3.0 - width, row[1])
+    m3 = block.outline("M3")
+    width, _ = size(cells["MC"])
+    block.place("MC", cells["MC"], m3[0] - 3.0 - width, row[1] + 2.0)
+    width, _ = size(cells["RC"])
+    block.place("RC", cells["RC"], block.outline("MC")[0] - 3.0 - width, row[1] + 2.0)
 
     width, _ = size(cells["bleed"])
-    block.place("bleed", cells["bleed"], AXIS - width / 2, cascode_top + 5.0)
+    second = max(row[3], m3[3]) + CORE_CHANNEL
+    block.place("bleed", cells["bleed"], AXIS - width / 2, second)
     bleed = block.outline("bleed")
-
     width, _ = size(cells["RD"])
-    place_pair(block, "RDP", "RDN", cells["RD"], bleed[0] - 0.8 - width, bleed[1])
-    place_pair(block, "RSP", "RSN", cells["RS"], MIDDLE_X0 + 13.0, bleed[1])
+    place_pair(block, "RDP", "RDN", cells["RD"], row[0] - 1.0 - width, bleed[1])
+    width, _ = size(cells["RS"])
+    place_pair(block, "RSP", "RSN", cells["RS"], block.outline("RDP")[0] - 3.0 - width, bleed[1])
     width, _ = size(cells["RBP"])
-    place_pair(block, "RBPP", "RBPN", cells["RBP"], block.outline("RDP")[0] - 3.0 - width, bleed[1] + 5.0)
-
-    # Cascode bias diode and its resistor on the centre line between M3 and M4
-    width, _ = size(cells["MC"])
-    block.place("MC", cells["MC"], AXIS - 1.5 - width, top + 1.0)
-    block.place("RC", cells["RC"], AXIS + 1.0, top + 1.0)
+    place_pair(block, "RBPP", "RBPN", cells["RBP"], block.outline("RSP")[0] - 3.0 - width, bleed[1] + 8.0)
 
 
 def place_bias(block, cells):
@@ -273,102 +296,94 @@ def place_banks(block, cells):
 
 
 def wire_core(block):
-    """Nets inside the gm core, and the trunks in the gap below it that lead to the bias."""
-    inp = {name: block.port("input", name) for name in ("S", "B", "D_A", "D_B", "G_A", "G_B")}
-    m3 = {name: block.port("M3", name) for name in ("S", "D", "G", "B")}
-    m4 = {name: block.port("M4", name) for name in ("S", "D", "G", "B")}
-    bleed = {name: block.port("bleed", name) for name in ("S", "B", "D_A", "D_B", "G_A", "G_B")}
-    cascode_top = block.outline("M3")[3]
-    bleed_bottom = block.outline("bleed")[1]
+    """Nets inside the gm core; returns the trunks that the bias below connects to."""
+    inp = mos_ports(block, "input")
+    m3, m4 = mos_ports(block, "M3"), mos_ports(block, "M4")
+    bleed = mos_ports(block, "bleed")
+    mc, rc = mos_ports(block, "MC"), mos_ports(block, "RC")
+    rd, rs = mos_ports(block, "RDP"), mos_ports(block, "RSP")
+    row_top = max(block.outline(name)[3] for name in ("input", "M3"))
 
-    # Cascode sources from the input pair drains
-    links = spread(m3["S"], 6)
-    for x in links:
-        link(block, inp["D_A"], m3["S"], x, LOW)
-        link(block, inp["D_B"], m4["S"], mirror(x), LOW)
-
-    # Cascode drains up to the bleed drains
-    shared = (max(m3["D"][0], bleed["D_A"][0]), 0, min(m3["D"][2], bleed["D_A"][2]) - 1.2, 0)
-    outputs = spread(shared, 3)
-    for x in outputs:
-        link(block, m3["D"], bleed["D_A"], x, LOW)
-        link(block, m4["D"], bleed["D_B"], mirror(x), LOW)
-
-    # Output trunks between the cascodes and the bleeds, reaching the coupling capacitors
-    y_vcas = snap(cascode_top + 1.2)
-    y_out = snap(cascode_top + 2.4)
-    for side, plate, rd, rs, drain in (
-            ("P", block.port("CCP", "PLUS"), block.port("RDP", "MINUS"), block.port("RSP", "MINUS"), m3["D"]),
-            ("N", block.port("CCN", "PLUS"), block.port("RDN", "MINUS"), block.port("RSN", "MINUS"), m4["D"])):
-        edge = "right" if side == "P" else "left"
-        landing, _ = strap(block, plate, edge, y_out)
-        x_drain = snap(drain[0] + 0.45) if side == "P" else snap(drain[2] - 0.45)
-        x_rd, x_rs = middle(rd)[0], middle(rs)[0]
-        block.hwire("Metal4", y_out, landing, x_rd, LOW)
-        block.drop(drain, x_drain, y_out, layer="Metal4", width=LOW)
-        block.drop(rd, x_rd, y_out, layer="Metal4", width=LOW)
-        block.drop(rs, x_rs, y_out, layer="Metal4")
-
-    # Cascode gates, the bias diode and the decoupling below
-    mc = {name: block.port("MC", name) for name in ("G", "D", "S", "B")}
-    rc = {name: block.port("RC", name) for name in ("PLUS", "MINUS")}
-    x_m3g = snap(m3["G"][2] - 0.45)
-    x_vcas = snap(AXIS - 0.3)
-    x_mc = middle(mc["D"])[0]
-    block.hwire("Metal4", y_vcas, x_m3g, mirror(x_m3g))
-    block.drop(m3["G"], x_m3g, y_vcas, layer="Metal4")
-    block.drop(m4["G"], mirror(x_m3g), y_vcas, layer="Metal4")
-    block.drop(mc["D"], x_mc, y_vcas, layer="Metal4")
-    block.box("Metal2", (mc["G"][0], mc["D"][1], mc["G"][2], mc["G"][3]))  # diode
-
-    # Cascode bias resistor: MC source across to the top of RC, bottom of RC to VSS
-    x_rc = middle(rc["PLUS"])[0]
-    reach = (mc["S"][0], mc["S"][1], rc["PLUS"][2], mc["S"][3])
+    # Cascode bias diode, and its source across to the top of RC
+    block.box("Metal2", (mc["G"][0], mc["D"][1], mc["G"][2], mc["G"][3]))
+    reach = (rc["PLUS"][0], mc["S"][1], mc["S"][2], mc["S"][3])
     block.box("Metal2", reach)
-    link(block, reach, rc["PLUS"], x_rc)
+    link(block, reach, rc["PLUS"], middle(rc["PLUS"])[0])
 
-    # Core ground: trunk under the input pair, drops from every tap and source
-    y_vss = snap(block.outline("input")[1] - 1.0)
-    block.hwire("Metal4", y_vss, VSS_COLUMN, SPINE_COLUMN, POWER)
-    block.cut("Via3", VSS_COLUMN, y_vss)
-    block.cut("Via3", SPINE_COLUMN, y_vss)
-    for x in (96.0, 100.0):
-        block.drop(inp["B"], x, y_vss, layer="Metal4")
-        block.drop(inp["B"], mirror(x), y_vss, layer="Metal4")
-        block.drop(inp["S"], x + 2.0, y_vss, layer="Metal4")
-        block.drop(inp["S"], mirror(x + 2.0), y_vss, layer="Metal4")
-    x_b = snap(links[0] + 1.2)
-    block.drop(m3["B"], x_b, y_vss, layer="Metal4")
-    block.drop(m4["B"], mirror(x_b), y_vss, layer="Metal4")
+    # Coupling capacitor plates reach the output trunks from the side channels
+    y_plate = snap(row_top - 2.0)
+    landing_p = strap(block, block.port("CCP", "PLUS"), "right", y_plate)
+    landing_n = strap(block, block.port("CCN", "PLUS"), "left", y_plate)
+
+    # Channel between the input row and the bleed row
+    x_vcas = snap(block.outline("M3")[0] - 1.5)
+    m3_x = [snap(m3["S"][0] + 0.45 + 0.6 * index) for index in range(5)]
+    bleed_x = free_columns(bleed["D_A"], [], step=1.2, margin=0.45)
+    span = block.outline("bleed")
+    under = [x for x in free_columns(inp["D_A"], [snap(inp["G_A"][0] + 0.45), snap(inp["G_B"][2] - 0.45)],
+                                     step=1.2, margin=0.6) if not span[0] - 0.6 < x < span[2] + 0.6]
+    a_x, b_x = under[0::2], under[1::2]
+    out_a = bleed_x[0::2]
+    out_b = bleed_x[1::2]
+    nets = [
+        Net("c1p", [Terminal(x, inp["D_A"]) for x in a_x] + [Terminal(m3_x[0], m3["S"]), Terminal(m3_x[2], m3["S"])],
+            width=LOW),
+        Net("c1n", [Terminal(x, inp["D_B"]) for x in b_x] + [Terminal(mirror(m3_x[0]), m4["S"]),
+                                                              Terminal(mirror(m3_x[2]), m4["S"])], width=LOW),
+        Net("vcas", [Terminal(m3_x[4], m3["G"]), Terminal(mirror(m3_x[4]), m4["G"]),
+                     Terminal(middle(mc["D"])[0], mc["D"])], reach=(x_vcas,)),
+        Net("OUTP", [Terminal(m3_x[3], m3["D"]), Terminal(m3_x[1], m3["D"])] +
+            [Terminal(x, bleed["D_A"]) for x in out_a] +
+            [Terminal(middle(rd["MINUS"])[0], rd["MINUS"]), Terminal(middle(rs["MINUS"])[0], rs["MINUS"]),
+             Terminal(landing_p[0], None, landing_p[1])], width=LOW),
+        Net("OUTN", [Terminal(mirror(m3_x[3]), m4["D"]), Terminal(mirror(m3_x[1]), m4["D"])] +
+            [Terminal(x, bleed["D_B"]) for x in out_b] +
+            [Terminal(mirror(middle(rd["MINUS"])[0]), block.port("RDN", "MINUS")),
+             Terminal(mirror(middle(rs["MINUS"])[0]), block.port("RSN", "MINUS")),
+             Terminal(landing_n[0], None, landing_n[1])], width=LOW),
+    ]
+    levels = route(block, nets, snap(row_top + 0.8))
+
+    # Core ground: a wide trunk under the input row, drops from sources and taps all along
+    y_vss = snap(block.outline("input")[1] - 1.6)
+    block.hwire("Metal4", y_vss, VSS_COLUMN - COLUMN / 2 + WIDE / 2, SPINE_COLUMN, WIDE)
+    join(block, VSS_COLUMN, y_vss, COLUMN, WIDE)
+    join(block, SPINE_COLUMN, y_vss, POWER, WIDE)
+    x_gate = snap(inp["G_A"][0] + 0.45)
+    ground_x = free_columns(inp["S"], [x_gate, mirror(x_gate)], step=0.6)
+    for index, x in enumerate(ground_x):
+        block.drop(inp["S"] if index % 2 == 0 else inp["B"], x, y_vss, layer="Metal4")
+    for x in (m3_x[1], m3_x[3]):
+        block.drop(m3["B"], x, y_vss, layer="Metal4")
+        block.drop(m4["B"], mirror(x), y_vss, layer="Metal4")
     block.drop(mc["B"], middle(mc["B"])[0], y_vss, layer="Metal4")
-    block.drop(rc["MINUS"], x_rc, y_vss, layer="Metal4")
+    block.drop(rc["MINUS"], middle(rc["MINUS"])[0], y_vss, layer="Metal4")
 
-    # Core supply: trunk over the bleeds and loads
-    rd_top = block.outline("RDP")[3]
-    y_vdd = snap(rd_top + 1.2)
-    y_cm = snap(y_vdd + 1.2)
-    block.hwire("Metal4", y_vdd, block.outline("RDP")[0], VDD_COLUMN, POWER)
-    block.cut("Via3", VDD_COLUMN, y_vdd)
-    x_rd_top = middle(block.port("RDP", "PLUS"))[0]
-    block.drop(block.port("RDP", "PLUS"), x_rd_top, y_vdd, layer="Metal4")
-    block.drop(block.port("RDN", "PLUS"), mirror(x_rd_top), y_vdd, layer="Metal4")
-    for x in (118.4, 123.9):
-        block.drop(bleed["S"], x, y_vdd, layer="Metal4")
-    for x in (119.6, 122.7):
-        block.drop(bleed["B"], x, y_vdd, layer="Metal4")
+    # Core supply over the bleed row
+    top = max(block.outline(name)[3] for name in ("bleed", "RDP", "RSP", "RBPP"))
+    y_vdd = snap(top + 1.6)
+    y_cm = snap(y_vdd + 1.8)
+    gate_column = snap(bleed["G_A"][0] + 0.45)
+    block.hwire("Metal4", y_vdd, block.outline("RDP")[0], VDD_COLUMN + COLUMN / 2 - WIDE / 2, WIDE)
+    join(block, VDD_COLUMN, y_vdd, COLUMN, WIDE)
+    block.drop(rd["PLUS"], middle(rd["PLUS"])[0], y_vdd, layer="Metal4")
+    block.drop(block.port("RDN", "PLUS"), mirror(middle(rd["PLUS"])[0]), y_vdd, layer="Metal4")
+    taken = [gate_column, mirror(gate_column)] + bleed_x
+    for index, x in enumerate(free_columns(bleed["S"], taken, step=0.6)):
+        block.drop(bleed["S"] if index % 2 == 0 else bleed["B"], x, y_vdd, layer="Metal4")
 
     # Common-mode sense ends, then down to the steering pair
-    x_rs = middle(block.port("RSP", "PLUS"))[0]
+    x_rs = middle(rs["PLUS"])[0]
     block.hwire("Metal4", y_cm, CM_COLUMN, mirror(x_rs))
-    block.drop(block.port("RSP", "PLUS"), x_rs, y_cm, layer="Metal4")
+    block.drop(rs["PLUS"], x_rs, y_cm, layer="Metal4")
     block.drop(block.port("RSN", "PLUS"), mirror(x_rs), y_cm, layer="Metal4")
 
     # Bleed gates: up to the current-reuse capacitors, across to the gate resistors
+    y_jog = snap(y_cm + 1.2)
     rbp = block.port("RBPP", "PLUS")
-    y_jog = snap(block.outline("bleed")[3] + 1.6)
     for side in ("P", "N"):
         gate = bleed["G_A"] if side == "P" else bleed["G_B"]
-        x = GATE_COLUMN if side == "P" else mirror(GATE_COLUMN)
+        x = gate_column if side == "P" else mirror(gate_column)
         plate = block.port("CPP" if side == "P" else "CPN", "PLUS")
         landing = strap(block, plate, "bottom", x, reach=5.0)
         block.drop(gate, x, landing[1], layer="Metal4")
@@ -378,18 +393,15 @@ def wire_core(block):
         block.cut("Via3", x, y_jog)
         block.drop(resistor, x_r, y_jog, layer="Metal4")
 
-    # Bleed gate bias: the other ends of the gate resistors on one trunk
-    y_vbp = snap(y_out + 1.2)
+    # Bleed gate bias: the other ends of the gate resistors on one trunk, below the core channel
+    y_vbp = snap(levels["OUTN"] + 1.2)
     x_rbp = middle(block.port("RBPP", "MINUS"))[0]
     block.hwire("Metal4", y_vbp, VBP_COLUMN, mirror(x_rbp))
     block.drop(block.port("RBPP", "MINUS"), x_rbp, y_vbp, layer="Metal4")
     block.drop(block.port("RBPN", "MINUS"), mirror(x_rbp), y_vbp, layer="Metal4")
 
-    # Input gates down to the gap above the bias
-    x_gate = snap(inp["G_A"][0] + 0.45)
-    return {"y_vcas": y_vcas, "x_vcas": x_vcas, "y_vdd": y_vdd, "y_cm": y_cm, "y_vbp": y_vbp,
-            "y_vss": y_vss, "x_gate": x_gate}
-
+    return {"y_vcas": levels["vcas"], "x_vcas": x_vcas, "y_vdd": y_vdd, "y_cm": y_cm, "y_vbp": y_vbp,
+            "y_vss": y_vss, "x_gate": x_gate, "ground_x": ground_x}
 
 
 def wire_banks(block):
@@ -505,7 +517,7 @@ def wire_banks(block):
     x_spine = SPINE_COLUMN
     cg = block.port("CG1N", "MINUS")
     y_cg = middle(cg)[1]
-    block.vwire("Metal3", x_spine, block.outline("input")[1] - 1.0, y_cg, POWER)
+    block.vwire("Metal3", x_spine, block.outline("input")[1] - 1.6 - WIDE / 2 + POWER / 2, y_cg, POWER)
     block.cut("Via3", x_spine, y_ground)
     block.via("Metal3", "Metal5", snap(cg[2] - 1.0), y_cg)
     block.hwire("Metal4", y_cg, snap(cg[2] - 1.0), x_spine)
@@ -573,8 +585,8 @@ def wire_bias(block, core):
 
     # Columns the core and the bias share
     x_vss, x_vdd = VSS_COLUMN, VDD_COLUMN
-    block.vwire("Metal3", x_vss, ROW_A + 0.5, core["y_vss"], 2.0)
-    block.vwire("Metal3", x_vdd, ROW_A + 0.5, core["y_vdd"], 2.0)
+    block.vwire("Metal3", x_vss, ROW_A + 1.5, core["y_vss"], COLUMN)
+    block.vwire("Metal3", x_vdd, ROW_A + 1.5, core["y_vdd"], COLUMN)
 
     x_ma3_s, ma3_s = side_tap(block, ma3["S"], "left", 1.0)
 
@@ -694,6 +706,6 @@ def wire_inputs(block):
         block.pin("OUTP" if side == "P" else "OUTN", "TopMetal1", (x_out, y_out, x_out + 4.0, y_out + 4.0))
 
     # Supplies on the bottom edge, on their columns
-    bottom = ROW_A + 0.5 - 1.0
-    block.pin("VSS", "Metal3", (VSS_COLUMN - 1.0, bottom, VSS_COLUMN + 1.0, bottom + 2.0))
-    block.pin("VDD", "Metal3", (VDD_COLUMN - 1.0, bottom, VDD_COLUMN + 1.0, bottom + 2.0))
+    bottom = ROW_A + 1.5 - COLUMN / 2
+    block.pin("VSS", "Metal3", (VSS_COLUMN - COLUMN / 2, bottom, VSS_COLUMN + COLUMN / 2, bottom + 2.0))
+    block.pin("VDD", "Metal3", (VDD_COLUMN - COLUMN / 2, bottom, VDD_COLUMN + COLUMN / 2, bottom + 2.0))
