@@ -15,12 +15,12 @@ from . import devices, modules
 from .draw import Block
 
 # Finger-pair patterns of the interdigitated rows (D is a dummy)
-INPUT_PATTERN = "D" + "ABBA" * 5 + "D"
-BLEED_PATTERN = "ABBA" * 2
+INPUT_PATTERN = "D" + "ABBA" * 3 + "D"
+BLEED_PATTERN = "ABBA"
 STEER_PATTERN = "DABBAD"
-SWITCH_PATTERN = "ABCEECBA"
-MIRROR_PATTERN = "D" + "ABCEE" * 2 + "FG" + "EECBA" * 2 + "D"
-MIRROR_DEVICES = "ABCEFG"  # MB3, MB4, MB5, MB6, MA4, MA5
+SWITCH_PATTERN = "ABCE"
+MIRROR_PATTERN = "DABCEEEECBAD"
+MIRROR_DEVICES = "ABCE"  # MB3, MB4, MB5, MB6
 RBS_SEGMENTS = 3
 
 PORTS = lef.NPATH_GM_PORTS
@@ -58,7 +58,7 @@ def library_entries(dev):
         mos("ROW_SWITCH", "nmos", pattern_fingers(SWITCH_PATTERN), finger_width(dev["SW"]), um(dev["SW"]["l"])),
         mos("ROW_MIRROR", "pmos", pattern_fingers(MIRROR_PATTERN), finger_width(dev["MB3"]), um(dev["MB3"]["l"])),
     ]
-    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3"):
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3", "MA4"):
         size = dev[name]
         entries.append(mos(name, size["kind"], size["fingers"], finger_width(size), um(size["l"])))
     for name, size in dev.items():
@@ -77,29 +77,28 @@ def check_rows(dev):
     check_pattern("the bleeds", [dev["M5"], dev["M5"]], BLEED_PATTERN, "AB")
     check_pattern("the steering pair", [dev["MA1"], dev["MA1"]], STEER_PATTERN, "AB")
     check_pattern("a bank", [dev["SW"]] * 4, SWITCH_PATTERN, "ABCE")
-    check_pattern("the mirror row", [dev["MB3"], dev["MB3"], dev["MB3"], dev["MB6"], dev["MA4"], dev["MA4"]],
-                  MIRROR_PATTERN, MIRROR_DEVICES)
-    widths = {finger_width(dev[name]) for name in ("MB3", "MB6", "MA4")}
-    lengths = {dev[name]["l"] for name in ("MB3", "MB6", "MA4")}
+    check_pattern("the mirror row", [dev["MB3"], dev["MB3"], dev["MB3"], dev["MB6"]], MIRROR_PATTERN, MIRROR_DEVICES)
+    widths = {finger_width(dev[name]) for name in ("MB3", "MB6")}
+    lengths = {dev[name]["l"] for name in ("MB3", "MB6")}
     if len(widths) != 1 or len(lengths) != 1:
-        raise ValueError("MB3, MB6 and MA4 share one row, so their fingers must have one width and length")
+        raise ValueError("MB3 and MB6 share one row, so their fingers must have one width and length")
 
 
 def modules_of(library, dev):
     """Every module cell with its ports."""
     cells = {}
     cells["input"] = modules.mos_group("input_pair", library["ROW_INPUT"], INPUT_PATTERN, "AB",
-                                       shared_source=True, dummy_net="S")
-    cells["cascode"] = modules.mos("cascode", library["ROW_CASCODE"])
+                                       shared_source=True, dummy_net="S", top_tap=True)
+    cells["cascode"] = modules.mos("cascode", library["ROW_CASCODE"], top_tap=True)
     cells["bleed"] = modules.mos_group("bleeds", library["ROW_BLEED"], BLEED_PATTERN, "AB",
-                                       shared_source=True, dummy_net="S")
+                                       shared_source=True, dummy_net="S", top_tap=True)
     cells["steer"] = modules.mos_group("steering_pair", library["ROW_STEER"], STEER_PATTERN, "AB",
                                        shared_source=True, dummy_net="S")
     cells["switch"] = modules.mos_group("bank_switches", library["ROW_SWITCH"], SWITCH_PATTERN, "ABCE",
                                         shared_source=True, dummy_net="S")
     cells["mirror"] = modules.mos_group("pmos_mirrors", library["ROW_MIRROR"], MIRROR_PATTERN, MIRROR_DEVICES,
                                         shared_source=True, dummy_net="S")
-    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3"):
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3", "MA4"):
         cells[name] = modules.mos(name.lower(), library[name])
     for name, size in dev.items():
         if size["kind"] == "cmim":

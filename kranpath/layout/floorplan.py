@@ -24,7 +24,7 @@ AXIS = WIDTH / 2
 
 # Rows: inputs and bias, gm core, banks, common-mode capacitors
 ROW_A = 0.0
-ROW_B = 56.0
+ROW_B = 58.0
 ROW_C = 138.0
 ROW_D = 222.0
 
@@ -38,7 +38,7 @@ RBS_SEGMENTS = 3
 
 # Columns that carry nets between the bias and the core
 VSS_COLUMN = 87.5
-VDD_COLUMN = 155.0
+VDD_COLUMN = 160.0
 VBP_COLUMN = 91.5
 CM_COLUMN = 93.3
 TOP_HALF = 0.9  # half of a TopMetal1 landing
@@ -263,10 +263,12 @@ def place_bias(block, cells):
 
     # PMOS mirrors with the bleed master and the start-up pull-up in one well
     width, height = size(cells["mirror"])
-    block.place("mirror", cells["mirror"], AXIS - width / 2, ROW_A + 33.0)
+    block.place("mirror", cells["mirror"], AXIS - width / 2, ROW_A + 29.0)
     mirror_box = block.outline("mirror")
     block.place("MS2", cells["MS2"], mirror_box[2] + 1.0, mirror_box[1])
-    block.place("MA3", cells["MA3"], mirror_box[0] - 1.0 - size(cells["MA3"])[0], mirror_box[1])
+    block.place("MA3", cells["MA3"], block.outline("MS2")[2] + 1.0, mirror_box[1])
+    block.place("MA5", cells["MA4"], block.outline("MA3")[2] + 1.0, mirror_box[1])
+    block.place("MA4", cells["MA4"], block.outline("MA5")[2] + 1.0, mirror_box[1])
 
     # NMOS row below, with room for side taps
     x = AXIS - 26.0
@@ -385,8 +387,10 @@ def wire_core(block):
         gate = bleed["G_A"] if side == "P" else bleed["G_B"]
         x = gate_column if side == "P" else mirror(gate_column)
         plate = block.port("CPP" if side == "P" else "CPN", "PLUS")
-        landing = strap(block, plate, "bottom", x, reach=5.0)
+        x_strap = snap(plate[2] - 3.0) if side == "P" else snap(plate[0] + 3.0)
+        landing = strap(block, plate, "bottom", x_strap, reach=5.0)
         block.drop(gate, x, landing[1], layer="Metal4")
+        block.hwire("Metal4", landing[1], x, x_strap)
         x_r = middle(rbp)[0] if side == "P" else mirror(middle(rbp)[0])
         resistor = rbp if side == "P" else block.port("RBPN", "PLUS")
         block.hwire("Metal4", y_jog, x_r, x)
@@ -416,9 +420,15 @@ def wire_banks(block):
     # Columns over the P bank, mirrored on the N bank
     x0 = sw["S"][0] + 0.45
     x_gate = [snap(x0 + PITCH * index) for index in range(4)]
-    x_drain = [snap(x0 + PITCH * (5 + index)) for index in range(4)]
-    x_source = snap(x0 + PITCH * 10)
-    x_body = snap(x0 + PITCH * 12)
+    x_source = snap(x0 + PITCH * 4)
+    x_body = snap(x0 + PITCH * 5)
+
+    # Drains leave sideways, towards the centre line, each rail one pitch further
+    drain_rails, drain_rails_n, x_drain = {}, {}, []
+    for k, letter in enumerate(letters):
+        x, drain_rails[letter] = side_tap(block, sw[f"D_{letter}"], "right", 0.8 + PITCH * k)
+        _, drain_rails_n[letter] = side_tap(block, sw_n[f"D_{letter}"], "left", 0.8 + PITCH * k)
+        x_drain.append(x)
 
     # LO trunks above the banks, LO pins on the top edge
     sw_top = block.outline("SWP")[3]
@@ -439,8 +449,8 @@ def wire_banks(block):
         y_node[f"bp{k}"] = snap(gap_bottom + 0.6 + PITCH * k)
         y_node[f"bn{k}"] = snap(gap_bottom + 0.6 + PITCH * (4 + k))
     for k, letter in enumerate(letters):
-        block.drop(sw[f"D_{letter}"], x_drain[k], y_node[f"bp{k}"], layer="Metal4")
-        block.drop(sw_n[f"D_{letter}"], mirror(x_drain[k]), y_node[f"bn{k}"], layer="Metal4")
+        block.drop(drain_rails[letter], x_drain[k], y_node[f"bp{k}"], layer="Metal4")
+        block.drop(drain_rails_n[letter], mirror(x_drain[k]), y_node[f"bn{k}"], layer="Metal4")
     reach = {net: [x_drain[int(net[2])] if net[1] == "p" else mirror(x_drain[int(net[2])])] for net in y_node}
 
     def node_from(net, x, y):
@@ -481,7 +491,7 @@ def wire_banks(block):
             elif outline[2] > AXIS + 20.0:
                 landing = strap(block, plate, "right", snap(plate[1] + 4.0), reach=1.66 + 1.2 * (k - 1))
             else:
-                landing = strap(block, plate, "bottom", snap(plate[0] + 6.0), reach=4.6)
+                landing = strap(block, plate, "bottom", snap(plate[2] - 3.0), reach=4.6)
             node_from(net, landing[0], landing[1])
     for first, second in (("CG0P", "CG0N"), ("CG0N", "CG1N"), ("CG1P", "CG2N"), ("CG2P", "CG3P"), ("CG3P", "CG3N")):
         a, b = block.outline(first), block.outline(second)
@@ -557,6 +567,9 @@ def wire_bias(block, core):
     nmos = {name: mos_ports(block, name) for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAS", "MAT")}
     steer = mos_ports(block, "steer")
     ms2, ma3 = mos_ports(block, "MS2"), mos_ports(block, "MA3")
+    ma4, ma5 = mos_ports(block, "MA4"), mos_ports(block, "MA5")
+    x_ma4 = [snap(ma4["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
+    x_ma5 = [snap(ma5["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
     res = {name: mos_ports(block, name) for name in
            ("RB", "RBS1", "RBS2", "RBS3", "RGP", "RGN", "RV1", "RV2")}
 
@@ -572,7 +585,10 @@ def wire_bias(block, core):
     tie(block, mirror_rails["S"], mirror_rails["B"])
     left, right = mirror_rails["D_A"][0], mirror_rails["D_A"][2]
     stack_link(block, [mirror_rails[name] for name in ("D_A", "G_A", "G_B", "G_C", "G_E")], snap(left + 0.45))
-    stack_link(block, [mirror_rails[name] for name in ("D_F", "G_F", "G_G")], snap(right - 0.45))
+    right = mirror_rails["D_A"][2]
+    tie(block, ma4["G"], ma4["D"])
+    tie(block, ma4["S"], ma4["B"])
+    tie(block, ma5["S"], ma5["B"])
 
     # Resistor chain of R_B: RB, then the rsil pieces in series
     def bar(upper_or_lower, first, second):
@@ -588,33 +604,7 @@ def wire_bias(block, core):
     block.vwire("Metal3", x_vss, ROW_A + 1.5, core["y_vss"], COLUMN)
     block.vwire("Metal3", x_vdd, ROW_A + 1.5, core["y_vdd"], COLUMN)
 
-    x_ma3_s, ma3_s = side_tap(block, ma3["S"], "left", 1.0)
-
-    # Gap between the bias and the core: nets that go up, one trunk each
-    top = block.outline("mirror")[3]
-    x_steer = [snap(steer["G_A"][0] + 0.5 + index * PITCH) for index in range(6)]
-    cin = strap_out(block, "CINP", "top", snap(block.port("CINP", "PLUS")[2] - 6.0))
-    cd = strap_out(block, "CD", "top", snap(block.port("CD", "PLUS")[0] + 4.0))
-    strap_out(block, "CINN", "top", mirror(cin[0]))
-    gap = [
-        Net("gp", [Terminal(core["x_gate"], block.port("input", "G_A")),
-                   Terminal(middle(res["RGP"]["PLUS"])[0], res["RGP"]["PLUS"]),
-                   Terminal(cin[0], None, cin[1])]),
-        Net("gn", [Terminal(mirror(core["x_gate"]), block.port("input", "G_B")),
-                   Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
-                   Terminal(mirror(cin[0]), None, cin[1])]),
-        Net("vcas", [Terminal(core["x_vcas"], None, core["y_vcas"]),
-                     Terminal(snap(mirror_rails["D_E"][0] + 6.0), mirror_rails["D_E"]),
-                     Terminal(cd[0], None, cd[1])]),
-        Net("cm", [Terminal(CM_COLUMN, None, core["y_cm"]), Terminal(x_steer[0], steer["G_A"])]),
-        Net("vbp", [Terminal(VBP_COLUMN, None, core["y_vbp"]),
-                    Terminal(snap(mirror_rails["D_G"][0] + 7.2), mirror_rails["D_G"])]),
-        Net("VDD", [Terminal(x_vdd, None, None)] + [
-            Terminal(snap(mirror_rails["S"][0] + 9.0 + 3.0 * index), mirror_rails["S"]) for index in range(4)] + [
-            Terminal(snap(ms2["S"][0] + 1.0), ms2["S"]), Terminal(x_ma3_s, ma3_s),
-            Terminal(x_steer[1], steer["D_B"])], width=POWER),
-    ]
-    route(block, gap, snap(top + 1.2))
+    x_ma3_s, ma3_s = side_tap(block, ma3["S"], "left", 0.8)
 
     # Side taps where a narrow module has more nets than room for verticals
     x_ms1_g, ms1_g = side_tap(block, nmos["MS1"]["G"], "left", 1.2)
@@ -625,28 +615,65 @@ def wire_bias(block, core):
     x_mat = middle(nmos["MAT"]["D"])[0]
     x_mb2 = middle(nmos["MB2"]["D"])[0]
 
+    # Mirror columns: up into the gap, down into the channel, clear of everything crossing them
+    x_stack = snap(left + 0.45)
+    nmos_columns = [x_ms1_g, middle(nmos["MS1"]["D"])[0], x_ms3_g, middle(nmos["MS3"]["D"])[0],
+                    snap(x_mb2 - 1.2), x_mb2, snap(x_mb2 + 1.2), middle(nmos["MB1"]["D"])[0],
+                    middle(nmos["MR1"]["D"])[0], snap(x_mas - 0.3), snap(x_mas + 0.3),
+                    snap(x_mat - 0.3), snap(x_mat + 0.3)]
+    from_core = [core["x_gate"], mirror(core["x_gate"]), core["x_vcas"], VBP_COLUMN, CM_COLUMN]
+    up = free_columns(mirror_rails["S"], from_core + [x_stack], step=0.6)[:5]
+    down = free_columns(mirror_rails["D_A"], nmos_columns + up + [x_stack], step=0.6)[:4]
+
+    # Gap between the bias and the core: nets that go up, one trunk each
+    top = block.outline("mirror")[3]
+    x_steer = [snap(steer["G_A"][0] + 0.5 + index * PITCH) for index in range(6)]
+    cin = strap_out(block, "CINP", "top", snap(block.port("CINP", "PLUS")[2] - 6.0))
+    cd = strap_out(block, "CD", "top", snap(block.port("CD", "PLUS")[0] + 4.0))
+    strap_out(block, "CINN", "top", mirror(cin[0]))
+    gap = [
+        Net("vcas", [Terminal(core["x_vcas"], None, core["y_vcas"]),
+                     Terminal(up[0], mirror_rails["D_E"]),
+                     Terminal(cd[0], None, cd[1])]),
+        Net("cm", [Terminal(CM_COLUMN, None, core["y_cm"]), Terminal(x_steer[0], steer["G_A"])]),
+        Net("vbp", [Terminal(VBP_COLUMN, None, core["y_vbp"]),
+                    Terminal(middle(ma3["G"])[0], ma3["G"])]),
+        Net("VDD", [Terminal(x_vdd, None, None)] + [
+            Terminal(x, mirror_rails["S"]) for x in up[1:5]] + [
+            Terminal(snap(ms2["S"][0] + 1.0), ms2["S"]), Terminal(x_ma3_s, ma3_s),
+            Terminal(x_steer[1], steer["D_B"]), Terminal(x_ma4[1], ma4["S"]), Terminal(x_ma5[2], ma5["S"])],
+            width=POWER),
+        Net("gp", [Terminal(core["x_gate"], block.port("input", "G_A")),
+                   Terminal(middle(res["RGP"]["PLUS"])[0], res["RGP"]["PLUS"]),
+                   Terminal(cin[0], None, cin[1])]),
+        Net("gn", [Terminal(mirror(core["x_gate"]), block.port("input", "G_B")),
+                   Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
+                   Terminal(mirror(cin[0]), None, cin[1])]),
+    ]
+    route(block, gap, snap(top + 1.2))
+
     # Between the NMOS row and the mirrors
     row_top = max(block.outline(name)[3] for name in nmos)
     mid = [
-        Net("p1", [Terminal(snap(right - 11.6), mirror_rails["D_A"]),
+        Net("p1", [Terminal(down[0], mirror_rails["D_A"]),
                    Terminal(snap(x_mb2 - 1.2), nmos["MB2"]["D"]),
                    Terminal(middle(nmos["MS1"]["D"])[0], nmos["MS1"]["D"])]),
-        Net("n1", [Terminal(snap(right - 10.4), mirror_rails["D_B"]),
+        Net("n1", [Terminal(down[1], mirror_rails["D_B"]),
                    Terminal(x_mb2, nmos["MB2"]["G"]),
                    Terminal(middle(nmos["MB1"]["D"])[0], nmos["MB1"]["D"]),
                    Terminal(snap(x_mas + 0.3), nmos["MAS"]["G"]),
                    Terminal(snap(x_mat + 0.3), nmos["MAT"]["G"])]),
-        Net("vbn", [Terminal(snap(right - 9.2), mirror_rails["D_C"]),
+        Net("vbn", [Terminal(down[2], mirror_rails["D_C"]),
                     Terminal(middle(nmos["MR1"]["D"])[0], nmos["MR1"]["D"]),
                     Terminal(x_rgp, rgp_low), Terminal(x_rgn, rgn_low)]),
-        Net("vcas", [Terminal(snap(right - 8.0), mirror_rails["D_E"]), Terminal(x_ms3_g, ms3_g)]),
+        Net("vcas", [Terminal(down[3], mirror_rails["D_E"]), Terminal(x_ms3_g, ms3_g)]),
         Net("st", [Terminal(x_ms1_g, ms1_g), Terminal(middle(nmos["MS3"]["D"])[0], nmos["MS3"]["D"]),
                    Terminal(snap(ms2["D"][0] + 2.2), ms2["D"])]),
-        Net("vbp", [Terminal(snap(right - 6.8), mirror_rails["D_G"]),
+        Net("vbp", [Terminal(x_ma5[1], ma5["D"]),
                     Terminal(snap(x_mas - 0.3), nmos["MAS"]["D"]),
                     Terminal(middle(ma3["D"])[0], ma3["D"])]),
         Net("tl", [Terminal(snap(x_mat - 0.3), nmos["MAT"]["D"]), Terminal(x_steer[2], steer["S"])]),
-        Net("da", [Terminal(snap(right - 1.6), mirror_rails["D_F"]), Terminal(x_steer[3], steer["D_A"])]),
+        Net("da", [Terminal(x_ma4[0], ma4["D"]), Terminal(x_ma5[0], ma5["G"]), Terminal(x_steer[3], steer["D_A"])]),
         Net("sb", [Terminal(middle(res["RB"]["PLUS"])[0], res["RB"]["PLUS"]),
                    Terminal(snap(x_mb2 + 1.2), nmos["MB2"]["S"])]),
         Net("vref", [Terminal(snap((res["RV1"]["MINUS"][2] + res["RV2"]["MINUS"][0]) / 2), res["RV1"]["MINUS"]

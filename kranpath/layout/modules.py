@@ -212,7 +212,7 @@ def draw_gate_tracks(cell, mos, gate_nets, order, width):
 
 
 def draw_row(cell, mos, gate_nets, diffusion_nets, gate_order, track_order, body,
-             track_width=None, gate_width=GATE_TRACK, tap=True):
+             track_width=None, gate_width=GATE_TRACK, tap=True, top_tap=False):
     """Gate tracks above the Activ, source/drain tracks over or below it, tap at the bottom.
 
     Returns the Metal2 rails of every net as {net: [box, ...]}.
@@ -283,6 +283,13 @@ def draw_row(cell, mos, gate_nets, diffusion_nets, gate_order, track_order, body
         for box in boxes:
             rect(cell, "Metal2", (min(box[0], x0), box[1], max(box[2], x1), box[3]))
 
+    # Long fingers need a second tie above the gate tracks to keep within LU.a and LU.b
+    if top_tap:
+        bottom = snap_up(gate_top + 0.60)
+        top_metal = tap_row(cell, (extent[0], bottom, extent[1], bottom + TAP_HEIGHT),
+                            "ntap" if mos.kind == "pmos" else "ptap")
+        rails[body + "_TOP"] = [top_metal]
+
     # NWell reaches half of pSD.b past the pSD, so pmos modules of one well net can abut
     if mos.kind == "pmos":
         implants = [LAYERS["NWell"], LAYERS["pSD"]]
@@ -313,7 +320,7 @@ def rail_ports(rails, names):
     return {name: (M2, largest(rails[net])) for name, net in names.items()}
 
 
-def mos(name, device, track_width=None, gate_width=GATE_TRACK, tap=True):
+def mos(name, device, track_width=None, gate_width=GATE_TRACK, tap=True, top_tap=False):
     """Single multi-finger MOS: ports G, D, S on Metal2 rails and B on the tap rail."""
     geometry = read_mos(device)
     cell = gdstk.Cell(name)
@@ -322,15 +329,17 @@ def mos(name, device, track_width=None, gate_width=GATE_TRACK, tap=True):
     gate_nets = ["G"] * fingers
     diffusion_nets = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
     rails = draw_row(cell, geometry, gate_nets, diffusion_nets, ["G"], ["D", "S"], "B",
-                     track_width, gate_width, tap)
+                     track_width, gate_width, tap, top_tap)
     names = {"G": "G", "D": "D", "S": "S"}
     if tap:
         names["B"] = "B"
+    if top_tap:
+        names["BT"] = "B_TOP"
     return cell, rail_ports(rails, names)
 
 
 def mos_group(name, device, pattern, devices="AB", shared_source=True, dummy_net="DUMMY",
-              track_width=None, gate_width=GATE_TRACK, tap=True):
+              track_width=None, gate_width=GATE_TRACK, tap=True, top_tap=False):
     """Interdigitated devices in one Activ row, placed by a finger-pair pattern.
 
     Every device gets G_x and D_x ports, the sources one S port (shared) or
@@ -356,12 +365,14 @@ def mos_group(name, device, pattern, devices="AB", shared_source=True, dummy_net
     gate_order = [f"G_{letter}" for letter in letters]
     gate_order += [net for net in dict.fromkeys(gate_nets) if net not in gate_order]
     rails = draw_row(cell, geometry, gate_nets, diffusion_nets, gate_order, order, "B",
-                     track_width, gate_width, tap)
+                     track_width, gate_width, tap, top_tap)
 
     names = {net: net for letter in letters for net in (f"G_{letter}", f"D_{letter}")}
     names.update({net: net for net in sources})
     if tap:
         names["B"] = "B"
+    if top_tap:
+        names["BT"] = "B_TOP"
     if dummy_net in rails and dummy_net not in names:
         names[dummy_net] = dummy_net
     return cell, rail_ports(rails, names)
