@@ -15,11 +15,11 @@ from . import devices, modules
 from .draw import Block
 
 # Finger-pair patterns of the interdigitated rows (D is a dummy)
-INPUT_PATTERN = "D" + "ABBA" * 3 + "D"
+INPUT_PATTERN = "D" + "ABBA" * 5 + "D"
 BLEED_PATTERN = "ABBA"
 STEER_PATTERN = "DABBAD"
 SWITCH_PATTERN = "ABCE"
-MIRROR_PATTERN = "DABCEEEECBAD"
+MIRROR_PATTERN = "DABCEECEECBAD"
 MIRROR_DEVICES = "ABCE"  # MB3, MB4, MB5, MB6
 RBS_SEGMENTS = 3
 
@@ -58,7 +58,7 @@ def library_entries(dev):
         mos("ROW_SWITCH", "nmos", pattern_fingers(SWITCH_PATTERN), finger_width(dev["SW"]), um(dev["SW"]["l"])),
         mos("ROW_MIRROR", "pmos", pattern_fingers(MIRROR_PATTERN), finger_width(dev["MB3"]), um(dev["MB3"]["l"])),
     ]
-    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3", "MA4"):
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4"):
         size = dev[name]
         entries.append(mos(name, size["kind"], size["fingers"], finger_width(size), um(size["l"])))
     for name, size in dev.items():
@@ -77,11 +77,11 @@ def check_rows(dev):
     check_pattern("the bleeds", [dev["M5"], dev["M5"]], BLEED_PATTERN, "AB")
     check_pattern("the steering pair", [dev["MA1"], dev["MA1"]], STEER_PATTERN, "AB")
     check_pattern("a bank", [dev["SW"]] * 4, SWITCH_PATTERN, "ABCE")
-    check_pattern("the mirror row", [dev["MB3"], dev["MB3"], dev["MB3"], dev["MB6"]], MIRROR_PATTERN, MIRROR_DEVICES)
-    widths = {finger_width(dev[name]) for name in ("MB3", "MB6")}
-    lengths = {dev[name]["l"] for name in ("MB3", "MB6")}
+    check_pattern("the mirror row", [dev["MB3"], dev["MB3"], dev["MB5"], dev["MB6"]], MIRROR_PATTERN, MIRROR_DEVICES)
+    widths = {finger_width(dev[name]) for name in ("MB3", "MB5", "MB6")}
+    lengths = {dev[name]["l"] for name in ("MB3", "MB5", "MB6")}
     if len(widths) != 1 or len(lengths) != 1:
-        raise ValueError("MB3 and MB6 share one row, so their fingers must have one width and length")
+        raise ValueError("MB3, MB5 and MB6 share one row, so their fingers must have one width and length")
 
 
 def modules_of(library, dev):
@@ -98,7 +98,7 @@ def modules_of(library, dev):
                                         shared_source=True, dummy_net="S")
     cells["mirror"] = modules.mos_group("pmos_mirrors", library["ROW_MIRROR"], MIRROR_PATTERN, MIRROR_DEVICES,
                                         shared_source=True, dummy_net="S")
-    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MAS", "MA3", "MA4"):
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4"):
         cells[name] = modules.mos(name.lower(), library[name])
     for name, size in dev.items():
         if size["kind"] == "cmim":

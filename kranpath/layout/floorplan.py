@@ -272,7 +272,7 @@ def place_bias(block, cells):
 
     # NMOS row below, with room for side taps
     x = AXIS - 26.0
-    for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAS", "MAT"):
+    for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAT"):
         block.place(name, cells[name], x, ROW_A + 8.0)
         x = block.outline(name)[2] + GAP + 1.0
 
@@ -283,7 +283,7 @@ def place_bias(block, cells):
     # Resistors on the left, standing side by side
     x = left
     for name, cell in (("RB", "RB"), ("RBS1", "RBS"), ("RBS2", "RBS"), ("RBS3", "RBS"),
-                       ("RGP", "RG"), ("RGN", "RG"), ("RV1", "RV1"), ("RV2", "RV2")):
+                       ("RGP", "RG"), ("RGN", "RG"), ("RV1", "RV1"), ("RV2", "RV2"), ("RAS", "RAS")):
         block.place(name, cells[cell], x, ROW_A + 4.0)
         x = block.outline(name)[2] + GAP
 
@@ -564,20 +564,20 @@ def stack_link(block, rails, x):
 def wire_bias(block, core):
     """The bias under the core: reference, start-up, mirrors, common-mode loop and resistors."""
     mirror_rails = mos_ports(block, "mirror")
-    nmos = {name: mos_ports(block, name) for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAS", "MAT")}
+    nmos = {name: mos_ports(block, name) for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAT")}
     steer = mos_ports(block, "steer")
     ms2, ma3 = mos_ports(block, "MS2"), mos_ports(block, "MA3")
     ma4, ma5 = mos_ports(block, "MA4"), mos_ports(block, "MA5")
     x_ma4 = [snap(ma4["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
     x_ma5 = [snap(ma5["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
     res = {name: mos_ports(block, name) for name in
-           ("RB", "RBS1", "RBS2", "RBS3", "RGP", "RGN", "RV1", "RV2")}
+           ("RB", "RBS1", "RBS2", "RBS3", "RGP", "RGN", "RV1", "RV2", "RAS")}
 
     # Diodes and tied gates inside the modules
     tie(block, nmos["MB1"]["G"], nmos["MB1"]["D"])
     tie(block, nmos["MR1"]["G"], nmos["MR1"]["D"])
     tie(block, ma3["G"], ma3["D"])
-    for name in ("MS1", "MS3", "MB1", "MR1", "MAS", "MAT"):
+    for name in ("MS1", "MS3", "MB1", "MR1", "MAT"):
         tie(block, nmos[name]["S"], nmos[name]["B"])
     tie(block, nmos["MB2"]["B"], nmos["MB2"]["B"])
     tie(block, ms2["S"], ms2["B"])
@@ -611,7 +611,6 @@ def wire_bias(block, core):
     x_ms3_g, ms3_g = side_tap(block, nmos["MS3"]["G"], "left", 1.2)
     x_rgp, rgp_low = side_tap(block, res["RGP"]["MINUS"], "right", 1.6)
     x_rgn, rgn_low = side_tap(block, res["RGN"]["MINUS"], "right", 1.6)
-    x_mas = middle(nmos["MAS"]["D"])[0]
     x_mat = middle(nmos["MAT"]["D"])[0]
     x_mb2 = middle(nmos["MB2"]["D"])[0]
 
@@ -619,7 +618,7 @@ def wire_bias(block, core):
     x_stack = snap(left + 0.45)
     nmos_columns = [x_ms1_g, middle(nmos["MS1"]["D"])[0], x_ms3_g, middle(nmos["MS3"]["D"])[0],
                     snap(x_mb2 - 1.2), x_mb2, snap(x_mb2 + 1.2), middle(nmos["MB1"]["D"])[0],
-                    middle(nmos["MR1"]["D"])[0], snap(x_mas - 0.3), snap(x_mas + 0.3),
+                    middle(nmos["MR1"]["D"])[0],
                     snap(x_mat - 0.3), snap(x_mat + 0.3)]
     from_core = [core["x_gate"], mirror(core["x_gate"]), core["x_vcas"], VBP_COLUMN, CM_COLUMN]
     up = free_columns(mirror_rails["S"], from_core + [x_stack], step=0.6)[:5]
@@ -661,7 +660,6 @@ def wire_bias(block, core):
         Net("n1", [Terminal(down[1], mirror_rails["D_B"]),
                    Terminal(x_mb2, nmos["MB2"]["G"]),
                    Terminal(middle(nmos["MB1"]["D"])[0], nmos["MB1"]["D"]),
-                   Terminal(snap(x_mas + 0.3), nmos["MAS"]["G"]),
                    Terminal(snap(x_mat + 0.3), nmos["MAT"]["G"])]),
         Net("vbn", [Terminal(down[2], mirror_rails["D_C"]),
                     Terminal(middle(nmos["MR1"]["D"])[0], nmos["MR1"]["D"]),
@@ -670,7 +668,7 @@ def wire_bias(block, core):
         Net("st", [Terminal(x_ms1_g, ms1_g), Terminal(middle(nmos["MS3"]["D"])[0], nmos["MS3"]["D"]),
                    Terminal(snap(ms2["D"][0] + 2.2), ms2["D"])]),
         Net("vbp", [Terminal(x_ma5[1], ma5["D"]),
-                    Terminal(snap(x_mas - 0.3), nmos["MAS"]["D"]),
+                    Terminal(middle(res["RAS"]["PLUS"])[0], res["RAS"]["PLUS"]),
                     Terminal(middle(ma3["D"])[0], ma3["D"])]),
         Net("tl", [Terminal(snap(x_mat - 0.3), nmos["MAT"]["D"]), Terminal(x_steer[2], steer["S"])]),
         Net("da", [Terminal(x_ma4[0], ma4["D"]), Terminal(x_ma5[0], ma5["G"]), Terminal(x_steer[3], steer["D_A"])]),
@@ -694,8 +692,8 @@ def wire_bias(block, core):
     block.via("Metal3", "Metal5", x_cd, middle(cd_minus)[1])
     low = [Net("VSS", [Terminal(x_vss, None, None), Terminal(x_cd, None, middle(cd_minus)[1]),
                        Terminal(x_steer[5], steer["B"]), Terminal(snap(ms2["G"][0] + 4.5), ms2["G"])] + [
-        Terminal(snap(middle(nmos[name]["B"])[0] + (0.0 if name not in ("MAS", "MAT") else 0.0)), nmos[name]["B"])
-        for name in ("MS1", "MS3", "MB1", "MR1", "MAS", "MAT")] + [
+        Terminal(middle(nmos[name]["B"])[0], nmos[name]["B"]) for name in ("MS1", "MS3", "MB1", "MR1", "MAT")] + [
+        Terminal(middle(res["RAS"]["MINUS"])[0], res["RAS"]["MINUS"])] + [
         Terminal(snap(nmos["MB2"]["B"][0] + 0.6), nmos["MB2"]["B"])], width=POWER)]
     route(block, low, snap(ROW_A + 2.5))
     return {}
