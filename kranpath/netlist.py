@@ -10,6 +10,9 @@ TEMPLATES = Path(__file__).parent / "templates"
 # Samples of the linearized record
 STEP = 10e-12
 
+# Steepness of the LO edges (tanh gain on the cosine)
+LO_EDGE = 20
+
 # Start-up bench: time simulated after the ramp, the band around the
 # operating-point current, and how long the current must stay in it
 STARTUP_HOLD = 10e-6
@@ -83,6 +86,7 @@ def twotone(rec):
         window=spice_number(bench["window_s"]),
         lookback=spice_number(bench["lookback_s"]),
         step=spice_number(bench["step_s"]),
+        edge=LO_EDGE,
     )
 
 
