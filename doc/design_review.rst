@@ -34,7 +34,7 @@ Each finding of the plan's design review has a row here, with what was done abou
      - closed
    * - L1
      - serious
-     - A current-reuse PMOS bleed carries most of the current, and a common-mode loop sets the output level at 0.66 VDD. M1 is 360 um and M3 120 um, so that every transistor keeps 50 mV above V_Dsat at 1.08 V.
+     - A current-reuse PMOS bleed carries most of the current, and a common-mode loop sets the output level at 0.66 VDD. M1 is 360 um and M3 120 um, so that every transistor keeps 50 mV above V_Dsat at 1.08 V. The bleed master's sink is a resistor (RAS), which needs no headroom of its own, and the bias diode MR1 takes its source from the ground under the input pair, so the core's ground drop does not come off V_GS(M1).
      - ``tests/test_opcheck.py`` prints each output's DC level and every transistor's margin at ss_hot and ff_hot, and fails under 50 mV. The check at every corner inside the sizing flow is not built.
      - open until the sizing flow checks it
    * - L2
@@ -64,9 +64,9 @@ Each finding of the plan's design review has a row here, with what was done abou
      - closed for the default band; the retarget is ``npath_gm_low``
    * - B4
      - serious
-     - One extracted twotone run at 1.5 GHz is timed on one thread, and CI is timed whole. Settling comes from the band file (200 ns).
+     - One extracted twotone run at 1.5 GHz is timed on one thread, and CI is timed whole. Settling comes from the band file (200 ns). The LO edges are smooth (tanh) rather than pulse corners, which cut the solver's points by about a third. The extracted run is still far over its 45 s budget (about 10 minutes), because the extracted block carries about 1,500 parasitic resistors.
      - The closing figures of each CI run. Budgets of the later benches are set when those benches exist.
-     - open
+     - open, over budget
    * - B5
      - moderate
      - Not built.

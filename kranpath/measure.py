@@ -57,7 +57,7 @@ def parse_number(text, where):
     return value
 
 
-def parse_plan(path, keys=PLAN_KEYS):
+def parse_plan(path, keys=PLAN_KEYS, optional=()):
     entries = {}
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip():
@@ -71,8 +71,10 @@ def parse_plan(path, keys=PLAN_KEYS):
         entries[name] = (number, value)
 
     plan = {}
-    for key in keys:
+    for key in tuple(keys) + tuple(optional):
         if key not in entries:
+            if key in optional:
+                continue
             raise MeasureError(f"{path}: key '{key}' missing")
         number, value = entries[key]
         plan[key] = parse_number(value, f"{path} line {number} ({key})")
@@ -116,6 +118,44 @@ def read_record(path, columns=COLUMNS):
             raise MeasureError(f"{path} line {number}: {name} sample {column[bad[0]]} is not finite")
         record[name] = column
     return record
+
+
+def resample(record, step, tstop):
+    """The record on a uniform grid of the given step from its first sample to tstop.
+
+    ngspice writes the points its step control chose. Linear interpolation onto
+    a fine grid leaves an error of a few tenths of a percent that changes from
+    window to window when the points are irregular, which the settling check
+    reads as a drift. Cubic (four-point Lagrange) interpolation leaves none
+    that matters.
+    """
+    time = record["time"]
+    if len(time) < 4:
+        raise MeasureError(f"{len(time)} samples, at least four are needed to interpolate")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        where = int(np.flatnonzero(steps <= 0)[0])
+        raise MeasureError(f"time does not increase at t = {time[where + 1]:.9g} s")
+    count = int(math.floor((tstop - time[0]) / step + TIME_SLACK)) + 1
+    grid = time[0] + np.arange(count) * step
+    if time[-1] < grid[-1] - TIME_SLACK * step:
+        raise MeasureError(f"record ends at {time[-1]:.9g} s, before tstop = {tstop:.9g} s (truncated)")
+
+    index = np.clip(np.searchsorted(time, grid, side="right") - 1, 1, len(time) - 3)
+    nodes = [time[index + shift] for shift in (-1, 0, 1, 2)]
+    weights = []
+    for k, node in enumerate(nodes):
+        weight = np.ones_like(grid)
+        for j, other in enumerate(nodes):
+            if j != k:
+                weight *= (grid - other) / (node - other)
+        weights.append(weight)
+
+    uniform = {"time": grid}
+    for name, values in record.items():
+        if name != "time":
+            uniform[name] = sum(weight * values[index + shift] for weight, shift in zip(weights, (-1, 0, 1, 2)))
+    return uniform
 
 
 def sample_step(time):
@@ -262,11 +302,13 @@ def measure(record, windows, lo_bin, bins):
 def twotone(rundir):
     plan_path = Path(rundir) / PLAN_FILE
     data_path = Path(rundir) / DATA_FILE
-    plan = parse_plan(plan_path)
+    plan = parse_plan(plan_path, optional=("step",))
     record = read_record(data_path)
 
     # Name the file behind each structural failure
     try:
+        if "step" in plan:
+            record = resample(record, plan["step"], plan["tstop"])
         windows = window_slices(record["time"], plan)
     except MeasureError as error:
         raise MeasureError(f"{data_path}: {error}") from None

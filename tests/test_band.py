@@ -24,7 +24,7 @@ def test_default_band_reads():
     assert design["band"]["blocker_offset"] == pytest.approx(80e6)
     assert design["band"]["load_cap"] == pytest.approx(50e-15)
     assert design["devices"]["M1"]["w"] == pytest.approx(360e-6)
-    assert design["devices"]["M1"]["fingers"] == 72
+    assert design["devices"]["M1"]["fingers"] == 20
 
 
 @pytest.mark.parametrize("text, value", [
@@ -47,7 +47,7 @@ def test_quantities(text, value):
     (r'^settle = .*$', '', "bench.settle: key missing"),
     (r'^gain = "2 dB"$', 'gain = "2 mA"', "margins.gain"),
     (r'^idd_max = "6 mA"$', 'idd_max = "6 mV"', "band.idd_max"),
-    (r'^fingers = 72$', 'fingers = 7.5', "device.M1.fingers"),
+    (r'^fingers = 20$', 'fingers = 7.5', "device.M1.fingers"),
     (r'^w = "360 um"$', 'w = "360 nF"', "device.M1.w"),
     (r'^w = "360 um"$', 'w = "0 um"', "device.M1.w: must be positive"),
     (r'^kind = "rppd"$', 'kind = "rvar"', "device.RD.kind: unknown device kind"),

@@ -445,3 +445,70 @@ def test_fit_not_positive(tmp_path, capsys):
     write_plan(tmp_path)
     write_record(tmp_path, synth({"tone1": 10.0, "tone2": 10.0, "tone3": 2.0, "blocker": 1.0}))
     expect_failure(tmp_path, capsys, "gain_db", "not positive")
+
+
+# Records on the solver's own time points, resampled by the post step
+
+def jittered(step, stop, seed=1):
+    """Irregular time points, between 0.5 and 1.5 steps apart, from 0 past stop."""
+    rng = np.random.default_rng(seed)
+    gaps = step * (0.5 + rng.random(int(1.2 * stop / step) + 10))
+    time = np.concatenate([[0.0], np.cumsum(gaps)])
+    return time[: np.searchsorted(time, stop) + 2]
+
+
+def synth_at(time, gains):
+    vin = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for name, gain in gains.items():
+        carrier = np.exp(1j * (2 * np.pi * (FLO + OFFSETS[name]) * time + PHASES[name]))
+        vin += VIN * carrier.real
+        vout += (gain * VIN * carrier).real
+    return {"time": time, "vout": vout, "vin": vin, "idd": -IDD * np.ones_like(time)}
+
+
+def test_resample_reproduces_a_cubic():
+    # Four-point Lagrange interpolation is exact for a cubic, on any grid
+    time = jittered(1e-9, 50e-9)
+    cubic = lambda t: 2.0 - 3e8 * t + 4e16 * t**2 - 5e24 * t**3
+    out = measure.resample({"time": time, "vout": cubic(time)}, 1e-10, 50e-9)
+    assert out["time"][1] - out["time"][0] == pytest.approx(1e-10)
+    assert out["time"][-1] == pytest.approx(50e-9)
+    assert np.allclose(out["vout"], cubic(out["time"]), rtol=1e-9, atol=1e-12)
+
+
+def test_raw_record_hand_calculation(tmp_path, capsys):
+    # Solver points about 30 per LO period, resampled to the 200 ps grid
+    write_plan(tmp_path, step=STEP)
+    write_record(tmp_path, synth_at(jittered(30e-12, TSTOP), GAINS))
+    code, out, err = run_main(tmp_path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert values["gain_db"] == pytest.approx(HAND_GAIN_DB, abs=0.01)
+    assert values["sel_db"] == pytest.approx(HAND_GAIN_DB - 20 * math.log10(1.5), abs=0.01)
+    assert values["idd_ma"] == pytest.approx(IDD * 1e3, rel=1e-9)
+
+
+def test_raw_record_without_step_fails(tmp_path, capsys):
+    write_plan(tmp_path)
+    write_record(tmp_path, synth_at(jittered(30e-12, TSTOP), GAINS))
+    expect_failure(tmp_path, capsys, "twotone.dat", "not uniform")
+
+
+def test_raw_record_time_not_increasing(tmp_path, capsys):
+    columns = synth_at(jittered(30e-12, TSTOP), GAINS)
+    columns["time"][100] = columns["time"][99]
+    write_plan(tmp_path, step=STEP)
+    write_record(tmp_path, columns)
+    expect_failure(tmp_path, capsys, "twotone.dat", "does not increase")
+
+
+def test_raw_record_truncated(tmp_path, capsys):
+    write_plan(tmp_path, step=STEP)
+    write_record(tmp_path, synth_at(jittered(30e-12, TSTOP - 5e-9), GAINS))
+    expect_failure(tmp_path, capsys, "twotone.dat", "truncated")
+
+
+def test_raw_record_too_few_samples():
+    with pytest.raises(measure.MeasureError, match="at least four"):
+        measure.resample({"time": np.array([0.0, 1e-9, 2e-9]), "vout": np.zeros(3)}, 1e-10, 2e-9)

@@ -18,10 +18,9 @@ from .draw import Block
 INPUT_PATTERN = "D" + "ABBA" * 5 + "D"
 BLEED_PATTERN = "ABBA"
 STEER_PATTERN = "DABBAD"
-SWITCH_PATTERN = "ABCE"
 MIRROR_PATTERN = "DABCEECEECBAD"
 MIRROR_DEVICES = "ABCE"  # MB3, MB4, MB5, MB6
-RBS_SEGMENTS = 3
+RBS_SEGMENTS = 2
 
 PORTS = lef.NPATH_GM_PORTS
 
@@ -55,7 +54,7 @@ def library_entries(dev):
         mos("ROW_CASCODE", "nmos", dev["M3"]["fingers"], finger_width(dev["M3"]), um(dev["M3"]["l"])),
         mos("ROW_BLEED", "pmos", pattern_fingers(BLEED_PATTERN), finger_width(dev["M5"]), um(dev["M5"]["l"])),
         mos("ROW_STEER", "nmos", pattern_fingers(STEER_PATTERN), finger_width(dev["MA1"]), um(dev["MA1"]["l"])),
-        mos("ROW_SWITCH", "nmos", pattern_fingers(SWITCH_PATTERN), finger_width(dev["SW"]), um(dev["SW"]["l"])),
+        mos("SWITCH", "nmos", dev["SW"]["fingers"], finger_width(dev["SW"]), um(dev["SW"]["l"])),
         mos("ROW_MIRROR", "pmos", pattern_fingers(MIRROR_PATTERN), finger_width(dev["MB3"]), um(dev["MB3"]["l"])),
     ]
     for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4"):
@@ -76,7 +75,6 @@ def check_rows(dev):
     check_pattern("the input pair", [dev["M1"], dev["M1"]], INPUT_PATTERN, "AB")
     check_pattern("the bleeds", [dev["M5"], dev["M5"]], BLEED_PATTERN, "AB")
     check_pattern("the steering pair", [dev["MA1"], dev["MA1"]], STEER_PATTERN, "AB")
-    check_pattern("a bank", [dev["SW"]] * 4, SWITCH_PATTERN, "ABCE")
     check_pattern("the mirror row", [dev["MB3"], dev["MB3"], dev["MB5"], dev["MB6"]], MIRROR_PATTERN, MIRROR_DEVICES)
     widths = {finger_width(dev[name]) for name in ("MB3", "MB5", "MB6")}
     lengths = {dev[name]["l"] for name in ("MB3", "MB5", "MB6")}
@@ -94,8 +92,7 @@ def modules_of(library, dev):
                                        shared_source=True, dummy_net="S", top_tap=True)
     cells["steer"] = modules.mos_group("steering_pair", library["ROW_STEER"], STEER_PATTERN, "AB",
                                        shared_source=True, dummy_net="S")
-    cells["switch"] = modules.mos_group("bank_switches", library["ROW_SWITCH"], SWITCH_PATTERN, "ABCE",
-                                        shared_source=True, dummy_net="S")
+    cells["switch"] = modules.mos("bank_switch", library["SWITCH"])
     cells["mirror"] = modules.mos_group("pmos_mirrors", library["ROW_MIRROR"], MIRROR_PATTERN, MIRROR_DEVICES,
                                         shared_source=True, dummy_net="S")
     for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4"):

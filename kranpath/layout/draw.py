@@ -85,6 +85,10 @@ class Block:
         half = size / 2
         return route.via_stack(self.cell, bottom, top, (x - half, y - half, x + half, y + half))
 
+    def stack(self, bottom, top, box):
+        """Metal on every layer from bottom to top over box, with full via arrays."""
+        return route.via_stack(self.cell, bottom, top, box)
+
     def drop(self, rail, x, y, layer="Metal3", width=WIRE):
         """From a horizontal Metal2 rail at x, a vertical wire on Metal3 to y."""
         middle = snap((rail[1] + rail[3]) / 2)

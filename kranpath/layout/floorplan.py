@@ -26,7 +26,7 @@ AXIS = WIDTH / 2
 ROW_A = 0.0
 ROW_B = 58.0
 ROW_C = 138.0
-ROW_D = 222.0
+ROW_D = 230.0
 
 POWER = 1.0  # supply trunks and verticals
 WIDE = 2.0  # core supply trunks
@@ -34,7 +34,6 @@ COLUMN = 3.0  # supply columns between the bias and the core
 CORE_CHANNEL = 5.0  # between the input row and the bleed row
 LOW = 0.40  # wires that carry the core current
 GAP = 3.0  # between small modules, room for side taps
-RBS_SEGMENTS = 3
 
 # Columns that carry nets between the bias and the core
 VSS_COLUMN = 87.5
@@ -43,6 +42,19 @@ VBP_COLUMN = 91.5
 CM_COLUMN = 93.3
 TOP_HALF = 0.9  # half of a TopMetal1 landing
 SPINE_COLUMN = 163.0
+
+# Banks: one switch module per path, each under its own TopMetal1 vertical
+RF = 3.0  # TopMetal1 verticals and the Metal5 and TopMetal1 trunks of the bank nodes
+RF_TRUNK = 4.0
+RF_PITCH = 4.70  # RF plus the TopMetal1 spacing, rounded up
+PAD_WIDTH = 3.92  # drain and source rails extended to this width for the via arrays
+BUS = 3.5  # source bus of a bank, Metal4 to TopMetal1
+BANK_X0 = AXIS - 21.2  # first vertical of the P bank
+# Paths of the P bank from the outside in; the N bank is the mirror image, with
+# phases 0 and 1 and phases 2 and 3 swapped, so that each vertical meets the
+# path capacitor on its own side
+P_PATHS = ("2", "0", "1", "3")
+N_PATHS = ("3", "1", "0", "2")
 
 
 def size(module):
@@ -174,8 +186,10 @@ def assemble(name, cells):
     core = wire_core(block)
     wire_bias(block, core)
     banks = wire_banks(block)
+    wire_paths(block, banks)
+    wire_grounded(block)
     wire_inputs(block)
-    place_rings(block, core, banks)
+    place_rings(block, core)
     block.normalize()
     return block
 
@@ -193,20 +207,30 @@ def union(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-def place_rings(block, core, banks):
-    """Guard rings around the core and around each bank, tied to the ground next to them."""
+def place_rings(block, core):
+    """Guard rings around the core and around the banks, tied to the ground next to them."""
     rail = ring(block, "ring_core", ["input", "M3", "M4", "bleed", "RDP", "RDN", "RSP", "RSN",
                                      "RBPP", "RBPN", "MC", "RC"])
     # The ground drops of the input row cross the ring's rail, so a cut there ties it
     for x in core["ground_x"][::4]:
         block.cut("Via2", x, middle(rail)[1])
-    for side, instances in (("P", ["SWP", "RXP"]), ("N", ["SWN", "RXN"])):
-        rail = ring(block, f"ring_bank_{side.lower()}", instances)
-        x = snap(rail[0] + 2.2) if side == "P" else snap(rail[2] - 2.2)
-        y = middle(rail)[1]
-        block.cut("Via2", x, y)
-        block.vwire("Metal3", x, y, banks["y_ground"])
-        block.cut("Via3", x, banks["y_ground"])
+
+    rail = ring(block, "ring_banks", switch_names("P") + switch_names("N") + ["RXP", "RXN"])
+    for side in "PN":
+        rx = block.port(f"RX{side}", "MINUS")
+        body = block.port(f"S{P_PATHS[0] if side == 'P' else N_PATHS[0]}{side}", "B")
+        block.box("Metal2", (rx[0], rail[1], rx[2], body[3]))
+
+    # Tie to the spine from the right side of the ring, clear of the source bus
+    outline = block.outline("ring_banks")
+    y = snap(middle(block.port("RXN", "MINUS"))[1] + 5.0)
+    side = (snap(outline[2] - 0.95), snap(y - 1.0), snap(outline[2] - 0.05), snap(y + 1.0))
+    block.box("Metal1", side)
+    block.stack("Metal1", "Metal3", side)
+    x = middle(side)[0]
+    block.cut("Via3", x, y)
+    block.hwire("Metal4", y, x, SPINE_COLUMN, POWER)
+    block.cut("Via3", SPINE_COLUMN, y)
 
 
 # Placement
@@ -226,7 +250,7 @@ def place_capacitors(block, cells):
     pitch_x, pitch_y = width + 4.8, height + 2.4
     x0 = AXIS - 1.5 * width - 4.8
     slots = [(0, 0), (0, 1), (0, 2), (1, 2), (2, 2), (2, 1), (2, 0), (1, 0)]
-    names = ["CG0P", "CG1P", "CG2P", "CG3P", "CG3N", "CG2N", "CG1N", "CG0N"]
+    names = ["CG0P", "CG0N", "CG2P", "CG2N", "CG3N", "CG1P", "CG1N", "CG3P"]
     for name, (column, row) in zip(names, slots):
         block.place(name, cells["CG"], x0 + column * pitch_x, ROW_D + 0.5 + row * pitch_y)
 
@@ -282,19 +306,21 @@ def place_bias(block, cells):
 
     # Resistors on the left, standing side by side
     x = left
-    for name, cell in (("RB", "RB"), ("RBS1", "RBS"), ("RBS2", "RBS"), ("RBS3", "RBS"),
+    for name, cell in (("RB", "RB"), ("RBS1", "RBS"), ("RBS2", "RBS"),
                        ("RGP", "RG"), ("RGN", "RG"), ("RV1", "RV1"), ("RV2", "RV2"), ("RAS", "RAS")):
         block.place(name, cells[cell], x, ROW_A + 4.0)
         x = block.outline(name)[2] + GAP
 
 
 def place_banks(block, cells):
-    width, _ = size(cells["switch"])
-    cp_top = block.outline("CPP")[3]
-    place_pair(block, "SWP", "SWN", cells["switch"], AXIS - 6.0 - width, cp_top + 8.0)
-    sw = block.outline("SWP")
+    """One switch per path in a row over the current-reuse capacitors, with R_X at the outer end."""
+    bottom = snap(block.outline("CPP")[3] + 2.8)
+    for index, (p_path, n_path) in enumerate(zip(P_PATHS, N_PATHS)):
+        x = snap(BANK_X0 + RF_PITCH * index - PAD_WIDTH / 2)
+        place_pair(block, f"S{p_path}P", f"S{n_path}N", cells["switch"], x, bottom)
     width, _ = size(cells["RX"])
-    place_pair(block, "RXP", "RXN", cells["RX"], sw[0] - 4.0 - width, sw[1])
+    first = block.outline(f"S{P_PATHS[0]}P")
+    place_pair(block, "RXP", "RXN", cells["RX"], first[0] - 2.5 - width, bottom)
 
 
 def wire_core(block):
@@ -312,10 +338,14 @@ def wire_core(block):
     block.box("Metal2", reach)
     link(block, reach, rc["PLUS"], middle(rc["PLUS"])[0])
 
-    # Coupling capacitor plates reach the output trunks from the side channels
-    y_plate = snap(row_top - 2.0)
-    landing_p = strap(block, block.port("CCP", "PLUS"), "right", y_plate)
-    landing_n = strap(block, block.port("CCN", "PLUS"), "left", y_plate)
+    # Outputs on the bottom plates of the coupling capacitors, whose tabs face the
+    # side channels; the top plates go to the banks, where plate capacitance costs most
+    tab = block.port("CCP", "MINUS")
+    x_out = snap(tab[2] + 4.8)
+    y_tab = middle(tab)[1]
+    for flip_box, flip in ((lambda box: box, lambda value: value), (mirror_box, mirror)):
+        block.stack("Metal4", "Metal5", flip_box((snap(tab[2] - 4.0), tab[1], tab[2], tab[3])))
+        block.hwire("Metal4", y_tab, flip(snap(tab[2] - 3.0)), flip(x_out), 1.0)
 
     # Channel between the input row and the bleed row
     x_vcas = snap(block.outline("M3")[0] - 1.5)
@@ -337,14 +367,16 @@ def wire_core(block):
         Net("OUTP", [Terminal(m3_x[3], m3["D"]), Terminal(m3_x[1], m3["D"])] +
             [Terminal(x, bleed["D_A"]) for x in out_a] +
             [Terminal(middle(rd["MINUS"])[0], rd["MINUS"]), Terminal(middle(rs["MINUS"])[0], rs["MINUS"]),
-             Terminal(landing_p[0], None, landing_p[1])], width=LOW),
+             Terminal(x_out, None, y_tab)], width=LOW),
         Net("OUTN", [Terminal(mirror(m3_x[3]), m4["D"]), Terminal(mirror(m3_x[1]), m4["D"])] +
             [Terminal(x, bleed["D_B"]) for x in out_b] +
             [Terminal(mirror(middle(rd["MINUS"])[0]), block.port("RDN", "MINUS")),
              Terminal(mirror(middle(rs["MINUS"])[0]), block.port("RSN", "MINUS")),
-             Terminal(landing_n[0], None, landing_n[1])], width=LOW),
+             Terminal(mirror(x_out), None, y_tab)], width=LOW),
     ]
     levels = route(block, nets, snap(row_top + 0.8))
+    for net, x in (("OUTP", x_out), ("OUTN", mirror(x_out))):
+        block.vwire("Metal3", x, levels[net], y_tab, 1.0)
 
     # Core ground: a wide trunk under the input row, drops from sources and taps all along
     y_vss = snap(block.outline("input")[1] - 1.6)
@@ -408,140 +440,257 @@ def wire_core(block):
             "y_vss": y_vss, "x_gate": x_gate, "ground_x": ground_x}
 
 
+def mirror_box(box):
+    return (mirror(box[2]), box[1], mirror(box[0]), box[3])
+
+
+def switch_names(side):
+    return [f"S{path}{side}" for path in (P_PATHS if side == "P" else N_PATHS)]
+
+
 def wire_banks(block):
-    """Switches, LO lines, bank nodes to the path capacitors, and the coupling capacitor tabs."""
-    sw = mos_ports(block, "SWP")
-    sw_n = mos_ports(block, "SWN")
-    rx = mos_ports(block, "RXP")
-    rx_n = mos_ports(block, "RXN")
+    """Switches to their bus, their LO lines and their verticals; returns the levels the paths use."""
     top = max(block.outline(name)[3] for name in block.outlines)
-    letters = "ABCE"
+    module_top = max(block.outline(name)[3] for name in switch_names("P"))
+    y_bus = snap(block.port("CPP", "PLUS")[3] + 1.7)
+    bus = (y_bus, snap(y_bus + BUS))
+    levels = {}
 
-    # Columns over the P bank, mirrored on the N bank
-    x0 = sw["S"][0] + 0.45
-    x_gate = [snap(x0 + PITCH * index) for index in range(4)]
-    x_source = snap(x0 + PITCH * 4)
-    x_body = snap(x0 + PITCH * 5)
-
-    # Drains leave sideways, towards the centre line, each rail one pitch further
-    drain_rails, drain_rails_n, x_drain = {}, {}, []
-    for k, letter in enumerate(letters):
-        x, drain_rails[letter] = side_tap(block, sw[f"D_{letter}"], "right", 0.8 + PITCH * k)
-        _, drain_rails_n[letter] = side_tap(block, sw_n[f"D_{letter}"], "left", 0.8 + PITCH * k)
-        x_drain.append(x)
-
-    # LO trunks above the banks, LO pins on the top edge
-    sw_top = block.outline("SWP")[3]
-    y_lo = [snap(sw_top + 1.5 + PITCH * index) for index in range(4)]
-    x_pin = [snap(AXIS - 2.7 + 1.8 * index) for index in range(4)]
-    for k, letter in enumerate(letters):
-        block.hwire("Metal4", y_lo[k], x_gate[k], mirror(x_gate[k]))
-        block.drop(sw[f"G_{letter}"], x_gate[k], y_lo[k], layer="Metal4")
-        block.drop(sw_n[f"G_{letter}"], mirror(x_gate[k]), y_lo[k], layer="Metal4")
-        block.vwire("Metal3", x_pin[k], y_lo[k], top - 0.2)
-        block.cut("Via3", x_pin[k], y_lo[k])
-        block.pin(f"LO{k}", "Metal3", (x_pin[k] - 0.15, top - 1.2, x_pin[k] + 0.15, top))
-
-    # Bank nodes: one trunk per node in the gap under the upper capacitors
-    gap_bottom = block.outline("CF2")[3]
-    y_node = {}
-    for k in range(4):
-        y_node[f"bp{k}"] = snap(gap_bottom + 0.6 + PITCH * k)
-        y_node[f"bn{k}"] = snap(gap_bottom + 0.6 + PITCH * (4 + k))
-    for k, letter in enumerate(letters):
-        block.drop(drain_rails[letter], x_drain[k], y_node[f"bp{k}"], layer="Metal4")
-        block.drop(drain_rails_n[letter], mirror(x_drain[k]), y_node[f"bn{k}"], layer="Metal4")
-    reach = {net: [x_drain[int(net[2])] if net[1] == "p" else mirror(x_drain[int(net[2])])] for net in y_node}
-
-    def node_from(net, x, y):
-        """A landing at (x, y) joined to the trunk of its bank node."""
-        up_to(block, x, y, y_node[net])
-        reach[net].append(x)
-
-    # Path capacitors: top plates into the side channels, tabs straight down or up
-    for k, name, side in ((2, "CF2", "P"), (0, "CF0", "P"), (3, "CF3", "N"), (1, "CF1", "N")):
-        plate, minus = block.port(name, "PLUS"), block.port(name, "MINUS")
-        top_net = f"b{'p' if side == 'P' else 'n'}{k}"
-        bottom_net = f"b{'n' if side == 'P' else 'p'}{k}"
-        upper_row = name in ("CF0", "CF1")
-        y_strap = snap(plate[1] + 6.0) if upper_row else snap(plate[3] - 6.0)
-        length = 3.8 if upper_row else 2.6
-        if side == "P":
-            landing = strap(block, plate, "right", y_strap, reach=length)
-            x_tab = snap(minus[2] - 2.0 - (1.0 if upper_row else 0.0))
-        else:
-            landing = strap(block, plate, "left", y_strap, reach=length)
-            x_tab = snap(minus[0] + 2.0 + (1.0 if upper_row else 0.0))
-        node_from(top_net, landing[0], landing[1])
-        x, y = tab(block, minus, x_tab)
-        node_from(bottom_net, x, y)
-
-    # Grounded parts: top plates to the trunks, bottom plates joined on Metal5
-    for k in range(4):
-        for side in "PN":
-            name = f"CG{k}{side}"
-            plate = block.port(name, "PLUS")
-            outline = block.outline(name)
-            net = f"b{'p' if side == 'P' else 'n'}{k}"
-            if outline[1] < gap_bottom + 10.0:
-                x = snap(plate[0] + 3.0) if outline[0] < AXIS else snap(plate[2] - 3.0)
-                landing = strap(block, plate, "bottom", x, reach=4.6)
-            elif outline[0] < AXIS - 20.0:
-                landing = strap(block, plate, "left", snap(plate[1] + 4.0), reach=1.66 + 1.2 * (k - 1))
-            elif outline[2] > AXIS + 20.0:
-                landing = strap(block, plate, "right", snap(plate[1] + 4.0), reach=1.66 + 1.2 * (k - 1))
+    for side in "PN":
+        flip_box = (lambda box: box) if side == "P" else mirror_box
+        names = switch_names(side)
+        for name in names:
+            ports = mos_ports(block, name)
+            drain, source = ports["D"], ports["S"]
+            # Rails widened on Metal2 towards the neighbour, so that the arrays get room
+            if side == "P":
+                d_pad = (drain[0], drain[1], drain[0] + PAD_WIDTH, drain[3])
+                s_pad = (source[0], source[1], source[0] + PAD_WIDTH, source[3])
             else:
-                landing = strap(block, plate, "bottom", snap(plate[2] - 3.0), reach=4.6)
-            node_from(net, landing[0], landing[1])
-    for first, second in (("CG0P", "CG0N"), ("CG0N", "CG1N"), ("CG1P", "CG2N"), ("CG2P", "CG3P"), ("CG3P", "CG3N")):
+                d_pad = (drain[2] - PAD_WIDTH, drain[1], drain[2], drain[3])
+                s_pad = (source[2] - PAD_WIDTH, source[1], source[2], source[3])
+            block.box("Metal2", d_pad)
+            block.box("Metal2", s_pad)
+            block.stack("Metal2", "Metal5", d_pad)
+            x_v = snap((d_pad[0] + d_pad[2]) / 2)
+            block.stack("Metal5", "TopMetal1", (x_v - RF / 2, d_pad[1], x_v + RF / 2, d_pad[1] + 6.0))
+            levels[name] = x_v
+
+            # Source down over the tap to the bus
+            block.stack("Metal2", "Metal3", s_pad)
+            block.box("Metal3", (s_pad[0], bus[0], s_pad[2], s_pad[3]))
+            block.stack("Metal3", "Metal4", (s_pad[0], bus[0], s_pad[2], bus[1]))
+
+        # R_X: top end to the bus, bottom end to the body ties
+        rx = mos_ports(block, f"RX{side}")
+        x_rx = middle(rx["PLUS"])[0]
+        block.drop(rx["PLUS"], x_rx, snap(bus[1] - 0.5), layer="Metal4")
+        bodies = [block.port(name, "B") for name in names]
+        left = min([rx["MINUS"][0]] + [box[0] for box in bodies])
+        right = max([rx["MINUS"][2]] + [box[2] for box in bodies])
+        block.box("Metal2", (left, min(box[1] for box in bodies), right, max(box[3] for box in bodies)))
+
+        # Source bus from R_X to the last switch, Metal4 to TopMetal1
+        pads = [block.port(name, "S") for name in names]
+        if side == "P":
+            span = (snap(x_rx - 1.0), max(box[0] for box in pads) + PAD_WIDTH)
+        else:
+            span = (min(box[2] for box in pads) - PAD_WIDTH, snap(x_rx + 1.0))
+        block.stack("Metal4", "TopMetal1", (span[0], bus[0], span[1], bus[1]))
+        levels[f"bus_{side}"] = span
+
+    # LO trunks over the switches, pins on the top edge; LO0 and LO2 left of the centre line
+    y_lo = [snap(module_top + 1.2 + PITCH * index) for index in range(4)]
+    x_pin = {"2": AXIS - 2.7, "0": AXIS - 0.9, "1": AXIS + 0.9, "3": AXIS + 2.7}
+    for k in range(4):
+        p_gate, n_gate = block.port(f"S{k}P", "G"), block.port(f"S{k}N", "G")
+        x_p, x_n = middle(p_gate)[0], middle(n_gate)[0]
+        block.hwire("Metal4", y_lo[k], x_p, x_n)
+        block.drop(p_gate, x_p, y_lo[k], layer="Metal4")
+        block.drop(n_gate, x_n, y_lo[k], layer="Metal4")
+        x = snap(x_pin[str(k)])
+        block.vwire("Metal3", x, y_lo[k], top - 0.2)
+        block.cut("Via3", x, y_lo[k])
+        block.pin(f"LO{k}", "Metal3", (x - 0.15, top - 1.2, x + 0.15, top))
+    levels["bus"] = bus
+    return levels
+
+
+def wire_paths(block, banks):
+    """Bank nodes to the path capacitors, and the coupling capacitors to the bank buses.
+
+    The nodes on a capacitor's TopMetal1 plate run on TopMetal1 trunks, those on
+    its Metal5 tab on Metal5 trunks, in the gap between the two capacitor rows.
+    Each trunk ends over its switch, where a TopMetal1 vertical comes down.
+    """
+    cf2 = block.port("CF2", "PLUS")
+    gap_bottom = block.outline("CF2")[3]
+    cf0_plate = block.port("CF0", "PLUS")
+    tab2 = block.port("CF2", "MINUS")
+    tab0 = block.port("CF0", "MINUS")
+    tm1_space = 1.64  # TM1.b
+
+    # Trunk levels, bottom up: Metal5 (M) and TopMetal1 (T)
+    m1 = (tab2[1], snap(tab2[1] + RF_TRUNK))
+    t1 = (snap(cf2[3] + tm1_space), snap(cf2[3] + tm1_space + RF_TRUNK))
+    m2 = (snap(m1[1] + 0.6), snap(m1[1] + 0.6 + RF_TRUNK))
+    t2 = (snap(t1[1] + tm1_space + 0.01), snap(t1[1] + tm1_space + 0.01 + RF_TRUNK))
+    m3 = (snap(m2[1] + 0.6), snap(m2[1] + 0.6 + RF_TRUNK))
+    m4 = (snap(m3[1] + 0.6), snap(m3[1] + 0.6 + RF_TRUNK))
+    if m4[1] + 0.6 > tab0[1] or t2[1] + tm1_space > cf0_plate[1]:
+        raise ValueError(f"the bank node trunks need the capacitor rows further apart (gap from {gap_bottom})")
+
+    x_v = {name: banks[name] for name in banks if name.startswith("S")}
+    channel = snap(block.outline("CF2")[2])  # inner edge of the left capacitor column
+    strap_x0 = snap(cf2[2] - 12.0)
+
+    def vertical(name, y_top):
+        x = x_v[name]
+        drain = block.port(name, "D")
+        block.box("TopMetal1", (x - RF / 2, drain[1], x + RF / 2, y_top))
+
+    def landing(name, level):
+        x = x_v[name]
+        block.stack("Metal5", "TopMetal1", (x - RF / 2, level[0], x + RF / 2, level[1]))
+        vertical(name, level[1])
+
+    # TopMetal1 plates: the lower capacitor on t1, the upper one on t2
+    for side in "PN":
+        flip_box = (lambda box: box) if side == "P" else mirror_box
+        low, high = ("S2P", "S0P") if side == "P" else ("S3N", "S1N")
+        block.box("TopMetal1", flip_box((strap_x0, cf2[3] - 2.0, cf2[2], t1[1])))
+        block.box("TopMetal1", flip_box((strap_x0, t1[0], x_v["S2P"] + RF / 2, t1[1])))
+        vertical(low, t1[1])
+        block.box("TopMetal1", flip_box((strap_x0, t2[0], cf0_plate[2], cf0_plate[1] + 2.0)))
+        block.box("TopMetal1", flip_box((strap_x0, t2[0], x_v["S0P"] + RF / 2, t2[1])))
+        vertical(high, t2[1])
+
+    # Metal5 tabs: the left tabs belong to the N bank, the right tabs to the P bank
+    left_lower, left_upper = "S2N", "S0N"
+    right_lower, right_upper = "S3P", "S1P"
+    # m1: lower left tab straight across
+    block.box("Metal5", (snap(channel - 3.0), m1[0], x_v[left_lower] + RF / 2, m1[1]))
+    landing(left_lower, m1)
+    # m2: lower right tab, up in the right channel
+    jog = mirror_box((snap(channel - 3.0), tab2[1], snap(channel + 4.0), m2[1]))
+    block.box("Metal5", jog)
+    block.box("Metal5", (x_v[right_lower] - RF / 2, m2[0], jog[2], m2[1]))
+    landing(right_lower, m2)
+    # m3: upper left tab, down in the left channel
+    block.box("Metal5", (snap(channel - 3.0), m3[0], snap(channel + 4.0), tab0[3]))
+    block.box("Metal5", (snap(channel - 3.0), m3[0], x_v[left_upper] + RF / 2, m3[1]))
+    landing(left_upper, m3)
+    # m4: upper right tab, down in the right channel
+    jog = mirror_box((snap(channel - 3.0), m4[0], snap(channel + 4.0), tab0[3]))
+    block.box("Metal5", jog)
+    block.box("Metal5", (x_v[right_upper] - RF / 2, m4[0], jog[2], m4[1]))
+    landing(right_upper, m4)
+
+    # Coupling capacitors: tab up to TopMetal1, up the channel, across to the bus
+    bus = banks["bus"]
+    for side in "PN":
+        flip_box = (lambda box: box) if side == "P" else mirror_box
+        plate = block.port("CCP", "PLUS")
+        corner = (snap(plate[2] - 8.0), snap(plate[3] - 8.0))
+        column = (snap(channel + tm1_space + 0.2), corner[1], snap(channel + tm1_space + 0.2 + 6.0), bus[1])
+        block.box("TopMetal1", flip_box((corner[0], corner[1], column[2], plate[3])))
+        block.box("TopMetal1", flip_box(column))
+        block.box("TopMetal1", flip_box((column[0], bus[0], banks["bus_P"][0] + 1.0, bus[1])))
+    return {"m": (m1, m2, m3, m4), "t": (t1, t2)}
+
+
+def wire_grounded(block):
+    """Grounded path capacitors: top plates to their bank nodes, bottom plates to the spine.
+
+    The nodes of the upper path capacitors reach their grounded parts straight
+    across the channels. Those of the lower ones come up on thin Metal4 and
+    Metal3 under the upper capacitors, since a grounded part carries only a
+    small share of the path current.
+    """
+    channel = snap(block.outline("CF2")[2])
+    cf0 = block.port("CF0", "PLUS")
+    cf2 = block.port("CF2", "PLUS")
+    tab2 = block.port("CF2", "MINUS")
+    x_land = snap(channel + 5.0)
+
+    def plate_middle(name):
+        return middle(block.port(name, "PLUS"))[1]
+
+    def strap_to(name, side, x, y):
+        """TopMetal1 from a grounded capacitor's plate edge to a landing at (x, y)."""
+        plate = block.port(name, "PLUS")
+        if side == "left":
+            block.box("TopMetal1", (x - 0.9, y - 1.0, plate[0] + 2.0, y + 1.0))
+        else:
+            block.box("TopMetal1", (plate[2] - 2.0, y - 1.0, x + 0.9, y + 1.0))
+
+    for side in "PN":
+        flip_box = (lambda box: box) if side == "P" else mirror_box
+        flip = (lambda value: value) if side == "P" else mirror
+        upper_plate, upper_tab, lower_plate = ("CG0P", "CG0N", "CG2P") if side == "P" else ("CG1N", "CG1P", "CG3N")
+        reference = "CG0P" if side == "P" else "CG1N"
+
+        # Upper plate node straight across on TopMetal1
+        y = plate_middle(upper_plate)
+        left_edge = block.port("CG0P", "PLUS")[0]
+        block.box("TopMetal1", flip_box((cf0[2] - 2.0, y - 1.5, left_edge + 2.0, y + 1.5)))
+
+        # Upper tab node: a landing in the channel, Metal5 down to the tab's trunk
+        y = snap(plate_middle("CG0N") - 3.0)
+        strap_to(upper_tab, "left" if side == "P" else "right", flip(x_land), y)
+        block.stack("Metal5", "TopMetal1", flip_box((x_land - 0.9, y - 0.9, x_land + 0.9, y + 0.9)))
+        block.box("Metal5", flip_box((snap(channel + 2.0), snap(block.port("CF0", "MINUS")[1]), x_land + 0.9, y + 0.9)))
+
+        # Lower plate node: from the TopMetal1 strap of its trunk, up under the upper capacitor
+        y = snap(plate_middle("CG2P") - 3.0)
+        x = snap(cf2[2] - 11.0)
+        y0 = snap(tab2[3] + 1.2)
+        block.stack("Metal4", "TopMetal1", flip_box((x - 0.9, y0 - 0.9, x + 0.9, y0 + 0.9)))
+        block.vwire("Metal4", flip(x), y0, y)
+        block.hwire("Metal4", y, flip(x), flip(x_land))
+        block.stack("Metal4", "TopMetal1", flip_box((x_land - 0.9, y - 0.9, x_land + 0.9, y + 0.9)))
+        strap_to(lower_plate, "left" if side == "P" else "right", flip(x_land), y)
+
+    # Lower tab nodes: from the far ends of the lower tabs to the middle column
+    for side, name, plate_side in (("P", "CG2N", "left"), ("N", "CG3P", "right")):
+        flip_box = (lambda box: box) if side == "P" else mirror_box
+        flip = (lambda value: value) if side == "P" else mirror
+        x = snap(tab2[0] + 1.4)
+        y_tab = middle(tab2)[1]
+        block.stack("Metal4", "Metal5", flip_box((x - 0.9, tab2[1] + 0.2, x + 0.9, tab2[3] - 0.2)))
+        plate = block.port(name, "PLUS")
+        outline = block.outline(name)
+        if side == "P":
+            y = snap(plate_middle(name) + 3.0)
+            x_gap = snap(outline[0] - 2.4)
+            block.vwire("Metal4", flip(x), y_tab, y)
+            block.hwire("Metal4", y, flip(x), x_gap)
+            block.stack("Metal4", "TopMetal1", (x_gap - 0.9, y - 0.9, x_gap + 0.9, y + 0.9))
+        else:
+            # Metal3 across, under the thin Metal4 of the other nodes
+            y = snap(plate_middle(name) + 3.0)
+            x_gap = snap(outline[2] + 2.4)
+            block.vwire("Metal4", flip(x), y_tab, y)
+            block.cut("Via3", flip(x), y)
+            block.hwire("Metal3", y, x_gap, flip(x))
+            block.stack("Metal3", "TopMetal1", (x_gap - 0.9, y - 0.9, x_gap + 0.9, y + 0.9))
+        strap_to(name, plate_side, x_gap, y)
+
+    # Bottom plates joined on Metal5 along the rows and the outer columns, then the spine
+    for first, second in (("CG0P", "CG3P"), ("CG3P", "CG1N"), ("CG2P", "CG2N"), ("CG2N", "CG3N")):
         a, b = block.outline(first), block.outline(second)
         left_box, right_box = (a, b) if a[0] < b[0] else (b, a)
         block.box("Metal5", (left_box[2] - 1.0, left_box[1], right_box[0] + 1.0, left_box[1] + 2.5))
-    for first, second in (("CG0P", "CG1P"), ("CG1P", "CG2P"), ("CG1N", "CG2N"), ("CG2N", "CG3N")):
+    for first, second in (("CG0P", "CG0N"), ("CG0N", "CG2P"), ("CG1N", "CG1P"), ("CG1P", "CG3N")):
         a, b = block.outline(first), block.outline(second)
-        block.box("Metal5", (a[0], a[3] - 1.0, a[0] + 2.5, b[1] + 1.0))
-
-    for net, xs in reach.items():
-        block.hwire("Metal4", y_node[net], min(xs), max(xs))
-
-    # Coupling capacitor tabs to the bank inputs, with the bank bias resistors
-    y_x = snap(block.outline("SWP")[1] - 1.5)
-    for side in "PN":
-        ports, resistor = (sw, rx) if side == "P" else (sw_n, rx_n)
-        flip = (lambda value: value) if side == "P" else mirror
-        minus = block.port("CCP" if side == "P" else "CCN", "MINUS")
-        x_channel = flip(78.4)
-        x_tab = snap(minus[2] - 2.0) if side == "P" else snap(minus[0] + 2.0)
-        landing = tab(block, minus, x_tab)
-        block.hwire("Metal4", landing[1], landing[0], x_channel)
-        block.cut("Via3", x_channel, landing[1])
-        block.vwire("Metal3", x_channel, landing[1], y_x)
-        block.cut("Via3", x_channel, y_x)
-        block.hwire("Metal4", y_x, x_channel, flip(x_source))
-        block.drop(ports["S"], flip(x_source), y_x, layer="Metal4")
-        x_rx, rx_top = side_tap(block, resistor["PLUS"], "right" if side == "P" else "left", 1.2)
-        block.drop(rx_top, x_rx, y_x, layer="Metal4")
-
-    # Ground of the banks: a trunk under them and a spine in the right channel from the core
-    y_ground = snap(y_x - 1.2)
-    x_spine = SPINE_COLUMN
+        x0 = a[0] if a[0] > AXIS else a[2] - 2.5
+        block.box("Metal5", (x0, a[3] - 1.0, x0 + 2.5, b[1] + 1.0))
     cg = block.port("CG1N", "MINUS")
     y_cg = middle(cg)[1]
-    block.vwire("Metal3", x_spine, block.outline("input")[1] - 1.6 - WIDE / 2 + POWER / 2, y_cg, POWER)
-    block.cut("Via3", x_spine, y_ground)
+    block.vwire("Metal3", SPINE_COLUMN, block.outline("input")[1] - 1.6 - WIDE / 2 + POWER / 2, y_cg, POWER)
     block.via("Metal3", "Metal5", snap(cg[2] - 1.0), y_cg)
-    block.hwire("Metal4", y_cg, snap(cg[2] - 1.0), x_spine)
-    block.cut("Via3", x_spine, y_cg)
-    rx_low = []
-    for side in "PN":
-        ports, resistor = (sw, rx) if side == "P" else (sw_n, rx_n)
-        flip = (lambda value: value) if side == "P" else mirror
-        block.drop(ports["B"], flip(x_body), y_ground, layer="Metal4")
-        x_rx, rx_bottom = side_tap(block, resistor["MINUS"], "left" if side == "P" else "right", 1.2)
-        block.drop(rx_bottom, x_rx, y_ground, layer="Metal4")
-        rx_low.append(x_rx)
-    block.hwire("Metal4", y_ground, min(rx_low), x_spine, POWER)
-    return {"x_body": x_body, "y_ground": y_ground, "x_spine": x_spine}
+    block.hwire("Metal4", y_cg, snap(cg[2] - 1.0), SPINE_COLUMN)
+    block.cut("Via3", SPINE_COLUMN, y_cg)
 
 
 def mos_ports(block, name):
@@ -571,13 +720,13 @@ def wire_bias(block, core):
     x_ma4 = [snap(ma4["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
     x_ma5 = [snap(ma5["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
     res = {name: mos_ports(block, name) for name in
-           ("RB", "RBS1", "RBS2", "RBS3", "RGP", "RGN", "RV1", "RV2", "RAS")}
+           ("RB", "RBS1", "RBS2", "RGP", "RGN", "RV1", "RV2", "RAS")}
 
     # Diodes and tied gates inside the modules
     tie(block, nmos["MB1"]["G"], nmos["MB1"]["D"])
     tie(block, nmos["MR1"]["G"], nmos["MR1"]["D"])
     tie(block, ma3["G"], ma3["D"])
-    for name in ("MS1", "MS3", "MB1", "MR1", "MAT"):
+    for name in ("MS1", "MS3", "MB1", "MAT"):
         tie(block, nmos[name]["S"], nmos[name]["B"])
     tie(block, nmos["MB2"]["B"], nmos["MB2"]["B"])
     tie(block, ms2["S"], ms2["B"])
@@ -596,7 +745,6 @@ def wire_bias(block, core):
         block.box("Metal2", (a[0], a[1], b[2], a[3]))
     bar("MINUS", "RB", "RBS1")
     bar("PLUS", "RBS1", "RBS2")
-    bar("MINUS", "RBS2", "RBS3")
     bar("MINUS", "RV1", "RV2")
 
     # Columns the core and the bias share
@@ -612,16 +760,27 @@ def wire_bias(block, core):
     x_rgp, rgp_low = side_tap(block, res["RGP"]["MINUS"], "right", 1.6)
     x_rgn, rgn_low = side_tap(block, res["RGN"]["MINUS"], "right", 1.6)
     x_mat = middle(nmos["MAT"]["D"])[0]
+
+    # R_B sets the reference, so its top end gets two drops and a wide trunk
+    x_rb, rb_plus = side_tap(block, res["RB"]["PLUS"], "right", 1.2)
+
+    # The input bias diode takes its source from the core ground under the input
+    # pair, because the core current drops several millivolts on the way down to
+    # the bias row and M1 would lose that much of V_GS
+    mr1_s = nmos["MR1"]["S"]
+    x_target = max(x for x in core["ground_x"] if x <= mr1_s[0] - 0.6)
+    x_kelvin, mr1_source = side_tap(block, mr1_s, "left", snap(mr1_s[0] + 0.25 - x_target))
+    block.drop(mr1_source, x_kelvin, core["y_vss"], layer="Metal4")
     x_mb2 = middle(nmos["MB2"]["D"])[0]
 
     # Mirror columns: up into the gap, down into the channel, clear of everything crossing them
     x_stack = snap(left + 0.45)
     nmos_columns = [x_ms1_g, middle(nmos["MS1"]["D"])[0], x_ms3_g, middle(nmos["MS3"]["D"])[0],
-                    snap(x_mb2 - 1.2), x_mb2, snap(x_mb2 + 1.2), middle(nmos["MB1"]["D"])[0],
-                    middle(nmos["MR1"]["D"])[0],
+                    snap(x_mb2 - 1.2), x_mb2, snap(x_mb2 + 0.6), snap(x_mb2 + 1.2), middle(nmos["MB1"]["D"])[0],
+                    middle(nmos["MR1"]["D"])[0], x_kelvin,
                     snap(x_mat - 0.3), snap(x_mat + 0.3)]
     from_core = [core["x_gate"], mirror(core["x_gate"]), core["x_vcas"], VBP_COLUMN, CM_COLUMN]
-    up = free_columns(mirror_rails["S"], from_core + [x_stack], step=0.6)[:5]
+    up = free_columns(mirror_rails["S"], from_core + [x_stack, x_kelvin], step=0.6)[:5]
     down = free_columns(mirror_rails["D_A"], nmos_columns + up + [x_stack], step=0.6)[:4]
 
     # Gap between the bias and the core: nets that go up, one trunk each
@@ -672,16 +831,16 @@ def wire_bias(block, core):
                     Terminal(middle(ma3["D"])[0], ma3["D"])]),
         Net("tl", [Terminal(snap(x_mat - 0.3), nmos["MAT"]["D"]), Terminal(x_steer[2], steer["S"])]),
         Net("da", [Terminal(x_ma4[0], ma4["D"]), Terminal(x_ma5[0], ma5["G"]), Terminal(x_steer[3], steer["D_A"])]),
-        Net("sb", [Terminal(middle(res["RB"]["PLUS"])[0], res["RB"]["PLUS"]),
-                   Terminal(snap(x_mb2 + 1.2), nmos["MB2"]["S"])]),
+        Net("sb", [Terminal(middle(res["RB"]["PLUS"])[0], res["RB"]["PLUS"]), Terminal(x_rb, rb_plus),
+                   Terminal(snap(x_mb2 + 0.6), nmos["MB2"]["S"]), Terminal(snap(x_mb2 + 1.2), nmos["MB2"]["S"])],
+            width=POWER),
         Net("vref", [Terminal(snap((res["RV1"]["MINUS"][2] + res["RV2"]["MINUS"][0]) / 2), res["RV1"]["MINUS"]
                               and (res["RV1"]["MINUS"][0], res["RV1"]["MINUS"][1], res["RV2"]["MINUS"][2],
                                    res["RV1"]["MINUS"][3])),
                      Terminal(x_steer[4], steer["G_B"])]),
         Net("VDD", [Terminal(middle(res["RV1"]["PLUS"])[0], res["RV1"]["PLUS"]), Terminal(x_vdd, None, None)],
             width=POWER),
-        Net("VSS", [Terminal(middle(res["RBS3"]["PLUS"])[0], res["RBS3"]["PLUS"]),
-                    Terminal(middle(res["RV2"]["PLUS"])[0], res["RV2"]["PLUS"]),
+        Net("VSS", [Terminal(middle(res["RV2"]["PLUS"])[0], res["RV2"]["PLUS"]),
                     Terminal(x_vss, None, None)], width=POWER),
     ]
     route(block, mid, snap(row_top + 1.4))
@@ -693,7 +852,8 @@ def wire_bias(block, core):
     low = [Net("VSS", [Terminal(x_vss, None, None), Terminal(x_cd, None, middle(cd_minus)[1]),
                        Terminal(x_steer[5], steer["B"]), Terminal(snap(ms2["G"][0] + 4.5), ms2["G"])] + [
         Terminal(middle(nmos[name]["B"])[0], nmos[name]["B"]) for name in ("MS1", "MS3", "MB1", "MR1", "MAT")] + [
-        Terminal(middle(res["RAS"]["MINUS"])[0], res["RAS"]["MINUS"])] + [
+        Terminal(middle(res["RAS"]["MINUS"])[0], res["RAS"]["MINUS"]),
+        Terminal(middle(res["RBS2"]["MINUS"])[0], res["RBS2"]["MINUS"])] + [
         Terminal(snap(nmos["MB2"]["B"][0] + 0.6), nmos["MB2"]["B"])], width=POWER)]
     route(block, low, snap(ROW_A + 2.5))
     return {}
@@ -725,10 +885,9 @@ def wire_inputs(block):
         name = "INP" if side == "P" else "INN"
         x_pin = snap(cin[0] + 4.0) if side == "P" else snap(cin[2] - 8.0)
         block.pin(name, "Metal5", (x_pin, cin[1] + 0.2, x_pin + 4.0, cin[3] - 0.2))
-        plate = block.port("CCP" if side == "P" else "CCN", "PLUS")
-        x_out = snap(plate[0] + 10.0) if side == "P" else snap(plate[2] - 14.0)
-        y_out = snap(plate[1] + 30.0)
-        block.pin("OUTP" if side == "P" else "OUTN", "TopMetal1", (x_out, y_out, x_out + 4.0, y_out + 4.0))
+        tab = block.port("CCP" if side == "P" else "CCN", "MINUS")
+        x_out = snap(tab[0] + 10.0) if side == "P" else snap(tab[2] - 14.0)
+        block.pin("OUTP" if side == "P" else "OUTN", "Metal5", (x_out, tab[1] + 0.2, x_out + 4.0, tab[3] - 0.2))
 
     # Supplies on the bottom edge, on their columns
     bottom = ROW_A + 1.5 - COLUMN / 2

@@ -23,7 +23,7 @@ Both create `.venv` and install the pinned Python packages into it on first use.
 | Magic, netgen | called by `signoff` |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (models, PCells, rule decks) |
 
-Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. All four are served by the package index and none was replaced.
+Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. All four are served by the package index and none was replaced. The gm/ID lookup (pygmid or our own) is chosen with the tables, which do not exist yet.
 
 ## How a band is built
 
@@ -39,11 +39,15 @@ Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. Al
 | `doc/` | design notes and the review table |
 | `tests/` | pytest tests, `cases/` for inputs the project writes |
 
+## Layout
+
+The floorplan, the wiring of the bank paths on the thick metals and the pins are described in `doc/layout.md`. The starting sizes and how they were reached are in `doc/starting_point.md`, and the review findings with what covers them in `doc/design_review.rst`.
+
 ## Benches
 
 | Bench | Figures | Method |
 |---|---|---|
-| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
+| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, solver steps of at most T/24 and 20 ps, the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
 | startup | `start_us` | VDD ramped from 0 V with every node discharged, fast and slow, the time until the supply current stays within 10% of its operating point |
 
 The twotone post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one 200 ns earlier.

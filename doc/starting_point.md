@@ -14,9 +14,15 @@ A larger R_D with most of the current bled makes the output common mode sensitiv
 
 ## Headroom at 1.08 V
 
-At ss_hot every device of the stack and the cascode-bias source has to keep 50 mV above V_Dsat. The sum of V_Dsat(M1), V_GS(M3) and V_Dsat of the PMOS that feeds the cascode bias left almost nothing at 1.08 V with M3 at 100 um. M1 went to 360 um (V_Dsat 0.15 V and more transconductance) and M3 to 120 um (lower V_GS), which gives at least 60 mV everywhere. M1 is biased from a diode replica (MR1, 1/40 of M1), and the cascode gate from a diode replica of M3 over an rppd resistor.
+At ss_hot every device of the stack and the cascode-bias source has to keep 50 mV above V_Dsat. The sum of V_Dsat(M1), V_GS(M3) and V_Dsat of the PMOS that feeds the cascode bias left almost nothing at 1.08 V with M3 at 100 um. M1 went to 360 um (V_Dsat 0.15 V and more transconductance) and M3 to 120 um (lower V_GS). M1 is biased from a diode replica (MR1, one 18 um finger against the twenty of M1), and the cascode gate from a diode replica of M3 (MC, one 20 um finger) over an rppd resistor (RC).
+
+The replicas must have the finger width of the device they copy. The threshold of sg13_lv_nmos in the kit's PSP model moves by about 45 mV between 5 um and 30 um fingers, and when the layout went from 5 um to 18 um fingers in the input pair, a 5 um replica set the pair current 25% high. The same happened in the bias rows, so every mirror there now has the finger width of its master.
+
+The bleed master MA3 first had an NMOS sink under its gate. At ss_hot that NMOS had only 20 mV left, so it was replaced by an rhigh resistor (RAS), which needs no headroom of its own. MB5 is a separate PMOS that feeds the NMOS bias diode (vbn), so that MB4 only carries the reference.
 
 The reference current of a constant-gm cell with an rppd R_B moved -19% at ss_cold and +22% at ss_hot. R_B is now split between rppd and rsil, whose temperature coefficients (+170 and +3100 ppm/K) pull the drift in; the reference then stays within 15% of tt at every corner.
+
+With these changes `python3 -m kranpath.opcheck designs/npath_gm.toml` shows at least 80 mV above V_Dsat for every transistor at every corner, apart from the start-up devices and the bank switches.
 
 ## Schematic figures of the starting point
 
