@@ -64,7 +64,7 @@ Each finding of the plan's design review has a row here, with what was done abou
      - closed for the default band; the retarget is ``npath_gm_low``
    * - B4
      - serious
-     - One extracted twotone run at 1.5 GHz is timed on one thread, and CI is timed whole. Settling comes from the band file (200 ns). The LO edges are smooth (tanh) rather than pulse corners, which cut the solver's points by about a third. The extracted run is still far over its 45 s budget (about 10 minutes), because the extracted block carries about 1,500 parasitic resistors.
+     - One extracted twotone run at 1.5 GHz is timed on one thread, and CI is timed whole. Settling comes from the band file (200 ns). The LO edges are smooth (tanh) rather than pulse corners, which cut the solver's points by about a third. The extracted run at tt and 1.5 GHz took 731 s on one thread (seven runs in parallel on eight cores), 16 times its 45 s budget: about 43,000 steps of 20 ps over 800 ns, on a netlist of 134 transistor fingers, 1,481 resistors and 946 capacitors. The whole sign-off run took 2,715 s on seven cores.
      - The closing figures of each CI run. Budgets of the later benches are set when those benches exist.
      - open, over budget
    * - B5
@@ -89,7 +89,7 @@ Each finding of the plan's design review has a row here, with what was done abou
      - open
    * - R4
      - moderate
-     - The transient starts from the operating point without uic. The post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window 200 ns earlier.
+     - The transient starts from the operating point without uic. The post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window 200 ns earlier. The solver's step is limited to T/24 and 20 ps: with longer steps a run could fail the settling check on the solver's own drift (30 ps at ff_cold, 0.7 GHz) or read up to 0.5 dB low (60 ps), see the comment in ``kranpath/templates/twotone.sp.j2``.
      - ``tests/test_measure.py`` (``test_settle_limit_amplitudes``, ``test_settle_limit_record``, ``test_unsettled_record``) and every twotone run of ``signoff run``.
      - closed
    * - R5

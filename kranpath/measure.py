@@ -108,7 +108,7 @@ def read_record(path, columns=COLUMNS):
         raise MeasureError(f"{path}: fewer than two samples")
     table = np.array(rows)
 
-    # Keep the columns we use, all finite
+    # Keep the columns the post step uses, all finite
     record = {}
     for name in ("time",) + tuple(columns):
         column = table[:, names.index(name)]

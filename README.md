@@ -23,7 +23,7 @@ Both create `.venv` and install the pinned Python packages into it on first use.
 | Magic, netgen | called by `signoff` |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (models, PCells, rule decks) |
 
-Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. All four are served by the package index and none was replaced. The gm/ID lookup (pygmid or our own) is chosen with the tables, which do not exist yet.
+Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. All four are served by the package index and none was replaced. The gm/ID lookup (pygmid or a lookup of our own) is chosen with the tables, which do not exist yet.
 
 ## How a band is built
 

@@ -8,7 +8,7 @@ The plan's point was 1.5 mA per side with 60% of it bled, R_D near 750 ohm, C_B 
 
 The path capacitors now float between the same-phase nodes of the two banks (second review of the plan, case 2). A floating 7.8 pF cap acts as 15.6 pF per side for a differential signal, so the same plate area gives four times the grounded capacitance, and selectivity is limited by the switch resistance and C_C instead of the leftover tank. A small grounded part (0.6 pF per node) keeps some common-mode filtering.
 
-The gain at 1.5 GHz fell short. With the plain bleed the first schematic run gave 13.0 dB at tt, because the output node carries about 160 fF (bench load, cascode drain, bleed drain) against roughly 1.6 mS of load conductance. We made the bleed a current-reuse device: its gate is AC-coupled to the same input as M1 (C_P) and DC-biased through R_BP. Its transconductance adds to that of M1 at no extra current, which gave +3.2 dB, and a larger R_D (1.5 kohm) gave another +0.9 dB.
+The gain at 1.5 GHz fell short. With the plain bleed the first schematic run gave 13.0 dB at tt, because the output node carries about 160 fF (bench load, cascode drain, bleed drain) against roughly 1.6 mS of load conductance. The bleed became a current-reuse device: its gate is AC-coupled to the same input as M1 (C_P) and DC-biased through R_BP. Its transconductance adds to that of M1 at no extra current, which gave +3.2 dB, and a larger R_D (1.5 kohm) gave another +0.9 dB.
 
 A larger R_D with most of the current bled makes the output common mode sensitive to any error between the NMOS and PMOS currents. Across the corners it moved by 130 mV open loop, which pushed M1 into triode at ss_hot. The bleed master is therefore driven by a small common-mode loop: two 30 kohm rhigh resistors sense the output common mode, an NMOS pair compares it with 0.66 VDD from an rhigh divider, and the pair steers the current of the bleed master MA3. When the outputs sit low the full steering current goes to MA3, so the loop has no stable low state.
 
@@ -26,17 +26,43 @@ With these changes `python3 -m kranpath.opcheck designs/npath_gm.toml` shows at 
 
 ## Schematic figures of the starting point
 
-From `signoff sim signoff/npath_gm.toml twotone --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at flo=0.7e9,1.5e9 --samples 0`:
+Batch ngspice runs of the twotone deck as built (steps of at most T/24 and 20 ps) on the schematic netlist, one run per corner and band point with the corner's model sections, temperature and VDD, run one after another on one core:
 
-| Corner | gain_db 0.7 GHz | gain_db 1.5 GHz | sel_db 0.7 GHz | sel_db 1.5 GHz | idd_ma |
-|---|---|---|---|---|---|
-| tt | 19.76 | 17.36 | 15.15 | 14.57 | 3.59 |
-| ss_hot | 19.20 | 16.99 | 13.19 | 12.58 | 4.04 |
-| ss_cold | 19.84 | 17.30 | 14.57 | 13.87 | 2.99 |
-| ff_cold | 20.20 | 17.79 | 16.22 | 15.73 | 3.34 |
-| ff_hot | 19.06 | 16.80 | 14.67 | 13.81 | 3.59 |
+| Corner | gain_db 0.7 GHz | gain_db 1.1 GHz | gain_db 1.5 GHz | sel_db 0.7 GHz | sel_db 1.1 GHz | sel_db 1.5 GHz | idd_ma |
+|---|---|---|---|---|---|---|---|
+| tt | 19.52 | 18.23 | 17.02 | 15.08 | 14.95 | 14.35 | 3.57 |
+| ss_hot | 19.17 | 18.00 | 16.86 | 13.39 | 13.20 | 12.63 | 3.98 |
+| ss_cold | 19.64 | 18.32 | 17.08 | 14.52 | 14.38 | 13.73 | 3.02 |
+| ff_cold | 20.15 | 18.98 | 17.67 | 16.26 | 16.36 | 15.70 | 3.33 |
+| ff_hot | 19.16 | 17.89 | 16.63 | 15.00 | 14.62 | 13.87 | 3.52 |
 
-Selectivity at ss_hot and 1.5 GHz has only 0.6 dB of margin before extraction. The figures after extraction are in the sign-off report.
+Before extraction every row holds, with 0.6 dB of selectivity margin at ss_hot and 1.5 GHz and 1.6 dB of gain margin at ff_hot and 1.5 GHz. Each run took 48 to 86 s.
+
+## After extraction
+
+From `signoff run signoff/npath_gm.toml` on the extracted netlist (parasitics "rc"), run on 7 cores on 2026-12-22, 2715 s in all (`build/signoff/npath_gm/report.json`, `spec/values.csv`):
+
+| Corner | gain_db 0.7 GHz | gain_db 1.1 GHz | gain_db 1.5 GHz | sel_db 0.7 GHz | sel_db 1.1 GHz | sel_db 1.5 GHz | idd_ma |
+|---|---|---|---|---|---|---|---|
+| tt | 16.31 | 13.95 | 11.87 | 13.70 | 12.75 | 11.69 | 3.14 |
+| ss_hot | 16.29 | 13.96 | 11.84 | 12.49 | 11.44 | 10.25 | 3.44 |
+| ss_cold | 16.35 | 13.98 | 11.83 | 13.21 | 12.24 | 11.08 | 2.60 |
+| ff_cold | 16.86 | 14.33 | 12.29 | 14.61 | 13.56 | 12.59 | 2.95 |
+| ff_hot | 16.17 | 13.67 | 11.45 | 13.63 | 12.31 | 11.01 | 3.11 |
+
+Eight mismatch samples at tt and 1.5 GHz gave gain_db 11.27 to 12.07 and sel_db 11.67 to 11.83. The bounding box is 74,271 um2, the start-up time at most 0.66 us (ff_cold, 10 ns ramp), and the gain spread at one band point at most 0.83 dB.
+
+The gain rows hold at 0.7 GHz and miss at 1.1 and 1.5 GHz, and selectivity misses at 1.5 GHz and at ss_hot, 1.1 GHz. Extraction takes 3.2 dB of gain at 0.7 GHz and 5.2 dB at 1.5 GHz (tt), and 1.4 to 2.7 dB of selectivity. What is known of the loss:
+
+- The bias current is 12% low (3.14 mA against 3.57 mA at tt; M1 1.33 mA against 1.57 mA in the extracted operating point). The constant-gm reference runs 59 uA instead of 66 uA, because the resistor heads and the wiring of the sb net add resistance in series with R_B (the sb wiring alone extracts to 44 ohm). This part of the loss does not depend on f_LO.
+- The output node and the bank side of C_C carry about 50 fF each of plate and wiring capacitance that the schematic lacks. In schematic runs at ss_hot and 1.1 GHz, 50 fF added on OUTP or on the bank side cost 0.6 dB of gain and 0.55 dB of selectivity each. This part grows with f_LO.
+- Each bank node has 4 to 6 ohm of wiring between switch and path capacitor, most of it inside the switch. In schematic runs 5 ohm per segment cost 0.45 dB of selectivity at ss_hot and 1.5 GHz.
+
+The loss has not been split by cause beyond these runs. Re-centring the point (R_B against its extracted value, R_D and the bleed against the output capacitance) is the work of the sizing flow.
+
+## Solver step
+
+At tt and 0.7 GHz the extracted block gave 16.29 and 13.69 dB with steps of 30 ps and 16.35 and 13.75 dB with 15 ps, against 16.31 and 13.70 dB with the 20 ps of the sign-off run. The schematic study behind the step limit is in the comment of `kranpath/templates/twotone.sp.j2`.
 
 ## Grounded against floating path capacitors
 
