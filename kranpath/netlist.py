@@ -7,7 +7,7 @@ import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
 
-# Samples of the linearized record
+# Grid the post step resamples the twotone record onto
 STEP = 10e-12
 
 # Steepness of the LO edges (tanh gain on the cosine)

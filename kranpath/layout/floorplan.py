@@ -457,7 +457,6 @@ def wire_banks(block):
     levels = {}
 
     for side in "PN":
-        flip_box = (lambda box: box) if side == "P" else mirror_box
         names = switch_names(side)
         for name in names:
             ports = mos_ports(block, name)
@@ -565,26 +564,21 @@ def wire_paths(block, banks):
         block.box("TopMetal1", flip_box((strap_x0, t2[0], x_v["S0P"] + RF / 2, t2[1])))
         vertical(high, t2[1])
 
-    # Metal5 tabs: the left tabs belong to the N bank, the right tabs to the P bank
-    left_lower, left_upper = "S2N", "S0N"
-    right_lower, right_upper = "S3P", "S1P"
-    # m1: lower left tab straight across
-    block.box("Metal5", (snap(channel - 3.0), m1[0], x_v[left_lower] + RF / 2, m1[1]))
-    landing(left_lower, m1)
-    # m2: lower right tab, up in the right channel
-    jog = mirror_box((snap(channel - 3.0), tab2[1], snap(channel + 4.0), m2[1]))
-    block.box("Metal5", jog)
-    block.box("Metal5", (x_v[right_lower] - RF / 2, m2[0], jog[2], m2[1]))
-    landing(right_lower, m2)
-    # m3: upper left tab, down in the left channel
-    block.box("Metal5", (snap(channel - 3.0), m3[0], snap(channel + 4.0), tab0[3]))
-    block.box("Metal5", (snap(channel - 3.0), m3[0], x_v[left_upper] + RF / 2, m3[1]))
-    landing(left_upper, m3)
-    # m4: upper right tab, down in the right channel
-    jog = mirror_box((snap(channel - 3.0), m4[0], snap(channel + 4.0), tab0[3]))
-    block.box("Metal5", jog)
-    block.box("Metal5", (x_v[right_upper] - RF / 2, m4[0], jog[2], m4[1]))
-    landing(right_upper, m4)
+    def tab_trunk(name, level, jog=None):
+        """A Metal5 trunk from the tab's channel (left, or right for the P bank) to the switch."""
+        flip_box = mirror_box if name.endswith("P") else (lambda box: box)
+        if jog:
+            block.box("Metal5", flip_box((snap(channel - 3.0), jog[0], snap(channel + 4.0), jog[1])))
+        x_near = x_v[name] + RF / 2 if name.endswith("N") else mirror(x_v[name] - RF / 2)
+        block.box("Metal5", flip_box((snap(channel - 3.0), level[0], x_near, level[1])))
+        landing(name, level)
+
+    # Metal5 tabs: the left tabs belong to the N bank, the right tabs to the P bank.
+    # The lower left tab meets m1 straight across; the others jog in their channel.
+    tab_trunk("S2N", m1)
+    tab_trunk("S3P", m2, jog=(tab2[1], m2[1]))
+    tab_trunk("S0N", m3, jog=(m3[0], tab0[3]))
+    tab_trunk("S1P", m4, jog=(m4[0], tab0[3]))
 
     # Coupling capacitors: tab up to TopMetal1, up the channel, across to the bus
     bus = banks["bus"]
@@ -596,7 +590,6 @@ def wire_paths(block, banks):
         block.box("TopMetal1", flip_box((corner[0], corner[1], column[2], plate[3])))
         block.box("TopMetal1", flip_box(column))
         block.box("TopMetal1", flip_box((column[0], bus[0], banks["bus_P"][0] + 1.0, bus[1])))
-    return {"m": (m1, m2, m3, m4), "t": (t1, t2)}
 
 
 def wire_grounded(block):
@@ -628,7 +621,6 @@ def wire_grounded(block):
         flip_box = (lambda box: box) if side == "P" else mirror_box
         flip = (lambda value: value) if side == "P" else mirror
         upper_plate, upper_tab, lower_plate = ("CG0P", "CG0N", "CG2P") if side == "P" else ("CG1N", "CG1P", "CG3N")
-        reference = "CG0P" if side == "P" else "CG1N"
 
         # Upper plate node straight across on TopMetal1
         y = plate_middle(upper_plate)
@@ -658,19 +650,16 @@ def wire_grounded(block):
         x = snap(tab2[0] + 1.4)
         y_tab = middle(tab2)[1]
         block.stack("Metal4", "Metal5", flip_box((x - 0.9, tab2[1] + 0.2, x + 0.9, tab2[3] - 0.2)))
-        plate = block.port(name, "PLUS")
         outline = block.outline(name)
+        y = snap(plate_middle(name) + 3.0)
+        block.vwire("Metal4", flip(x), y_tab, y)
         if side == "P":
-            y = snap(plate_middle(name) + 3.0)
             x_gap = snap(outline[0] - 2.4)
-            block.vwire("Metal4", flip(x), y_tab, y)
             block.hwire("Metal4", y, flip(x), x_gap)
             block.stack("Metal4", "TopMetal1", (x_gap - 0.9, y - 0.9, x_gap + 0.9, y + 0.9))
         else:
             # Metal3 across, under the thin Metal4 of the other nodes
-            y = snap(plate_middle(name) + 3.0)
             x_gap = snap(outline[2] + 2.4)
-            block.vwire("Metal4", flip(x), y_tab, y)
             block.cut("Via3", flip(x), y)
             block.hwire("Metal3", y, x_gap, flip(x))
             block.stack("Metal3", "TopMetal1", (x_gap - 0.9, y - 0.9, x_gap + 0.9, y + 0.9))
@@ -732,9 +721,8 @@ def wire_bias(block, core):
     tie(block, ms2["S"], ms2["B"])
     tie(block, ma3["S"], ma3["B"])
     tie(block, mirror_rails["S"], mirror_rails["B"])
-    left, right = mirror_rails["D_A"][0], mirror_rails["D_A"][2]
+    left = mirror_rails["D_A"][0]
     stack_link(block, [mirror_rails[name] for name in ("D_A", "G_A", "G_B", "G_C", "G_E")], snap(left + 0.45))
-    right = mirror_rails["D_A"][2]
     tie(block, ma4["G"], ma4["D"])
     tie(block, ma4["S"], ma4["B"])
     tie(block, ma5["S"], ma5["B"])
