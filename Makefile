@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all kit setup build signoff test lef pending clean
+.PHONY: all kit setup build signoff test accuracy lef pending clean
 
 all: build signoff
 
@@ -30,6 +30,12 @@ signoff: kit setup
 
 test: kit setup
 	$(VENV)/bin/python -m pytest -q
+
+# Twotone bench against a quarter of its step cap on the extracted block,
+# outside CI: six runs of 4 to 13 CPU minutes, one core each
+accuracy: kit setup build
+	signoff run signoff/$(BAND).toml --only pex
+	$(VENV)/bin/python -m kranpath.accuracy designs/$(BAND).toml build/signoff/$(BAND)/netlists/$(BAND).spice build/accuracy
 
 # Refresh the committed LEF from the last build
 lef:

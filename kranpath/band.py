@@ -12,6 +12,9 @@ FLO_HIGHEST = 5e9
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 
+# How a kind is named in a message
+WORDS = {"ratio_db": "ratio in dB", "bank_tau": "count of bank time constants, such as '2 tau'"}
+
 # Unit words and what they measure
 UNITS = {
     "Hz": "frequency",
@@ -21,9 +24,10 @@ UNITS = {
     "m": "length",
     "dB": "ratio_db",
     "%": "percent",
+    "tau": "bank_tau",
 }
 
-QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)(Hz|F|A|s|m|dB|%)\s*$")
+QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)(Hz|F|A|s|m|dB|%|tau)\s*$")
 
 BAND_KEYS = {
     "cell": "text",
@@ -35,7 +39,8 @@ BAND_KEYS = {
     "idd_design": "current",
 }
 MARGIN_KEYS = {"gain": "ratio_db", "sel": "ratio_db", "idd": "percent", "area": "percent"}
-BENCH_KEYS = {"settle": "time", "window": "time", "lookback": "time", "tone_offsets": "frequency_list"}
+# settle and lookback count the bank's envelope time constant of the record
+BENCH_KEYS = {"settle": "bank_tau", "window": "time", "lookback": "bank_tau", "tone_offsets": "frequency_list"}
 
 # Each device kind and the sizes it takes
 DEVICE_KINDS = {
@@ -106,11 +111,11 @@ def parse_quantity(text, kind, key):
     if not match:
         raise BandError(f"{key}: cannot read {text!r} as a number with a unit")
     number, prefix, unit = match.groups()
-    if unit in ("dB", "%") and prefix:
+    if unit in ("dB", "%", "tau") and prefix:
         raise BandError(f"{key}: {text!r} takes no prefix on {unit}")
     found = UNITS[unit]
     if found != kind:
-        raise BandError(f"{key}: {text!r} is a {found}, expected a {kind.replace('_db', ' in dB')}")
+        raise BandError(f"{key}: {text!r} is a {WORDS.get(found, found)}, expected a {WORDS.get(kind, kind)}")
     value = float(number) * PREFIXES[prefix]
     if not math.isfinite(value):
         raise BandError(f"{key}: {text!r} is not finite")

@@ -1,6 +1,7 @@
 """Sizing record, schematic and bench decks rendered from a band file."""
 
 import json
+import math
 from pathlib import Path
 
 import jinja2
@@ -10,8 +11,15 @@ TEMPLATES = Path(__file__).parent / "templates"
 # Grid the post step resamples the twotone record onto
 STEP = 10e-12
 
-# Steepness of the LO edges (tanh gain on the cosine)
-LO_EDGE = 20
+# Twotone solver set-up: step cap and options (the deck's comment gives
+# the measurements that chose them)
+TMAX = "10p"
+OPTIONS = "klu"
+
+# LO: 10 to 90% edge as a fraction of the period, and the level (fraction
+# of VDD) that a phase has fallen to when the next starts to rise
+LO_EDGE = 1 / 40
+LO_GAP_LEVEL = 0.25
 
 # Start-up bench: time simulated after the ramp, the band around the
 # operating-point current, and how long the current must stay in it
@@ -23,6 +31,29 @@ STARTUP_SETTLED = 2e-6
 # can itself be the dead state. Both must lie above this fraction of the
 # designed supply current.
 STARTUP_FLOOR = 0.5
+
+
+# Bank envelope: N R_D C_path, the architecture's "about 4 R_D C_B", from the
+# typical sheet values of the kit (rsh_rppd of res_typ in cornerRES.lib,
+# cap_carea of cap_typ in cornerCAP.lib). It bounds the real time constant
+# from above, since the stage's output resistance shunts R_D.
+PATHS = 4
+RPPD_SHEET = 260.0        # ohm per square
+CMIM_DENSITY = 1.5e-3     # F/m2, 1.5 fF/um2
+
+
+def bank_tau(devices):
+    """The bank's envelope time constant bound in s: N R_D (2 C_F + C_G) per side."""
+    rd, cf, cg = devices["RD"], devices["CF"], devices["CG"]
+    resistance = RPPD_SHEET * rd["l"] / rd["w"]
+    # differential: the floating C_F is 2 C_F to the virtual ground of each side
+    capacitance = CMIM_DENSITY * (2 * cf["w"] * cf["l"] + cg["w"] * cg["l"])
+    return PATHS * resistance * capacitance
+
+
+def whole_ns(value):
+    """Rounded up to a whole ns."""
+    return math.ceil(value * 1e9 - 1e-6) * 1e-9
 
 
 def spice_number(value):
@@ -53,6 +84,7 @@ def environment():
 def record(design, source):
     """The sizing record: every device size, the bench timing and where they came from."""
     bench = design["bench"]
+    tau = bank_tau(design["devices"])
     return {
         "cell": design["band"]["cell"],
         "band": design["name"],
@@ -63,9 +95,12 @@ def record(design, source):
         "load_cap_f": design["band"]["load_cap"],
         "idd_design_a": design["band"]["idd_design"],
         "bench": {
-            "settle_s": bench["settle"],
+            "bank_tau_s": tau,
+            "settle_tau": bench["settle"],
+            "lookback_tau": bench["lookback"],
+            "settle_s": whole_ns(bench["settle"] * tau),
             "window_s": bench["window"],
-            "lookback_s": bench["lookback"],
+            "lookback_s": whole_ns(bench["lookback"] * tau),
             "tone_offsets_hz": bench["tone_offsets"],
             "step_s": STEP,
         },
@@ -78,7 +113,42 @@ def schematic(rec):
         cell=rec["cell"], source=rec["source"], dev=rec["devices"])
 
 
-def twotone(rec):
+def lo_timing(edge=LO_EDGE, gap_level=LO_GAP_LEVEL):
+    """Raised-cosine 25% phases as fractions of the LO period.
+
+    rise: one edge, 0 to 1; flat: the top; shift: per phase, puts its centre
+    at k/4; high and gap: the time above VDD/2 and the gap between 50%
+    crossings of adjacent phases."""
+    if not 0 < edge < 0.1 or not 0 < gap_level < 0.5:
+        raise ValueError(f"LO edge {edge} or gap level {gap_level} out of range")
+    # 10 to 90% of 0.5 - 0.5 cos(pi x) spans 0.5903 of x
+    rise = edge / ((math.acos(-0.8) - math.acos(0.8)) / math.pi)
+    # the falling edge reaches gap_level after this fraction of it
+    fall_to_gap = math.acos(2 * gap_level - 1) / math.pi
+    flat = 0.25 - rise - fall_to_gap * rise
+    centre = rise + flat / 2
+    return {
+        "edge": edge,
+        "gap_level": gap_level,
+        "rise": rise,
+        "flat": flat,
+        "shift": [(centre - k / 4) % 1 for k in range(4)],
+        "high": rise + flat,
+        "gap": 0.25 - rise - flat,
+    }
+
+
+def lo_deck(lo):
+    return {
+        "edge_fraction": spice_number(lo["edge"]),
+        "gap_level": spice_number(lo["gap_level"]),
+        "rise_fraction": f'{lo["rise"]:.9g}',
+        "flat_fraction": f'{lo["flat"]:.9g}',
+        "shift": [f"{value:.9g}" for value in lo["shift"]],
+    }
+
+
+def twotone(rec, tmax=TMAX):
     bench = rec["bench"]
     tstop = bench["settle_s"] + bench["window_s"] + bench["lookback_s"]
     return environment().get_template("twotone.sp.j2").render(
@@ -92,7 +162,11 @@ def twotone(rec):
         window=spice_number(bench["window_s"]),
         lookback=spice_number(bench["lookback_s"]),
         step=spice_number(bench["step_s"]),
-        edge=LO_EDGE,
+        lo=lo_deck(lo_timing()),
+        tmax=tmax,
+        options=OPTIONS,
+        settle_tau=f'{bench["settle_tau"]:g}',
+        lookback_tau=f'{bench["lookback_tau"]:g}',
     )
 
 
@@ -109,4 +183,5 @@ def startup(rec):
         tolerance=spice_number(STARTUP_TOLERANCE),
         settled=spice_number(STARTUP_SETTLED),
         floor=spice_number(STARTUP_FLOOR * rec["idd_design_a"]),
+        options=OPTIONS,
     )

@@ -8,6 +8,9 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
+# One thread a run
+THREADS = "set num_threads=1"
+
 
 class SpiceError(Exception):
     pass
@@ -41,9 +44,13 @@ def run(deck, folder, name="deck.sp", timeout=600):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # ngspice takes its OpenMP thread count from num_threads (2 unless set),
+    # not from OMP_NUM_THREADS; two threads per run spin at every barrier
+    # when the runs outnumber the cores
+    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\n" + THREADS + "\n")
     (folder / name).write_text(deck)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=KIT)
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout, env=environment)

@@ -41,9 +41,9 @@ def test_default_band_reads():
 
 
 @pytest.mark.parametrize("text, value", [
-    ("0.7 GHz", 0.7e9), ("700MHz", 0.7e9), ("50 fF", 50e-15), ("2.5e6 Hz", 2.5e6), ("-5 MHz", -5e6)])
+    ("0.7 GHz", 0.7e9), ("700MHz", 0.7e9), ("50 fF", 50e-15), ("2.5e6 Hz", 2.5e6), ("-5 MHz", -5e6), ("0.5 tau", 0.5)])
 def test_quantities(text, value):
-    kind = "capacitance" if text.endswith("F") else "frequency"
+    kind = {"F": "capacitance", "u": "bank_tau"}.get(text[-1], "frequency")
     assert band.parse_quantity(text, kind, "key") == pytest.approx(value)
 
 
@@ -58,6 +58,9 @@ def test_quantities(text, value):
     (r'^flo_points = .*$', 'flo_points = ["0.7 GHz", "1.6 GHz"]', "band.flo_points[1]"),
     (r'^flo_points = .*$', 'flo_points = ["0.7 GHz", "1.101 GHz"]', "band.flo_points: 1101 MHz is not a whole number of cycles"),
     (r'^settle = .*$', '', "bench.settle: key missing"),
+    (r'^settle = .*$', 'settle = "200 ns"', "bench.settle: '200 ns' is a time, expected a count of bank time constants"),
+    (r'^lookback = .*$', 'lookback = "0.5 mtau"', "bench.lookback: '0.5 mtau' takes no prefix on tau"),
+    (r'^window = .*$', 'window = "4 tau"', "bench.window: '4 tau' is a count of bank time constants, such as '2 tau', expected a time"),
     (r'^gain = "2 dB"$', 'gain = "2 mA"', "margins.gain"),
     (r'^idd_design = "3.57 mA"$', 'idd_design = "3.57 mV"', "band.idd_design"),
     (r'^idd_design = "3.57 mA"$', 'idd_design = "3.57 mA"\ngain_min = "15 dB"', "band.gain_min: unknown key"),
@@ -169,8 +172,8 @@ def test_largest_cmim(tmp_path, width, length):
 @pytest.mark.parametrize("old, inside, outside, message", [
     (r'^load_cap = .*$', 'load_cap = "0.001 fF"', 'load_cap = "0 fF"', "band.load_cap: must be positive"),
     (r'^idd_design = .*$', 'idd_design = "0.001 mA"', 'idd_design = "-3.57 mA"', "band.idd_design: must be positive"),
-    (r'^settle = .*$', 'settle = "0.001 ns"', 'settle = "0 ns"', "bench.settle: must be positive"),
-    (r'^lookback = .*$', 'lookback = "0.001 ns"', 'lookback = "0 ns"', "bench.lookback: must be positive"),
+    (r'^settle = .*$', 'settle = "0.001 tau"', 'settle = "0 tau"', "bench.settle: must be positive"),
+    (r'^lookback = .*$', 'lookback = "0.001 tau"', 'lookback = "0 tau"', "bench.lookback: must be positive"),
     (r'^window = .*$', 'window = "400 ns"', 'window = "-400 ns"', "bench.window: must be positive"),
     (r'^blocker_offset = .*$', 'blocker_offset = "10 MHz"', 'blocker_offset = "7.5 MHz"',
      "bench.tone_offsets[2]: 7.5 MHz must lie strictly inside the 7.5 MHz blocker offset"),

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -58,7 +59,40 @@ def test_twotone_deck(rec):
     assert "uic" not in deck
     assert ".lib" not in deck and ".include" not in deck
     # settle + window + lookback
-    assert ".csparam tstop=8e-07" in deck
+    bench = rec["bench"]
+    tstop = bench["settle_s"] + bench["window_s"] + bench["lookback_s"]
+    assert f".csparam tstop={tstop:.6g}" in deck
+    assert f".csparam tmax='{netlist.TMAX}'" in deck and f".options {netlist.OPTIONS}" in deck
+
+
+def test_bank_time_constant(rec):
+    # by hand: R_D = 260 ohm/sq * 11.3 um / 2 um = 1469 ohm; per side
+    # 2 C_F + C_G = 1.5 fF/um2 * (2 * 72 * 72 + 20 * 20) um2 = 16.152 pF;
+    # 4 * 1469 ohm * 16.152 pF = 94.91 ns
+    bench = rec["bench"]
+    assert bench["bank_tau_s"] == pytest.approx(94.91e-9, rel=1e-3)
+    # 2 and 0.5 time constants of the band file, rounded up to whole ns
+    assert bench["settle_s"] == pytest.approx(190e-9) and bench["lookback_s"] == pytest.approx(48e-9)
+
+
+def test_bank_time_constant_follows_the_sizes(rec):
+    devices = {name: dict(value) for name, value in rec["devices"].items()}
+    tau = netlist.bank_tau(devices)
+    devices["RD"]["l"] *= 2
+    assert netlist.bank_tau(devices) == pytest.approx(2 * tau)
+    devices["CG"]["w"] = devices["CG"]["l"] = 1e-12
+    devices["CF"]["w"] /= 2
+    assert netlist.bank_tau(devices) == pytest.approx(tau, rel=0.05)
+
+
+def test_kit_sheet_values():
+    # the typical values that bank_tau uses, as the kit's corner files give them
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    res = re.search(r"^\.lib res_typ\s(.*?)^\.endl", (models / "cornerRES.lib").read_text(), re.I | re.M | re.S).group(1)
+    cap = re.search(r"^\.lib cap_typ\s(.*?)^\.endl", (models / "cornerCAP.lib").read_text(), re.I | re.M | re.S).group(1)
+    assert float(re.search(r"rsh_rppd\s*=\s*([\d.eE+-]+)", res).group(1)) == netlist.RPPD_SHEET
+    # F/um2 in the kit, F/m2 here
+    assert float(re.search(r"cap_carea\s*=\s*([\d.eE+-]+)", cap).group(1)) * 1e12 == pytest.approx(netlist.CMIM_DENSITY)
 
 
 def test_startup_deck(rec):

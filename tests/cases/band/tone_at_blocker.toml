@@ -20,9 +20,9 @@ idd = "30 %"
 area = "10 %"
 
 [bench]
-settle = "200 ns"
+settle = "2 tau"
 window = "400 ns"
-lookback = "200 ns"
+lookback = "0.5 tau"
 tone_offsets = ["-5 MHz", "2.5 MHz", "80 MHz"]
 
 # gm core

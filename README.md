@@ -21,6 +21,7 @@ The `kranpath` command is installed in the virtual environment. Call it as `.ven
 | `make build` | `kranpath build designs/$(BAND).toml` into `build/$(BAND)/` |
 | `make signoff` | `signoff run signoff/$(BAND).toml` on what was last built |
 | `make test` | the pytest tests |
+| `make accuracy` | the twotone bench against a quarter of its step cap on the extracted block, outside CI (about 15 minutes on 6 cores) |
 | `make lef` | copies the last built LEF over the committed one in `lef/` |
 | `make pending` | prints `signoff/pending` |
 | `make setup` | makes `.venv` and installs the package with its test extras |
@@ -54,7 +55,7 @@ The band file is checked before anything is written. Each of these stops the bui
 - a device that is not one of the schematic's roles, a missing role, or a kind that does not fit its role (M1 must be nmos, RD rppd)
 - a size under the kit's minimum (gate length 0.13 um, cmim 1.14 um, rppd and rsil 0.5 um, rhigh 0.5 um wide and 0.96 um long), a MOS finger under the 0.26 um that the layout can contact, a size off the kit's grid, a cmim over 5,625 um2
 - a finger count that the interdigitated rows of the layout cannot draw
-- a load, window, settle, lookback, blocker offset or designed current of zero or less
+- a load, window, settle, lookback, blocker offset or designed current of zero or less, or a settle or lookback that is not a count of bank time constants (`"2 tau"`)
 - tone offsets that are not three distinct non-zero offsets inside the blocker offset, or a tone on the image of another
 - a folder or a file that is not UTF-8 text
 
@@ -78,11 +79,28 @@ The floorplan, the wiring of the bank paths on the thick metals and the pins are
 
 | Bench | Figures | Method |
 |---|---|---|
-| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, solver steps of at most T/24 and 20 ps, the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
-| startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point |
+| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, the LO below, solver steps of at most 10 ps with KLU (`.options klu`), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
+| startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the twotone bench's solver options |
 | cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported (`kranpath.cmloop`) |
 
-The twotone post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one 200 ns earlier. The startup post step fails a run whose operating point or settled current lies under half the designed supply current (`idd_design` in the band file), because a block whose operating point is itself the dead state would otherwise match it. The cmloop bench fails a corner where the loop gain never crosses unity.
+The twotone LO is four 25% phases with raised-cosine edges, each phase centred a quarter period after the one before, LO0 at t = 0:
+
+| LO | As a fraction of the period T | At 0.7 GHz | At 1.5 GHz |
+|---|---|---|---|
+| edge, 10 to 90% | 1/40 | 35.7 ps | 16.7 ps |
+| edge, 0 to 100% | 0.0423 | 60.5 ps | 28.2 ps |
+| high time, above VDD/2 | 0.2218 | 316.8 ps | 147.8 ps |
+| gap between the 50% crossings of adjacent phases | 0.0282 | 40.3 ps | 18.8 ps |
+
+A phase starts to rise only when the one before has fallen to 0.25 VDD, under the switches' threshold at every corner (0.30 VDD at ff_hot to 0.47 VDD at ss_cold, for 100 nA per square of an 8 um switch at 50 mV), so two adjacent switches never conduct together; `tests/test_lo.py` runs the LO alone in ngspice and checks this, the high time, the edge and the phase order.
+
+The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the default band), and the band file gives settle and lookback in units of it (`settle = "2 tau"`, `lookback = "0.5 tau"`, so 190 ns and 48 ns, a 638 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D.
+
+`make accuracy` runs the twotone bench on the extracted block at tt (0.7 and 1.5 GHz) and ff_cold (0.7 GHz) twice, with the chosen 10 ps cap and with a quarter of it, and fails when gain_db or sel_db differs by more than 0.03 dB (`kranpath.accuracy`); its last result is in `doc/starting_point.md`. It is not part of CI: the six runs take 4 to 13 CPU minutes each.
+
+`.venv/bin/python -m kranpath.runtime build/signoff/npath_gm/spec/twotone` prints the CPU seconds of every twotone run of the last sign-off run and their sum, from the `Total analysis time` line that the deck's `rusage` writes into each run log; CI prints it after `signoff run`.
+
+The startup post step fails a run whose operating point or settled current lies under half the designed supply current (`idd_design` in the band file), because a block whose operating point is itself the dead state would otherwise match it. The cmloop bench fails a corner where the loop gain never crosses unity.
 
 The operating points of the schematic at the corners, with every transistor's margin above V_Dsat and the reference current against tt, come from
 
