@@ -64,9 +64,9 @@ Each finding of the plan's design review has a row here, with what was done abou
      - closed for the default band; the retarget is ``npath_gm_low``
    * - B4
      - serious
-     - One extracted twotone run at 1.5 GHz is timed on one thread, and CI is timed whole. Settling comes from the band file (200 ns). The LO edges are smooth (tanh) rather than pulse corners, which cut the solver's points by about a third. The extracted run at tt and 1.5 GHz took 731 s on one thread (seven runs in parallel on eight cores), 16 times its 45 s budget: about 43,000 steps of 20 ps over 800 ns, on a netlist of 134 transistor fingers, 1,481 resistors and 946 capacitors. The whole sign-off run took 2,715 s on seven cores.
-     - The closing figures of each CI run. Budgets of the later benches are set when those benches exist.
-     - open, over budget
+     - Every ngspice run uses one thread (signoff's own start-up file sets ``num_threads``, and ``kranpath.spice.run`` writes it beside each deck). The twotone bench uses KLU and a 10 ps cap, and settles for times taken from the bank's time constant in the record (638 ns a run instead of 800 ns). ``.ci/run`` prints the CPU seconds of every twotone run from its log. On a clean clone of commit 158087b (8 cores, 2026-12-22) CI took 711 s in all, and the 23 twotone runs of the band 198 to 234 CPU s each, 4,940 CPU s together: 1.98 times the budget of 2,500 CPU s a band that two bands with faults need on 2 cores (the earlier bench: 1,793 s and about 8,000 CPU s). A run costs its points (64,000 at 10 ps) times about three Newton iterations of 1.1 to 1.3 ms, 56% of it in the evaluation of the 134 extracted transistor fingers (31 instances on the schematic) and 37% in the LU factorisation of 1,123 equations. A 15 ps cap would cost 25% less and read up to 0.025 dB low; the budget needs about 109 CPU s a run, so the rest has to come from an extracted netlist about half as costly per iteration, which is layout work (fewer, longer fingers; fewer resistor nodes on the wide nets).
+     - The CPU seconds that ``.ci/run`` prints for each twotone run, and ``doc/starting_point.md``. Budgets of the later benches are set when those benches exist.
+     - open, 1.98 times over budget
    * - B5
      - moderate
      - Not built.
@@ -89,8 +89,8 @@ Each finding of the plan's design review has a row here, with what was done abou
      - open
    * - R4
      - moderate
-     - The transient starts from the operating point without uic. The post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window 200 ns earlier. The solver's step is limited to T/24 and 20 ps: with longer steps a run could fail the settling check on the solver's own drift (30 ps at ff_cold, 0.7 GHz) or read up to 0.5 dB low (60 ps), see the comment in ``kranpath/templates/twotone.sp.j2``.
-     - ``tests/test_measure.py`` (``test_settle_limit_amplitudes``, ``test_settle_limit_record``, ``test_unsettled_record``) and every twotone run of ``signoff run``.
+     - The transient starts from the operating point without uic. Settling comes from the record: the band file gives settle and lookback in units of the bank's envelope bound 4 R_D (2 C_F + C_G) (2 and 0.5 of 94.9 ns), and the post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window one lookback earlier. The measured envelope time constants are 15 to 30 ns. The solver's step is limited to 10 ps with KLU; ``make accuracy`` holds the bench against a quarter of that step on the extracted block (within 0.007 dB at tt and ff_cold, 0.7 GHz, and tt, 1.5 GHz), see ``doc/starting_point.md``.
+     - ``tests/test_measure.py`` (``test_settle_limit_amplitudes``, ``test_settle_limit_record``, ``test_unsettled_record``), ``tests/test_netlist.py`` (``test_bank_time_constant``), every twotone run of ``signoff run``, and ``make accuracy`` outside CI.
      - closed
    * - R5
      - moderate
@@ -185,3 +185,13 @@ These weaknesses were found and left. None of them is hidden by a passing check.
      - The linear stand-in of ``tests/test_deck_figure.py`` has 0.89 dB of selectivity and a single pole, so a sel_db error under 0.2 dB passes and the error of the quadratic fit is not exercised.
    * - Kit maximum sizes
      - The band file check has the kit's minimum sizes and the largest cmim, not the PCells' largest MOS width and length (10 um per finger, 10 um long) or the grid of resistor sizes.
+   * - The twotone bench is over its CPU budget
+     - 4,940 CPU s for the 23 twotone runs of one band in CI, against 2,500 (see B4). No solver set-up that keeps the bench within 0.03 dB of a quarter of its step reaches it on today's extracted netlist.
+   * - The bank's time constant is taken at typical sheet values
+     - ``bank_tau_s`` uses rsh_rppd and cap_carea of the typical corner files at every corner; at the corners with high resistance and high capacitance the bound itself would be up to 1.21 times longer. The bound already lies 3 to 6 times above the measured envelope time constants (15 to 30 ns), and the settling check still fails a run that has not settled, so no figure depends on it.
+   * - The accuracy check covers three points
+     - ``make accuracy`` runs tt at 0.7 and 1.5 GHz and ff_cold at 0.7 GHz on today's extracted netlist, outside CI. Other corners, the mismatch samples and a resized block are not checked against a finer step.
+   * - CPU seconds depend on the load
+     - The same extracted run took 126 CPU s in a batch of seven runs on eight cores and 210 to 222 s among eighteen, so the budget figure of a CI run depends on how many runs share the machine; the figures above are from CI with eight runs at a time on eight cores.
+   * - A switch at the gap level is not fully off
+     - At ff_hot the record's switch draws 4.2 uA with 0.25 VDD on its gate and 50 mV across it, a third of the 100 nA per square that the LO test takes as its threshold, while the next phase has started to rise. The test holds the switch under that threshold, not at zero.

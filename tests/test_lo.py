@@ -1,5 +1,7 @@
 """The twotone bench's LO: 25% phases that never conduct together, run in ngspice."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -97,3 +99,33 @@ def test_lo_timing_out_of_range(edge, gap):
 def test_one_thread_a_run(tmp_path):
     output = spice.run("* threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"threads = $num_threads\"\n.endc\n.end\n", tmp_path)
     assert "threads = 1" in output
+
+
+SWITCH_DECK = """* bank switch at the LO's gap level
+{header}
+vg g 0 {gate}
+vd d 0 {drain}
+xsw d g 0 0 sg13_lv_nmos w={w} l={l} ng={fingers}
+.control
+op
+let id = -i(vd)
+echo "id = $&id"
+.endc
+.end
+"""
+
+# A switch is taken as off below 100 nA per square at 50 mV across it
+OFF_PER_SQUARE = 100e-9
+DRAIN = 0.05
+
+
+@pytest.mark.parametrize("name", sorted(opcheck.corners(benchrun.LIMITS)))
+def test_switch_is_off_at_the_gap_level(name, tmp_path):
+    corner = opcheck.corners(benchrun.LIMITS)[name]
+    switch = benchrun.default_record()["devices"]["SW"]
+    gate = netlist.LO_GAP_LEVEL * corner["vdd"]
+    deck = SWITCH_DECK.format(header=spice.corner_header(corner), gate=f"{gate:.6g}", drain=DRAIN,
+                              w=netlist.micro(switch["w"]), l=netlist.micro(switch["l"]), fingers=switch["fingers"])
+    output = spice.run(deck, tmp_path, name="switch.sp")
+    current = float(re.search(r"^id = (\S+)", output, re.M).group(1))
+    assert 0 < current < OFF_PER_SQUARE * switch["w"] / switch["l"]

@@ -11,7 +11,7 @@ make        # builds the default band and runs signoff on it
 make test   # runs the tests
 ```
 
-Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `make` took 18 minutes on 2026-12-22, 20 s of it in `kranpath build` and the rest in `signoff run`, which used about 122 CPU minutes, so a 2-core machine needs about an hour. `make test` takes about one minute. CI runs `.ci/run`, which does the same from source and prints the open items.
+Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone took 711 s on 2026-12-22, most of it in `signoff run`, whose 23 twotone runs used 4,940 CPU s, so a 2-core machine would need about 45 minutes for the default band (worked out from those CPU seconds, not run on 2 cores). `make test` takes about one minute. CI runs `.ci/run`, which does the same from source and prints the open items.
 
 The `kranpath` command is installed in the virtual environment. Call it as `.venv/bin/kranpath`, or activate the environment first (`. .venv/bin/activate`). The Makefile puts `.venv/bin` on its own PATH, so its targets need neither.
 
@@ -79,7 +79,7 @@ The floorplan, the wiring of the bank paths on the thick metals and the pins are
 
 | Bench | Figures | Method |
 |---|---|---|
-| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, the LO below, solver steps of at most 10 ps with KLU (`.options klu`), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
+| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 10 ps with KLU (`.options klu`), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
 | startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the twotone bench's solver options |
 | cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported (`kranpath.cmloop`) |
 
@@ -92,7 +92,7 @@ The twotone LO is four 25% phases with raised-cosine edges, each phase centred a
 | high time, above VDD/2 | 0.2218 | 316.8 ps | 147.8 ps |
 | gap between the 50% crossings of adjacent phases | 0.0282 | 40.3 ps | 18.8 ps |
 
-A phase starts to rise only when the one before has fallen to 0.25 VDD, under the switches' threshold at every corner (0.30 VDD at ff_hot to 0.47 VDD at ss_cold, for 100 nA per square of an 8 um switch at 50 mV), so two adjacent switches never conduct together; `tests/test_lo.py` runs the LO alone in ngspice and checks this, the high time, the edge and the phase order.
+A phase starts to rise only when the one before has fallen to 0.25 VDD, so two adjacent switches never conduct together. `tests/test_lo.py` runs the LO alone in ngspice and checks this, the high time, the edge and the phase order, and runs the record's switch at each corner with 0.25 VDD on its gate and 50 mV across it: it draws 3 nA (ss_cold) to 4.2 uA (ff_hot), under the 12.3 uA of 100 nA per square that the test takes as the switch's threshold.
 
 The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the default band), and the band file gives settle and lookback in units of it (`settle = "2 tau"`, `lookback = "0.5 tau"`, so 190 ns and 48 ns, a 638 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D.
 

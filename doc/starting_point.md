@@ -26,33 +26,33 @@ With these changes `.venv/bin/python -m kranpath.opcheck designs/npath_gm.toml` 
 
 ## Schematic figures of the starting point
 
-Batch ngspice runs of the twotone deck as built (steps of at most T/24 and 20 ps) on the schematic netlist, one run per corner and band point with the corner's model sections, temperature and VDD, run one after another on one core:
+`signoff sim signoff/npath_gm.toml twotone --schematic` with the bench of 2026-12-22 (non-overlapping raised-cosine LO, 10 ps cap, KLU, 638 ns), one run per corner and band point with the corner's model sections, temperature and VDD, on eight cores:
 
 | Corner | gain_db 0.7 GHz | gain_db 1.1 GHz | gain_db 1.5 GHz | sel_db 0.7 GHz | sel_db 1.1 GHz | sel_db 1.5 GHz | idd_ma |
 |---|---|---|---|---|---|---|---|
-| tt | 19.52 | 18.23 | 17.02 | 15.08 | 14.95 | 14.35 | 3.57 |
-| ss_hot | 19.17 | 18.00 | 16.86 | 13.39 | 13.20 | 12.63 | 3.98 |
-| ss_cold | 19.64 | 18.32 | 17.08 | 14.52 | 14.38 | 13.73 | 3.02 |
-| ff_cold | 20.15 | 18.98 | 17.67 | 16.26 | 16.36 | 15.70 | 3.33 |
-| ff_hot | 19.16 | 17.89 | 16.63 | 15.00 | 14.62 | 13.87 | 3.52 |
+| tt | 20.41 | 19.10 | 17.80 | 14.86 | 14.83 | 14.26 | 3.58 |
+| ss_hot | 19.94 | 18.73 | 17.52 | 12.97 | 12.87 | 12.34 | 3.98 |
+| ss_cold | 20.45 | 19.10 | 17.76 | 14.06 | 13.98 | 13.45 | 3.02 |
+| ff_cold | 21.37 | 19.98 | 18.61 | 16.44 | 16.38 | 15.82 | 3.33 |
+| ff_hot | 20.02 | 18.71 | 17.39 | 14.60 | 14.32 | 13.60 | 3.53 |
 
-Before extraction every row holds, with 0.6 dB of selectivity margin at ss_hot and 1.5 GHz and 1.6 dB of gain margin at ff_hot and 1.5 GHz. Each run took 48 to 86 s.
+Eight mismatch samples at tt and 1.5 GHz gave gain_db 17.35 to 18.23 and sel_db 14.19 to 14.40. Before extraction every row holds, with 0.34 dB of selectivity margin at ss_hot and 1.5 GHz and 2.39 dB of gain margin at ff_hot and 1.5 GHz. The earlier bench (tanh LO whose phases crossed at VDD/2, steps of at most T/24 and 20 ps, run one after another on one core) read 0.66 to 1.22 dB less gain and between 0.46 dB more and 0.18 dB less selectivity at the same points; its ss_hot row was 19.17, 18.00, 16.86, 13.39, 13.20 and 12.63 dB.
 
 ## After extraction
 
-From `signoff run signoff/npath_gm.toml` on the extracted netlist (parasitics "rc"), run on 7 cores on 2026-12-22, 2715 s in all (`build/signoff/npath_gm/report.json`, `spec/values.csv`):
+From `.ci/run` on a clean clone of commit 158087b (8 cores, 2026-12-22, 711 s in all), extracted netlist (parasitics "rc"), the same bench:
 
 | Corner | gain_db 0.7 GHz | gain_db 1.1 GHz | gain_db 1.5 GHz | sel_db 0.7 GHz | sel_db 1.1 GHz | sel_db 1.5 GHz | idd_ma |
 |---|---|---|---|---|---|---|---|
-| tt | 16.31 | 13.95 | 11.87 | 13.70 | 12.75 | 11.69 | 3.14 |
-| ss_hot | 16.29 | 13.96 | 11.84 | 12.49 | 11.44 | 10.25 | 3.44 |
-| ss_cold | 16.35 | 13.98 | 11.83 | 13.21 | 12.24 | 11.08 | 2.60 |
-| ff_cold | 16.86 | 14.33 | 12.29 | 14.61 | 13.56 | 12.59 | 2.95 |
-| ff_hot | 16.17 | 13.67 | 11.45 | 13.63 | 12.31 | 11.01 | 3.11 |
+| tt | 16.98 | 14.47 | 12.22 | 13.49 | 12.49 | 11.36 | 3.14 |
+| ss_hot | 16.85 | 14.36 | 12.12 | 12.10 | 10.99 | 9.83 | 3.44 |
+| ss_cold | 16.93 | 14.37 | 12.08 | 12.81 | 11.78 | 10.64 | 2.60 |
+| ff_cold | 17.80 | 15.18 | 12.85 | 14.72 | 13.68 | 12.51 | 2.95 |
+| ff_hot | 16.76 | 14.16 | 11.85 | 13.22 | 11.93 | 10.64 | 3.11 |
 
-Eight mismatch samples at tt and 1.5 GHz gave gain_db 11.27 to 12.07 and sel_db 11.67 to 11.83. The bounding box is 74,271 um2, the start-up time at most 0.66 us (ff_cold, 10 ns ramp), and the gain spread at one band point at most 0.83 dB.
+Eight mismatch samples at tt and 1.5 GHz gave gain_db 11.65 to 12.36 and sel_db 11.36 to 11.43. The bounding box is 74,271 um2, the start-up time at most 0.66 us (ff_cold, 10 ns ramp), and the gain spread at one band point at most 1.04 dB. With the earlier bench the same CI gave 0.25 to 0.94 dB less gain (13.95 and 11.87 dB at tt, 1.1 and 1.5 GHz) and between 0.46 dB more and 0.12 dB less selectivity (10.25 dB at ss_hot, 1.5 GHz); ff_cold is the one corner where selectivity rose.
 
-The gain rows hold at 0.7 GHz and miss at 1.1 and 1.5 GHz, and selectivity misses at 1.5 GHz and at ss_hot, 1.1 GHz. Extraction takes 3.2 dB of gain at 0.7 GHz and 5.2 dB at 1.5 GHz (tt). The selectivity row misses by most at ss_hot and 1.5 GHz, where extraction takes 2.38 dB (12.63 dB on the schematic, 10.25 dB extracted). What is known of the loss:
+The gain rows hold at 0.7 GHz and at ff_cold, 1.1 GHz, and miss at the other 1.1 GHz corners and at 1.5 GHz. Selectivity misses at 1.5 GHz at every corner but ff_cold, and at ss_hot, ss_cold and ff_hot at 1.1 GHz. Extraction takes 3.4 dB of gain at 0.7 GHz and 5.6 dB at 1.5 GHz (tt). The selectivity row misses by most at ss_hot and 1.5 GHz, where extraction takes 2.51 dB (12.34 dB on the schematic, 9.83 dB extracted). What is known of the loss, from runs with the earlier bench:
 
 - The bias current is 12% low (3.14 mA against 3.57 mA at tt; M1 1.33 mA against 1.57 mA in the extracted operating point). The constant-gm reference runs 59 uA instead of 66 uA, because the resistor heads and the wiring of the sb net add resistance in series with R_B (the sb wiring alone extracts to 44 ohm). This part of the loss does not depend on f_LO.
 - The output node and the bank side of C_C carry about 50 fF each of plate and wiring capacitance that the schematic lacks. In schematic runs at ss_hot and 1.1 GHz, 50 fF added on OUTP or on the bank side cost 0.6 dB of gain and 0.55 dB of selectivity each. This part grows with f_LO.
@@ -60,9 +60,60 @@ The gain rows hold at 0.7 GHz and miss at 1.1 and 1.5 GHz, and selectivity misse
 
 The loss has not been split by cause beyond these runs. Re-centring the point (R_B against its extracted value, R_D and the bleed against the output capacitance) is the work of the sizing flow.
 
-## Solver step
+## The twotone bench: LO, solver set-up and accuracy
 
-At tt and 0.7 GHz the extracted block gave 16.29 and 13.69 dB with steps of 30 ps and 16.35 and 13.75 dB with 15 ps, against 16.31 and 13.70 dB with the 20 ps of the sign-off run. The schematic study behind the step limit is in the comment of `kranpath/templates/twotone.sp.j2`.
+Measured on 2026-12-22 on the extracted netlist of the default band (`build/signoff/npath_gm/netlists/npath_gm.spice`: 134 transistor fingers, 1,481 resistors, 946 capacitors, 1,123 circuit equations) and on the schematic, with the twotone deck of `kranpath.netlist` in a copy whose step cap, options or LO lines were changed for each run. The runs went four to eight at a time on the eight cores of this machine, one ngspice thread each; a run's CPU seconds rise with the load (the same 0.7 GHz run took 126 s in a batch of seven and 210 to 222 s among eighteen), so compare them within one table only.
+
+**LO.** The earlier bench drove the switches with tanh edges that crossed their neighbours at VDD/2. The bench now uses raised-cosine edges (10 to 90% in T/40) with a flat top, and each phase starts to rise only when the one before has fallen to 0.25 VDD (README, bench table). One schematic run each way at ss_hot and 1.5 GHz, 10 ps cap, settle 190 ns, lookback 48 ns:
+
+| LO | gain_db | sel_db | idd_ma | CPU s |
+|---|---|---|---|---|
+| tanh, adjacent phases cross at VDD/2 | 16.90 | 12.69 | 3.977 | 39 |
+| raised cosine, non-overlapping | 17.52 | 12.34 | 3.978 | 48 |
+
+Without the overlap the in-band gain rises by 0.62 dB and the response at the blocker by 0.97 dB, so selectivity falls by 0.35 dB. On the extracted block at tt (600 ns runs, T/64 cap) the same change moved gain_db from 16.29 to 16.93 dB and sel_db from 13.69 to 13.49 dB at 0.7 GHz, and from 11.81 to 12.20 dB and 11.68 to 11.35 dB at 1.5 GHz.
+
+**Step cap and solver.** Extracted block at tt, 600 ns runs (settle 150 ns, lookback 50 ns), raised-cosine LO, KLU unless named:
+
+| f_LO | Set-up | CPU s | Points | Newton iterations | gain_db | sel_db |
+|---|---|---|---|---|---|---|
+| 0.7 GHz | 2.5 ps | 725 | 240,064 | 565,719 | 16.9838 | 13.4889 |
+| 0.7 GHz | 5 ps | 371 | 120,056 | 293,842 | 16.9830 | 13.4892 |
+| 0.7 GHz | 10 ps | 209 | 60,113 | 177,287 | 16.9792 | 13.4913 |
+| 0.7 GHz | 15 ps | 148 | 40,128 | 125,153 | 16.9726 | 13.4953 |
+| 0.7 GHz | 21 ps | 127 | 28,759 | 108,053 | 16.9413 | 13.4927 |
+| 0.7 GHz | T/64 (22.3 ps) | 126 | 27,043 | 104,059 | 16.9271 | 13.4899 |
+| 0.7 GHz | T/64, default sparse solver | 176 | 26,890 | 73,685 | 16.9252 | 13.4928 |
+| 0.7 GHz | T/64, vntol 10 uV | 142 | 27,058 | 105,157 | 16.9273 | 13.4884 |
+| 0.7 GHz | T/32 (44.6 ps) | 112 | 15,766 | 86,007 | 16.9288 | 13.4715 |
+| 0.7 GHz | T/32, trtol 1 | 246 | 32,823 | 189,323 | 16.9668 | 13.4871 |
+| 0.7 GHz | T/32, PULSE trapezoid LO | 268 | 42,511 | 196,000 | 16.8748 | 13.6062 |
+| 1.5 GHz | 2.5 ps | 751 | 240,047 | 574,708 | 12.2278 | 11.3652 |
+| 1.5 GHz | 10 ps | 195 | 60,238 | 169,217 | 12.2208 | 11.3645 |
+| 1.5 GHz | T/64 (10.4 ps) | 191 | 57,651 | 162,580 | 12.2018 | 11.3520 |
+| 1.5 GHz | 15 ps | 162 | 41,535 | 140,029 | 12.2199 | 11.3401 |
+| 1.5 GHz | T/32 (20.8 ps) | 160 | 32,490 | 137,775 | 12.2187 | 11.2877 |
+| 1.5 GHz | T/32, trtol 1 | 377 | 68,396 | 302,257 | 12.2206 | 11.3664 |
+| 1.5 GHz | T/24, PULSE trapezoid LO | 374 | 86,471 | 281,039 | 12.1541 | 11.4857 |
+
+The cap binds almost everywhere, so a run costs its number of points times about three Newton iterations of 1.1 to 1.3 ms. A cap that is a whole fraction of the period puts the points at the same LO phase in every period and reads low (T/64: 0.057 dB at 0.7 GHz, 0.026 dB at 1.5 GHz); 10 ps reads within 0.007 dB of 2.5 ps at both ends of the band, 15 ps within 0.025 dB, and from 21 ps on the error grows quickly. The bench uses 10 ps with KLU. A trapezoid LO forces a breakpoint at each corner and costs about twice as much; `trtol` 1 costs twice as much for nothing that 10 ps does not give; a looser `vntol` changed nothing. In the `rusage all` breakdown of the 0.7 GHz run with `trtol` 1, the matrix load (device evaluation) took 56% of the time, LU factorisation 37% and the solve 3%.
+
+**Settle and lookback.** The record's `bank_tau_s` is the bound 4 R_D (2 C_F + C_G) = 94.9 ns. The envelope time constants fitted from the tone responses (f_p from the quadratic fit of 1/|A_V|^2) are 21.7 and 29.1 ns on the schematic and 15.3 and 24.2 ns extracted, at 1.5 and 0.7 GHz. In sliding 400 ns windows of an extracted run at 0.7 GHz the tone amplitudes came within 0.003 dB of their final values for windows starting after 160 to 180 ns. The bench settles for 2 bounds (190 ns) and looks back 0.5 (48 ns): tstop is 638 ns instead of 800 ns. At tt the 638 ns runs of the accuracy check below read the same as the 600 ns runs above within 0.0005 dB.
+
+**Accuracy check.** `make accuracy` on the extracted netlist of commit 158087b, 2026-12-22, six runs at once:
+
+| Corner | f_LO | Figure | Cap 10 ps | Cap 2.5 ps | Difference |
+|---|---|---|---|---|---|
+| tt | 0.7 GHz | gain_db | 16.9797 | 16.9843 | -0.0046 |
+| tt | 0.7 GHz | sel_db | 13.4923 | 13.4900 | +0.0023 |
+| tt | 1.5 GHz | gain_db | 12.2208 | 12.2278 | -0.0070 |
+| tt | 1.5 GHz | sel_db | 11.3646 | 11.3658 | -0.0012 |
+| ff_cold | 0.7 GHz | gain_db | 17.7981 | 17.8035 | -0.0054 |
+| ff_cold | 0.7 GHz | sel_db | 14.7218 | 14.7193 | +0.0025 |
+
+Every difference lies within the 0.03 dB of the check. The 10 ps runs took 247 to 249 CPU s each and the 2.5 ps runs 748 to 807 s.
+
+**CPU budget.** In CI on a clean clone of commit 158087b (8 cores, eight runs at a time, 711 s in all) the 23 twotone runs of the band took 198 to 234 CPU s each, 4,940 CPU s together, as `kranpath.runtime` read them from the run logs; the ten start-up runs took 9 CPU s together. The budget of 2,500 CPU s a band is missed by 2,440 s (1.98 times); doc/design_review.rst, B4, says what would close it.
 
 ## Grounded against floating path capacitors
 
