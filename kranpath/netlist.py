@@ -126,6 +126,8 @@ def lo_timing(edge=LO_EDGE, gap_level=LO_GAP_LEVEL):
     # the falling edge reaches gap_level after this fraction of it
     fall_to_gap = math.acos(2 * gap_level - 1) / math.pi
     flat = 0.25 - rise - fall_to_gap * rise
+    if flat <= 0:
+        raise ValueError(f"LO edge {edge} and gap level {gap_level} leave no flat top in a quarter period")
     centre = rise + flat / 2
     return {
         "edge": edge,

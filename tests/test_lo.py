@@ -96,6 +96,13 @@ def test_lo_timing_out_of_range(edge, gap):
         netlist.lo_timing(edge, gap)
 
 
+def test_lo_timing_without_a_flat_top():
+    # a short flat top remains; a longer edge at a higher gap level leaves none
+    assert netlist.lo_timing(0.09, 0.45)["flat"] > 0
+    with pytest.raises(ValueError, match="leave no flat top"):
+        netlist.lo_timing(0.099, 0.49)
+
+
 def test_one_thread_a_run(tmp_path):
     output = spice.run("* threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"threads = $num_threads\"\n.endc\n.end\n", tmp_path)
     assert "threads = 1" in output
