@@ -14,7 +14,7 @@ STEP = 10e-12
 # Twotone solver set-up: step cap and options (the deck's comment gives
 # the measurements that chose them)
 TMAX = "10p"
-OPTIONS = "klu"
+OPTIONS = "sparse"
 
 # LO: 10 to 90% edge as a fraction of the period, and the level (fraction
 # of VDD) that a phase has fallen to when the next starts to rise
