@@ -81,6 +81,10 @@ def main(argv=None):
             raise AccuracyError(f"{args.cells} does not exist")
         rec = netlist.record(band.load(args.design), args.design)
         corners = opcheck.corners()
+        schematic = Path(args.folder) / f"{rec['cell']}.spice"
+        schematic.parent.mkdir(parents=True, exist_ok=True)
+        schematic.write_text(netlist.schematic(rec))
+        rec["bench"]["nodeset_v"] = opcheck.seed(schematic, corners[opcheck.TYPICAL], rec["cell"])
         finer_tmax = f"({netlist.TMAX})/{FINER}"
         runs = {}
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -98,7 +102,7 @@ def main(argv=None):
             print(f"accuracy: {len(missed)} figure(s) differ by more than {LIMIT_DB} dB", file=sys.stderr)
             return 1
         return 0
-    except (AccuracyError, runtime.RuntimeReadError, band.BandError, spice.SpiceError, measure.MeasureError) as error:
+    except (AccuracyError, runtime.RuntimeReadError, opcheck.OpError, band.BandError, spice.SpiceError, measure.MeasureError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
 

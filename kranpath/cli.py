@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import band, netlist
+from . import band, netlist, opcheck
 from .layout import block, devices, modules
 
 # Errors of the layout step that come from its input, reported without a traceback
@@ -48,8 +48,10 @@ def build(band_path, build_root, layout=True):
         scratch = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=build_root))
         try:
             rec = netlist.record(design, str(band_path))
+            schematic = scratch / f"{rec['cell']}.spice"
+            schematic.write_text(netlist.schematic(rec))
+            rec["bench"]["nodeset_v"] = opcheck.seed(schematic, opcheck.corners()[opcheck.TYPICAL], rec["cell"])
             netlist.write_json(rec, scratch / "sizing.json")
-            (scratch / f"{rec['cell']}.spice").write_text(netlist.schematic(rec))
             (scratch / "twotone.sp").write_text(netlist.twotone(rec))
             (scratch / "startup.sp").write_text(netlist.startup(rec))
             if layout:
@@ -100,6 +102,9 @@ def main(argv=None):
         return 1
     except LAYOUT_ERRORS as error:
         print(f"kranpath: {args.band}: layout: {error}", file=sys.stderr)
+        return 1
+    except opcheck.OpError as error:
+        print(f"kranpath: {args.band}: first guess of the twotone bench: {error}", file=sys.stderr)
         return 1
     except Terminated:
         print(f"kranpath: build of {args.band} stopped by SIGTERM, {args.build} left as it was", file=sys.stderr)

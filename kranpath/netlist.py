@@ -12,9 +12,12 @@ TEMPLATES = Path(__file__).parent / "templates"
 STEP = 10e-12
 
 # Twotone solver set-up: step cap and options (the deck's comment gives
-# the measurements that chose them)
+# the measurements that chose them). The start-up bench's operating point
+# must find the dead state if there is one, so it gets no first guess and
+# keeps the default sparse solver, which needs none.
 TMAX = "10p"
-OPTIONS = "sparse"
+OPTIONS = "klu"
+STARTUP_OPTIONS = "sparse"
 
 # LO: 10 to 90% edge as a fraction of the period, and the level (fraction
 # of VDD) that a phase has fallen to when the next starts to rise
@@ -167,6 +170,7 @@ def twotone(rec, tmax=TMAX):
         lo=lo_deck(lo_timing()),
         tmax=tmax,
         options=OPTIONS,
+        nodeset=[(net, f"{value:.4f}") for net, value in sorted(bench.get("nodeset_v", {}).items())],
         settle_tau=f'{bench["settle_tau"]:g}',
         lookback_tau=f'{bench["lookback_tau"]:g}',
     )
@@ -185,5 +189,5 @@ def startup(rec):
         tolerance=spice_number(STARTUP_TOLERANCE),
         settled=spice_number(STARTUP_SETTLED),
         floor=spice_number(STARTUP_FLOOR * rec["idd_design_a"]),
-        options=OPTIONS,
+        options=STARTUP_OPTIONS,
     )

@@ -30,6 +30,7 @@ NETS = ("inp", "inn", "outp", "outn", "lo0", "lo1", "lo2", "lo3", "vdd", "0")
 
 MOS_LINE = re.compile(r"^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.M)
 VALUE_LINE = re.compile(r"^(\S+) = (\S+)$", re.M)
+MODEL_WORD = re.compile(r"^(sg13_lv_[np]mos|rppd|rhigh|rsil|cap_cmim)$")
 NODES = ("OUTP", "OUTN")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "npath_gm.limits.toml"
 
@@ -111,6 +112,77 @@ print {nodes} i(vdd)
 .endc
 .end
 """
+
+
+def internal_nets(netlist_text, cell):
+    """The nets of the cell's instances that are not its ports, in order of first use."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.I | re.S)
+    if not match:
+        raise OpError(f"no .subckt {cell} ... .ends in the netlist")
+    ports = {word.upper() for word in match.group(1).split()}
+    nets = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next((index for index, word in enumerate(words) if MODEL_WORD.match(word)), None)
+        if model is None:
+            raise OpError(f"cannot read the instance line {line.strip()!r}")
+        for net in words[1:model]:
+            if net.upper() not in ports and net not in nets:
+                nets.append(net)
+    if not nets:
+        raise OpError(f"{cell} has no internal net")
+    return nets
+
+
+def seed_deck(netlist_path, cell, corner, nets):
+    prints = "\n".join(f"print v(xdut.{net})" for net in nets)
+    return f"""* twotone bench's first Newton guess for {cell} at {corner['name']}
+{spice.corner_header(corner)}.include {Path(netlist_path).resolve()}
+xdut {' '.join(NETS)} {cell}
+vdd vdd 0 {{vdd}}
+vinp inp 0 0
+vinn inn 0 0
+vlo0 lo0 0 {{vdd}}
+vlo1 lo1 0 0
+vlo2 lo2 0 0
+vlo3 lo3 0 0
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def seed(netlist_path, corner, cell="npath_gm", timeout=300):
+    """Voltage of every internal net in the twotone bench's DC state (LO0 at VDD, the others low)."""
+    try:
+        netlist_text = Path(netlist_path).read_text()
+    except OSError as error:
+        raise OpError(f"cannot read {netlist_path} ({error.strerror})") from None
+    check_ports(netlist_text, cell)
+    nets = internal_nets(netlist_text, cell)
+    try:
+        with tempfile.TemporaryDirectory(prefix="kranpath-seed-") as folder:
+            output = spice.run(seed_deck(netlist_path, cell, corner, nets), folder, "seed.sp", timeout)
+    except spice.SpiceError as error:
+        raise OpError(f"{corner['name']}: {error}") from None
+    values = {name.lower(): text for name, text in VALUE_LINE.findall(output)}
+    voltages = {}
+    for net in nets:
+        text = values.get(f"v(xdut.{net.lower()})")
+        if text is None:
+            raise OpError(f"{corner['name']}: no voltage of {net} in the ngspice output")
+        try:
+            voltage = float(text)
+        except ValueError:
+            raise OpError(f"{corner['name']}: cannot read {text!r} as the voltage of {net}") from None
+        if not math.isfinite(voltage) or not -0.5 <= voltage <= corner["vdd"] + 0.5:
+            raise OpError(f"{corner['name']}: {net} at {text} V lies outside the supply")
+        voltages[net] = voltage
+    return voltages
 
 
 def run(netlist_path, corner, cell="npath_gm", timeout=300):

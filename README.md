@@ -79,7 +79,7 @@ The floorplan, the wiring of the bank paths on the thick metals and the pins are
 
 | Bench | Figures | Method |
 |---|---|---|
-| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 10 ps with KLU (`.options klu`), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
+| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 10 ps with ngspice's default sparse solver (KLU failed to find the operating point at ss_cold), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
 | startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the twotone bench's solver options |
 | cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported (`kranpath.cmloop`) |
 

@@ -96,7 +96,9 @@ Without the overlap the in-band gain rises by 0.62 dB and the response at the bl
 | 1.5 GHz | T/32, trtol 1 | 377 | 68,396 | 302,257 | 12.2206 | 11.3664 |
 | 1.5 GHz | T/24, PULSE trapezoid LO | 374 | 86,471 | 281,039 | 12.1541 | 11.4857 |
 
-The cap binds almost everywhere, so a run costs its number of points times about three Newton iterations of 1.1 to 1.3 ms. A cap that is a whole fraction of the period puts the points at the same LO phase in every period and reads low (T/64: 0.057 dB at 0.7 GHz, 0.026 dB at 1.5 GHz); 10 ps reads within 0.007 dB of 2.5 ps at both ends of the band, 15 ps within 0.025 dB, and from 21 ps on the error grows quickly. The bench uses 10 ps with KLU. A trapezoid LO forces a breakpoint at each corner and costs about twice as much; `trtol` 1 costs twice as much for nothing that 10 ps does not give; a looser `vntol` changed nothing. In the `rusage all` breakdown of the 0.7 GHz run with `trtol` 1, the matrix load (device evaluation) took 56% of the time, LU factorisation 37% and the solve 3%.
+The cap binds almost everywhere, so a run costs its number of points times about three Newton iterations of 1.1 to 1.3 ms. A cap that is a whole fraction of the period puts the points at the same LO phase in every period and reads low (T/64: 0.057 dB at 0.7 GHz, 0.026 dB at 1.5 GHz); 10 ps reads within 0.007 dB of 2.5 ps at both ends of the band, 15 ps within 0.025 dB, and from 21 ps on the error grows quickly. The bench uses 10 ps. A trapezoid LO forces a breakpoint at each corner and costs about twice as much; `trtol` 1 costs twice as much for nothing that 10 ps does not give; a looser `vntol` changed nothing. In the `rusage all` breakdown of the 0.7 GHz run with `trtol` 1, the matrix load (device evaluation) took 56% of the time, LU factorisation 37% and the solve 3%.
+
+**KLU was dropped.** KLU cost 26 to 30% less CPU than ngspice's default sparse solver (tt, 0.7 GHz, 10 ps, 638 ns: 261 against 352 CPU s, with 3.7 against 2.4 Newton iterations a point), but its operating point is not reliable on the extracted netlist. A CI run on a clean clone of commit 281e857, whose extraction names and orders the wiring nodes differently from the earlier runs, hung at ss_cold: KLU reported a singular matrix at a node of the cascode wiring (`c1p`), dynamic and true gmin stepping and source stepping failed, and the transient operating point had not finished after 40 CPU minutes at all three band points. In 2 ns runs of that netlist's decks KLU failed gmin stepping at four of the five corners, with `rshunt` 1 Tohm or 1 Gohm, `gmin` 0.1 nS or gear integration as well, while the sparse solver converged at every corner at once. The kit's own start-up file says that KLU does not yet work for every simulation. The twotone and start-up benches use the sparse solver (`.options sparse`).
 
 **Settle and lookback.** The record's `bank_tau_s` is the bound 4 R_D (2 C_F + C_G) = 94.9 ns. The envelope time constants fitted from the tone responses (f_p from the quadratic fit of 1/|A_V|^2) are 21.7 and 29.1 ns on the schematic and 15.3 and 24.2 ns extracted, at 1.5 and 0.7 GHz. In sliding 400 ns windows of an extracted run at 0.7 GHz the tone amplitudes came within 0.003 dB of their final values for windows starting after 160 to 180 ns. The bench settles for 2 bounds (190 ns) and looks back 0.5 (48 ns): tstop is 638 ns instead of 800 ns. At tt the 638 ns runs of the accuracy check below read the same as the 600 ns runs above within 0.0005 dB.
 
