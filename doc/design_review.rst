@@ -64,9 +64,9 @@ Each finding of the plan's design review has a row here, with what was done abou
      - closed for the default band; the retarget is ``npath_gm_low``
    * - B4
      - serious
-     - Every ngspice run uses one thread (signoff's own start-up file sets ``num_threads``, and ``kranpath.spice.run`` writes it beside each deck). The twotone bench uses KLU and a 10 ps cap, and settles for times taken from the bank's time constant in the record (638 ns a run instead of 800 ns). ``.ci/run`` prints the CPU seconds of every twotone run from its log. On a clean clone of commit 158087b (8 cores, 2026-12-22) CI took 711 s in all, and the 23 twotone runs of the band 198 to 234 CPU s each, 4,940 CPU s together: 1.98 times the budget of 2,500 CPU s a band that two bands with faults need on 2 cores (the earlier bench: 1,793 s and about 8,000 CPU s). A run costs its points (64,000 at 10 ps) times about three Newton iterations of 1.1 to 1.3 ms, 56% of it in the evaluation of the 134 extracted transistor fingers (31 instances on the schematic) and 37% in the LU factorisation of 1,123 equations. A 15 ps cap would cost 25% less and read up to 0.025 dB low; the budget needs about 109 CPU s a run, so the rest has to come from an extracted netlist about half as costly per iteration, which is layout work (fewer, longer fingers; fewer resistor nodes on the wide nets).
+     - Every ngspice run uses one thread (signoff's own start-up file sets ``num_threads``, and ``kranpath.spice.run`` writes it beside each deck). The twotone bench uses KLU, started from the schematic's operating point at tt, and a 10 ps cap, and settles for times taken from the bank's time constant in the record (638 ns a run instead of 800 ns). ``.ci/run`` prints the CPU seconds of every twotone run from its log. On a clean clone of commit 1dd42f4 (8 cores, 2026-12-22) CI took 851 s in all, and the 23 twotone runs of the band 220 to 287 CPU s each, 5,758 CPU s together: 2.3 times the budget of 2,500 CPU s a band that two bands with faults need on 2 cores (the earlier bench: 1,793 s and about 8,000 CPU s). The same bench on the extraction of commit 158087b took 4,940 CPU s (198 to 234 s a run): the cost moves with the order in which the extraction numbers its nodes. A run costs its points (64,000 at 10 ps) times about three Newton iterations of 1.1 to 1.3 ms, 56% of it in the evaluation of the 134 extracted transistor fingers (31 instances on the schematic) and 37% in the LU factorisation of 1,123 equations. The sparse solver, which needs no first guess, took 8,694 CPU s. A 15 ps cap would cost 25% less and read up to 0.025 dB low; the budget needs about 109 CPU s a run, so the rest has to come from an extracted netlist about half as costly per iteration, which is layout work (fewer, longer fingers; fewer resistor nodes on the wide nets).
      - The CPU seconds that ``.ci/run`` prints for each twotone run, and ``doc/starting_point.md``. Budgets of the later benches are set when those benches exist.
-     - open, 1.98 times over budget
+     - open, 2.3 times over budget
    * - B5
      - moderate
      - Not built.
@@ -186,12 +186,14 @@ These weaknesses were found and left. None of them is hidden by a passing check.
    * - Kit maximum sizes
      - The band file check has the kit's minimum sizes and the largest cmim, not the PCells' largest MOS width and length (10 um per finger, 10 um long) or the grid of resistor sizes.
    * - The twotone bench is over its CPU budget
-     - 4,940 CPU s for the 23 twotone runs of one band in CI, against 2,500 (see B4). No solver set-up that keeps the bench within 0.03 dB of a quarter of its step reaches it on today's extracted netlist.
+     - 5,758 CPU s for the 23 twotone runs of one band in CI (4,940 on an earlier extraction), against 2,500 (see B4). No solver set-up that keeps the bench within 0.03 dB of a quarter of its step reaches it on today's extracted netlist.
    * - The bank's time constant is taken at typical sheet values
      - ``bank_tau_s`` uses rsh_rppd and cap_carea of the typical corner files at every corner; at the corners with high resistance and high capacitance the bound itself would be up to 1.21 times longer. The bound already lies 3 to 6 times above the measured envelope time constants (15 to 30 ns), and the settling check still fails a run that has not settled, so no figure depends on it.
    * - The accuracy check covers three points
      - ``make accuracy`` runs tt at 0.7 and 1.5 GHz and ff_cold at 0.7 GHz on today's extracted netlist, outside CI. Other corners, the mismatch samples and a resized block are not checked against a finer step.
    * - CPU seconds depend on the load
      - The same extracted run took 126 CPU s in a batch of seven runs on eight cores and 210 to 222 s among eighteen, so the budget figure of a CI run depends on how many runs share the machine; the figures above are from CI with eight runs at a time on eight cores.
+   * - KLU's operating point rests on a first guess
+     - The twotone bench runs KLU from the schematic's operating point at tt (nodesets). On two extractions it converged at every corner, once (ss_cold) only by source stepping. A later extraction or sizing on which it fails would not fail fast: ngspice then tries a transient operating point, which did not finish in 40 minutes, and the run ends at the bench's 90-minute time-out.
    * - A switch at the gap level is not fully off
      - At ff_hot the record's switch draws 4.2 uA with 0.25 VDD on its gate and 50 mV across it, a third of the 100 nA per square that the LO test takes as its threshold, while the next phase has started to rise. The test holds the switch under that threshold, not at zero.

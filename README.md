@@ -11,7 +11,7 @@ make        # builds the default band and runs signoff on it
 make test   # runs the tests
 ```
 
-Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone took 711 s on 2026-12-22, most of it in `signoff run`, whose 23 twotone runs used 4,940 CPU s, so a 2-core machine would need about 45 minutes for the default band (worked out from those CPU seconds, not run on 2 cores). `make test` takes about one minute. CI runs `.ci/run`, which does the same from source and prints the open items.
+Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 1dd42f4 took 851 s on 2026-12-22, most of it in `signoff run`, whose 23 twotone runs used 5,758 CPU s, so a 2-core machine would need about 50 minutes for the default band (worked out from those CPU seconds, not run on 2 cores). `make test` takes about one minute. CI runs `.ci/run`, which does the same from source and prints the open items.
 
 The `kranpath` command is installed in the virtual environment. Call it as `.venv/bin/kranpath`, or activate the environment first (`. .venv/bin/activate`). The Makefile puts `.venv/bin` on its own PATH, so its targets need neither.
 
@@ -45,7 +45,7 @@ Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. Al
 
 ## How a band is built
 
-`kranpath build designs/npath_gm.toml` reads the band file, writes the sizing record (`build/npath_gm/sizing.json`), renders the schematic and the bench decks with Jinja2, places the PCells and assembles the block with gdstk, and writes the LEF. The sizes in the band file are starting values until the sizing flow exists. The band file carries no limits of its own. The specification's limits are in `signoff/npath_gm.limits.toml`, and the margins in the band file are for the sizing flow.
+`kranpath build designs/npath_gm.toml` reads the band file, writes the sizing record (`build/npath_gm/sizing.json`), renders the schematic, runs one ngspice operating point of it at the typical corner of `signoff/npath_gm.limits.toml` for the twotone bench's first Newton guess, renders the bench decks with Jinja2, places the PCells and assembles the block with gdstk, and writes the LEF. The sizes in the band file are starting values until the sizing flow exists. The band file carries no limits of its own. The specification's limits are in `signoff/npath_gm.limits.toml`, and the margins in the band file are for the sizing flow.
 
 The band file is checked before anything is written. Each of these stops the build with exit 1 and a one-line message naming the key:
 
@@ -79,8 +79,8 @@ The floorplan, the wiring of the bank paths on the thick metals and the pins are
 
 | Bench | Figures | Method |
 |---|---|---|
-| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 10 ps with ngspice's default sparse solver (KLU failed to find the operating point at ss_cold), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
-| startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the twotone bench's solver options |
+| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 10 ps with KLU (`.options klu`), Newton started from the schematic's operating point at tt (`.nodeset` on every internal net, from `kranpath.opcheck.seed` in the build), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
+| startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the default sparse solver and no first guess, so that its operating point can find a dead state |
 | cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported (`kranpath.cmloop`) |
 
 The twotone LO is four 25% phases with raised-cosine edges, each phase centred a quarter period after the one before, LO0 at t = 0:

@@ -98,7 +98,7 @@ Without the overlap the in-band gain rises by 0.62 dB and the response at the bl
 
 The cap binds almost everywhere, so a run costs its number of points times about three Newton iterations of 1.1 to 1.3 ms. A cap that is a whole fraction of the period puts the points at the same LO phase in every period and reads low (T/64: 0.057 dB at 0.7 GHz, 0.026 dB at 1.5 GHz); 10 ps reads within 0.007 dB of 2.5 ps at both ends of the band, 15 ps within 0.025 dB, and from 21 ps on the error grows quickly. The bench uses 10 ps. A trapezoid LO forces a breakpoint at each corner and costs about twice as much; `trtol` 1 costs twice as much for nothing that 10 ps does not give; a looser `vntol` changed nothing. In the `rusage all` breakdown of the 0.7 GHz run with `trtol` 1, the matrix load (device evaluation) took 56% of the time, LU factorisation 37% and the solve 3%.
 
-**KLU was dropped.** KLU cost 26 to 30% less CPU than ngspice's default sparse solver (tt, 0.7 GHz, 10 ps, 638 ns: 261 against 352 CPU s, with 3.7 against 2.4 Newton iterations a point), but its operating point is not reliable on the extracted netlist. A CI run on a clean clone of commit 281e857, whose extraction names and orders the wiring nodes differently from the earlier runs, hung at ss_cold: KLU reported a singular matrix at a node of the cascode wiring (`c1p`), dynamic and true gmin stepping and source stepping failed, and the transient operating point had not finished after 40 CPU minutes at all three band points. In 2 ns runs of that netlist's decks KLU failed gmin stepping at four of the five corners, with `rshunt` 1 Tohm or 1 Gohm, `gmin` 0.1 nS or gear integration as well, while the sparse solver converged at every corner at once. The kit's own start-up file says that KLU does not yet work for every simulation. The twotone and start-up benches use the sparse solver (`.options sparse`).
+**KLU and its first guess.** KLU took 26 to 43% less CPU than ngspice's default sparse solver (tt, 0.7 GHz, 10 ps, 638 ns: 261 against 352 CPU s, with 3.7 against 2.4 Newton iterations a point; in a CI run the 23 runs took 8,694 CPU s with the sparse solver against 4,940 with KLU), but from all nodes at 0 V its operating point is not reliable on the extracted netlist. A CI run on a clean clone of commit 281e857, whose extraction names and orders the wiring nodes differently from the earlier runs, hung at ss_cold: KLU reported a singular matrix in the cascode wiring (`c1p`), dynamic and true gmin stepping and source stepping failed, and the transient operating point had not finished after 40 CPU minutes at all three band points. In 2 ns runs of that netlist's decks KLU failed gmin stepping at four of the five corners, also with `rshunt` 1 Tohm or 1 Gohm, `gmin` 0.1 nS or gear integration, while the sparse solver converged at every corner at once. The kit's own start-up file says that KLU does not yet work for every simulation. The build therefore runs one operating point of the schematic at tt in the bench's DC state (LO0 high) and writes the voltage of each of its 29 internal nets into the twotone deck as a `.nodeset`; every net of the schematic is a labelled net of the extraction. With it KLU converged directly at every corner on both extractions, except ss_cold on the first, where it needed source stepping (3.5 s). The start-up bench, whose operating point must be free to find a dead state, gets no guess and uses the sparse solver (15 CPU s for its ten runs).
 
 **Settle and lookback.** The record's `bank_tau_s` is the bound 4 R_D (2 C_F + C_G) = 94.9 ns. The envelope time constants fitted from the tone responses (f_p from the quadratic fit of 1/|A_V|^2) are 21.7 and 29.1 ns on the schematic and 15.3 and 24.2 ns extracted, at 1.5 and 0.7 GHz. In sliding 400 ns windows of an extracted run at 0.7 GHz the tone amplitudes came within 0.003 dB of their final values for windows starting after 160 to 180 ns. The bench settles for 2 bounds (190 ns) and looks back 0.5 (48 ns): tstop is 638 ns instead of 800 ns. At tt the 638 ns runs of the accuracy check below read the same as the 600 ns runs above within 0.0005 dB.
 
@@ -115,7 +115,7 @@ The cap binds almost everywhere, so a run costs its number of points times about
 
 Every difference lies within the 0.03 dB of the check. The 10 ps runs took 247 to 249 CPU s each and the 2.5 ps runs 748 to 807 s.
 
-**CPU budget.** In CI on a clean clone of commit 158087b (8 cores, eight runs at a time, 711 s in all) the 23 twotone runs of the band took 198 to 234 CPU s each, 4,940 CPU s together, as `kranpath.runtime` read them from the run logs; the ten start-up runs took 9 CPU s together. The budget of 2,500 CPU s a band is missed by 2,440 s (1.98 times); doc/design_review.rst, B4, says what would close it.
+**CPU budget.** In CI on a clean clone of commit 1dd42f4 (8 cores, eight runs at a time, 851 s in all) the 23 twotone runs of the band took 220 to 287 CPU s each, 5,758 CPU s together, as `kranpath.runtime` read them from the run logs; the ten start-up runs took 22 CPU s together. On the extraction of commit 158087b (711 s in all, KLU without a first guess) the same runs took 198 to 234 CPU s each, 4,940 together, and read the same figures within 0.002 dB. The budget of 2,500 CPU s a band is missed by 3,258 s (2.3 times); doc/design_review.rst, B4, says what would close it.
 
 ## Grounded against floating path capacitors
 
