@@ -156,19 +156,29 @@ op
 """
 
 
-def seed(netlist_path, corner, cell="npath_gm", timeout=300):
-    """Voltage of every internal net in the twotone bench's DC state (LO0 at VDD, the others low)."""
+def read_cell(netlist_path, cell):
     try:
         netlist_text = Path(netlist_path).read_text()
     except OSError as error:
         raise OpError(f"cannot read {netlist_path} ({error.strerror})") from None
     check_ports(netlist_text, cell)
-    nets = internal_nets(netlist_text, cell)
+    return netlist_text
+
+
+def simulate(make_deck, corner, timeout):
+    """ngspice's output of the deck that make_deck() writes, run in a scratch folder."""
     try:
-        with tempfile.TemporaryDirectory(prefix="kranpath-seed-") as folder:
-            output = spice.run(seed_deck(netlist_path, cell, corner, nets), folder, "seed.sp", timeout)
+        text = make_deck()
+        with tempfile.TemporaryDirectory(prefix="kranpath-op-") as folder:
+            return spice.run(text, folder, "op.sp", timeout)
     except spice.SpiceError as error:
         raise OpError(f"{corner['name']}: {error}") from None
+
+
+def seed(netlist_path, corner, cell="npath_gm", timeout=300):
+    """Voltage of every internal net in the twotone bench's DC state (LO0 at VDD, the others low)."""
+    nets = internal_nets(read_cell(netlist_path, cell), cell)
+    output = simulate(lambda: seed_deck(netlist_path, cell, corner, nets), corner, timeout)
     values = {name.lower(): text for name, text in VALUE_LINE.findall(output)}
     voltages = {}
     for net in nets:
@@ -186,17 +196,8 @@ def seed(netlist_path, corner, cell="npath_gm", timeout=300):
 
 
 def run(netlist_path, corner, cell="npath_gm", timeout=300):
-    try:
-        netlist_text = Path(netlist_path).read_text()
-    except OSError as error:
-        raise OpError(f"cannot read {netlist_path} ({error.strerror})") from None
-    check_ports(netlist_text, cell)
-    devices = transistors(netlist_text)
-    try:
-        with tempfile.TemporaryDirectory(prefix="kranpath-op-") as folder:
-            output = spice.run(deck(netlist_path, cell, corner, devices), folder, "op.sp", timeout)
-    except spice.SpiceError as error:
-        raise OpError(f"{corner['name']}: {error}") from None
+    devices = transistors(read_cell(netlist_path, cell))
+    output = simulate(lambda: deck(netlist_path, cell, corner, devices), corner, timeout)
     return parse(output, devices, corner)
 
 

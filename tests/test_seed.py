@@ -75,3 +75,9 @@ def test_deck_carries_the_seed_only_when_given():
     deck = netlist.twotone(rec)
     assert ".nodeset v(xdut.c1p)=0.2500" in deck and ".nodeset v(xdut.vcas)=0.7870" in deck
     assert ".options klu" in deck and ".options sparse" in netlist.startup(rec)
+
+
+def test_seed_without_the_kit_fails(schematic, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(opcheck.OpError, match="PDK_ROOT is not set"):
+        opcheck.seed(schematic, benchrun.corner("tt"))
