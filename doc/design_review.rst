@@ -89,7 +89,7 @@ Each finding of the plan's design review has a row here, with what was done abou
      - open
    * - R4
      - moderate
-     - The transient starts from the operating point without uic. Settling comes from the record: the band file gives settle and lookback in units of the bank's envelope bound 4 R_D (2 C_F + C_G) (2 and 0.5 of 94.9 ns), and the post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window one lookback earlier. The measured envelope time constants are 15 to 30 ns. The solver's step is limited to 10 ps; ``make accuracy`` holds the bench against a quarter of that step on the extracted block (within 0.007 dB at tt and ff_cold, 0.7 GHz, and tt, 1.5 GHz), see ``doc/starting_point.md``.
+     - The transient starts from the operating point without uic. Settling comes from the record: the band file gives settle and lookback in units of the bank's envelope bound 4 R_D (2 C_F + C_G) (2 and 0.5 of 94.9 ns), and the post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window one lookback earlier. The measured envelope time constants are 15 to 30 ns. The solver's step is limited to 10 ps; ``make accuracy`` holds the bench against a quarter of that step on the extracted block (within 0.007 dB at tt and ff_cold, 0.7 GHz, and tt, 1.5 GHz, in two runs), see ``doc/starting_point.md``.
      - ``tests/test_measure.py`` (``test_settle_limit_amplitudes``, ``test_settle_limit_record``, ``test_unsettled_record``), ``tests/test_netlist.py`` (``test_bank_time_constant``), every twotone run of ``signoff run``, and ``make accuracy`` outside CI.
      - closed
    * - R5

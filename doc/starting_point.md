@@ -113,7 +113,7 @@ The cap binds almost everywhere, so a run costs its number of points times about
 | ff_cold | 0.7 GHz | gain_db | 17.7981 | 17.8035 | -0.0054 |
 | ff_cold | 0.7 GHz | sel_db | 14.7218 | 14.7193 | +0.0025 |
 
-Every difference lies within the 0.03 dB of the check. The 10 ps runs took 247 to 249 CPU s each and the 2.5 ps runs 748 to 807 s.
+Every difference lies within the 0.03 dB of the check. The 10 ps runs took 247 to 249 CPU s each and the 2.5 ps runs 748 to 807 s. Run again on commit 4c4bcd6, where KLU starts from the tt first guess, with a CI run sharing the machine: -0.0046/+0.0024 dB at tt and 0.7 GHz, -0.0061/-0.0009 dB at tt and 1.5 GHz, -0.0053/+0.0030 dB at ff_cold and 0.7 GHz (gain_db/sel_db), 463 to 518 CPU s for a 10 ps run under that load.
 
 **CPU budget.** In CI on a clean clone of commit 1dd42f4 (8 cores, eight runs at a time, 851 s in all) the 23 twotone runs of the band took 220 to 287 CPU s each, 5,758 CPU s together, as `kranpath.runtime` read them from the run logs; the ten start-up runs took 22 CPU s together. On the extraction of commit 158087b (711 s in all, KLU without a first guess) the same runs took 198 to 234 CPU s each, 4,940 together, and read the same figures within 0.002 dB. The budget of 2,500 CPU s a band is missed by 3,258 s (2.3 times); doc/design_review.rst, B4, says what would close it.
 
