@@ -81,10 +81,7 @@ def main(argv=None):
             raise AccuracyError(f"{args.cells} does not exist")
         rec = netlist.record(band.load(args.design), args.design)
         corners = opcheck.corners()
-        schematic = Path(args.folder) / f"{rec['cell']}.spice"
-        schematic.parent.mkdir(parents=True, exist_ok=True)
-        schematic.write_text(netlist.schematic(rec))
-        rec["bench"]["nodeset_v"] = opcheck.seed(schematic, corners[opcheck.TYPICAL], rec["cell"])
+        opcheck.seed_record(rec, args.folder)
         finer_tmax = f"({netlist.TMAX})/{FINER}"
         runs = {}
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:

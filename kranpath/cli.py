@@ -48,9 +48,7 @@ def build(band_path, build_root, layout=True):
         scratch = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=build_root))
         try:
             rec = netlist.record(design, str(band_path))
-            schematic = scratch / f"{rec['cell']}.spice"
-            schematic.write_text(netlist.schematic(rec))
-            rec["bench"]["nodeset_v"] = opcheck.seed(schematic, opcheck.corners()[opcheck.TYPICAL], rec["cell"])
+            opcheck.seed_record(rec, scratch)
             netlist.write_json(rec, scratch / "sizing.json")
             (scratch / "twotone.sp").write_text(netlist.twotone(rec))
             (scratch / "startup.sp").write_text(netlist.startup(rec))

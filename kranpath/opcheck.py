@@ -195,6 +195,15 @@ def seed(netlist_path, corner, cell="npath_gm", timeout=300):
     return voltages
 
 
+def seed_record(rec, folder):
+    """Write the record's schematic into folder and put its tt operating point into the record's bench."""
+    schematic = Path(folder) / f"{rec['cell']}.spice"
+    schematic.parent.mkdir(parents=True, exist_ok=True)
+    schematic.write_text(netlist.schematic(rec))
+    rec["bench"]["nodeset_v"] = seed(schematic, corners()[TYPICAL], rec["cell"])
+    return schematic
+
+
 def run(netlist_path, corner, cell="npath_gm", timeout=300):
     devices = transistors(read_cell(netlist_path, cell))
     output = simulate(lambda: deck(netlist_path, cell, corner, devices), corner, timeout)
