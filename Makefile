@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all kit setup build signoff test accuracy lef pending clean
+.PHONY: all kit setup build signoff test accuracy gmid bankcheck loadcheck lef pending clean
 
 all: build signoff
 
@@ -36,6 +36,19 @@ test: kit setup
 accuracy: kit setup build
 	signoff run signoff/$(BAND).toml --only pex
 	$(VENV)/bin/python -m kranpath.accuracy designs/$(BAND).toml build/signoff/$(BAND)/netlists/$(BAND).spice build/accuracy
+
+# gm/ID tables under data/gmid, outside CI: ten ngspice sweeps, three at a time
+gmid: kit setup
+	$(VENV)/bin/python -m kranpath.gmid sweep --work build/gmid
+
+# Harmonic-sum bank model against transients of one bank alone, outside CI:
+# 56 ngspice runs of 6 to 25 CPU seconds, three at a time
+bankcheck: kit setup
+	$(VENV)/bin/python -m kranpath.bankcheck build/bankcheck --jobs 3
+
+# The article's load check and the bank's three forms, numbers only
+loadcheck: setup
+	$(VENV)/bin/python -m kranpath.loadcheck
 
 # Refresh the committed LEF from the last build
 lef:

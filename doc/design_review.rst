@@ -14,9 +14,9 @@ Each finding of the plan's design review has a row here, with what was done abou
      - State
    * - O1
      - serious
-     - The benches measure the real output node, with the 50 fF load, the extracted wiring and the harmonics that the bank sees. The harmonic-sum model as code is not written yet.
-     - The twotone bench on the extracted netlist at every corner and band point (``signoff run``). The model will be covered by ``kranpath/equations.py`` and its comparison with a bank transient (``kranpath:equations:load_check``, ``kranpath:proof:equations``).
-     - open
+     - The benches measure the real output node, with the 50 fF load, the extracted wiring and the harmonics that the bank sees. The harmonic-sum model is ``equations.bank_load_ohm``, with the node capacitance split into its output and bank sides and the series C_C. It reduces to the article's R_N with no node capacitance, reproduces this finding's case (407 against 544 ohm), and is held against the article's RLC form, an exact solution of the resistive bank and transients of a bank alone at 1.5 and 0.4 GHz (``doc/equations.md``).
+     - ``tests/test_equations.py``, ``tests/test_bankcheck.py`` (transients at 1.5 and 0.4 GHz with the ideal LO and at 1.5 GHz with the bench LO, within 1 dB), ``make bankcheck`` outside CI, and the twotone bench on the extracted netlist at every corner and band point (``signoff run``). The model's predictions against signoff are ``kranpath:proof:equations``.
+     - open until the sizing flow predicts with it
    * - O2
      - serious
      - The starting sizes were moved together (R_D, bleed, switch width, C_C and the path capacitors) against schematic twotone runs at all corners and band points, see ``doc/starting_point.md``. The joint sizing with an end check of every row is not built.
@@ -49,9 +49,9 @@ Each finding of the plan's design review has a row here, with what was done abou
      - open
    * - B1
      - serious
-     - The starting point was worked from ngspice operating points of each device at its own density. The gm/ID tables are not swept yet.
-     - ``kranpath:gmid:tables`` and ``kranpath:sizing:from_band``.
-     - open
+     - The starting point was worked from ngspice operating points of each device at its own density. The gm/ID tables in ``data/gmid/`` give g_m/I_D and every capacitance at each density, at every MOS corner and temperature of the locked corners.
+     - ``tests/test_gmid.py``, and ``kranpath:sizing:from_band`` for their use.
+     - open until the sizing flow reads them
    * - B2
      - serious
      - Floating path capacitors (7.8 pF between the banks, 15.6 pF per side for a differential signal) plus 0.6 pF to ground per node.
@@ -69,17 +69,17 @@ Each finding of the plan's design review has a row here, with what was done abou
      - open, 2.3 times over budget
    * - B5
      - moderate
-     - Not built.
-     - ``kranpath:gmid:tables``.
-     - open
+     - The tables are fine in V_GS (10 mV) only, with three values of V_DS and of V_SB, at the lengths sizing uses, 3.1 MB of plain text in ten files. ``make gmid`` sweeps them again outside CI.
+     - ``tests/test_gmid.py`` sweeps a slice again (within 1%), checks a lookup between grid points against a direct operating point (within 2% of g_m/I_D, one pmos point missed, see the listed misses), and the capacitances against an .ac run.
+     - closed
    * - R1
      - serious
-     - C_C is in every bench. The bank model with C_C is not written yet.
-     - ``kranpath:equations:load_check`` and ``kranpath:proof:equations``.
-     - open
+     - C_C is in every bench, in the harmonic-sum model and in the transient of a bank alone (4 pF, ``doc/equations.md``). It is sized and its area counted by the sizing flow, which is not built.
+     - ``tests/test_equations.py`` (``test_coupling_capacitor_costs_selectivity``), ``tests/test_bankcheck.py``, and ``kranpath:sizing:from_band``.
+     - open until the sizing flow sizes C_C
    * - R2
      - serious
-     - Not built. The starting switch width (16 um) was chosen from runs at 8, 12, 16 and 20 um.
+     - The starting switch width (16 um) was chosen from runs at 8, 12, 16 and 20 um. ``make bankcheck`` sweeps 4 to 48 um in the model and in transients of a bank alone: with the ideal LO both peak at 16 um at 1.5 GHz and at 12 um at 0.4 GHz, and with the bench's LO the transient's flat peak lies at 24 um (``doc/equations.md``). The choice of W in the sizing flow is not built.
      - ``kranpath:sizing:from_band`` and ``kranpath:fault:switch_w_halved``.
      - open
    * - R3
@@ -197,3 +197,15 @@ These weaknesses were found and left. None of them is hidden by a passing check.
      - The twotone bench runs KLU from the schematic's operating point at tt (nodesets). On two extractions it converged at every corner, once (ss_cold) only by source stepping. A later extraction or sizing on which it fails would not fail fast: ngspice then tries a transient operating point, which did not finish in 40 minutes, and the run ends at the bench's 90-minute time-out.
    * - A switch at the gap level is not fully off
      - At ff_hot the record's switch draws 4.2 uA with 0.25 VDD on its gate and 50 mV across it, a third of the 100 nA per square that the LO test takes as its threshold, while the next phase has started to rise. The test holds the switch under that threshold, not at zero.
+   * - The harmonic sum and the article's RLC form part out of band
+     - With no node capacitance they agree exactly at f_LO, but at f_LO + 80 MHz the RLC form lies 0.12 to 0.21 dB above the harmonic sum at 1.5 GHz and 0.27 to 0.73 dB at 0.4 GHz, against the 0.1 dB that the equations issue asked (``test_harmonic_sum_against_rlc_at_the_blocker``, an expected failure). The RLC tank detunes as f/f_LO - f_LO/f and the model's envelope as 2 (f - f_LO) / f_LO.
+   * - The harmonic sum overstates selectivity at low f_LO
+     - It leaves out the ripple that each capacitor takes in its own phase. Against the exact resistive bank it reads the blocker 0.3 to 0.5 dB low at 1.5 GHz and 1.0 to 1.5 dB low at 0.4 GHz, and against transients of a bank with kit switches and the ideal LO its selectivity is 0.7 to 0.8 dB high at 0.4 GHz (within the 1 dB asked). The low band (0.4 to 0.7 GHz) will be sized with that error.
+   * - The harmonic sum has no LO gaps
+     - Against transients with the twotone bench's LO, whose phases leave 2.8% of the period between 50% crossings, seven of 28 points miss 1 dB: the blocker of 4 to 12 um switches (up to 1.67 dB, the model low) and the gain of 24 to 48 um switches at 1.5 GHz (up to 1.19 dB, the model low). ``test_model_against_transient_with_the_bench_lo_narrow_switch`` holds one as an expected failure.
+   * - Figure 4(b) of the article rests on a C_S of our choice
+     - The article gives no N-path capacitor for that figure, so ``make loadcheck`` sweeps C_S from 5 to 20 pF and the RX-to-TX difference with the filter on goes from 9.2 to 17.9 dB.
+   * - The gm/ID lookup between V_DS grid values
+     - V_DS is tabled at 0.05, 0.25 and 0.8 V. At a bleed-like pmos bias (tt, L 0.2 um, V_SG 0.655 V, V_SD 0.4 V, V_BS 0.1 V) the lookup reads g_m/I_D 2.3% low against a direct operating point (limit 2%, an expected failure in ``tests/test_gmid.py``), I_D/W 3.6% low, C_dd 6% high and g_ds 49% high, because the 0.25 V curve has barely left triode there. A fourth V_DS value would cut the g_m/I_D error to about 2.2% (a scratch study, not kept); the plan asks for three.
+   * - The pre-amplifier's input impedance against equations (12) and (13)
+     - Equation (13) misses the .ac run at every frequency from 0.7 to 1.5 GHz (abs(Z_in) 2.4 to 3.7 dB low, S11 10 to 19 dB low, limit 2 dB), because Z_L,A is under twice R_F. Equation (12) holds abs(Z_in) within 0.6 dB, and S11 within 0.8 dB with C_gd taken to ground but 2.23 and 2.45 dB apart at 1.3 and 1.5 GHz with the Miller factor of (14). The row ``kranpath:equations:preamp_zin`` stays on ``signoff/pending`` with these figures, and ``tests/test_preamp.py`` holds them as expected failures. The match holds at tt only (S11 about -7 dB at ss_hot), and the 200 fF load stands in for a next stage lighter than today's gm stage input.

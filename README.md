@@ -21,6 +21,9 @@ The `kranpath` command is installed in the virtual environment. Call it as `.ven
 | `make build` | `kranpath build designs/$(BAND).toml` into `build/$(BAND)/` |
 | `make signoff` | `signoff run signoff/$(BAND).toml` on what was last built |
 | `make test` | the pytest tests |
+| `make gmid` | sweeps the gm/ID tables of `data/gmid/` again, outside CI (under 2 s wall on 8 cores) |
+| `make loadcheck` | prints the article's load check and the bank's three forms (`doc/equations.md`) |
+| `make bankcheck` | the harmonic-sum bank model against transients of one bank alone, outside CI (56 runs, about 15 CPU minutes) |
 | `make accuracy` | the twotone bench against a quarter of its step cap on the extracted block, outside CI (about 15 minutes on 6 cores) |
 | `make lef` | copies the last built LEF over the committed one in `lef/` |
 | `make pending` | prints `signoff/pending` |
@@ -41,7 +44,9 @@ The `kranpath` command is installed in the virtual environment. Call it as `.ven
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (models, PCells, rule decks) |
 | patch | applies the deliberate test bugs of `tests/faults/` to copies in the tests (`.ci/run` installs it from Debian when it is missing) |
 
-Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. All four are served by the package index and none was replaced. The gm/ID lookup (pygmid or a lookup of our own) is chosen with the tables, which do not exist yet.
+Python packages, pinned in `pyproject.toml`: numpy, Jinja2, gdstk and pytest. All four are served by the package index and none was replaced.
+
+We looked at pygmid, the Python port of the gm/ID starter kit on the package index, before writing our lookup. Its Lookup class reads MATLAB .mat files or the .pkl files of its own characterisation script, which drives Spectre rather than ngspice. It depends on scipy, matplotlib, psf_utils and tqdm, and a bias outside its data comes back as NaN with a printed warning. We keep our own lookup in `kranpath/gmid.py`, which reads the plain-text tables with numpy alone and refuses any request outside them. This was read from pygmid's description on the package index and from its stored source, and pygmid was not installed.
 
 ## How a band is built
 
@@ -66,10 +71,19 @@ Everything is written to a scratch folder first and moved into place at the end,
 | `kranpath/` | the package: band files, netlists, post steps, operating-point checks, layout, LEF |
 | `kranpath/templates/` | Jinja2 templates of the cell and the benches |
 | `designs/` | band files |
+| `data/gmid/` | gm/ID tables, with the sweep deck that made them |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `lef/` | the committed LEF abstract, held equal to the rebuilt one |
 | `doc/` | design notes and the review table |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the deliberate test bugs |
+
+## Equations and gm/ID tables
+
+The equations of the N-path LNA article and the harmonic-sum model of one bank are plain functions in `kranpath/equations.py`. `doc/equations.md` holds them against the article's load check, an exact solution and ngspice transients of a bank alone, with the commands that made each number.
+
+`python -m kranpath.preamp FOLDER` sizes the complementary pre-amplifier of the article's Section III.A for a 50 ohm match at tt from operating points (`--size`, or the sizes kept in the module), and compares its input impedance from an .ac run with equations (12) and (13). It is not laid out in this release.
+
+The sizing flow reads its transistor figures from the gm/ID tables in `data/gmid/`, one text file per device and corner (for example `sg13_lv_nmos_ss_hot.txt`). Each file holds a 10 um, two-finger reference device swept in batch ngspice at the lengths sizing uses (nmos 0.13, 0.2, 0.5 and 1 um, pmos 0.13, 0.2, 0.3, 0.5 and 1 um). V_GS runs from 0 to 1.32 V in 10 mV steps, at V_DS of 0.05, 0.25 and 0.8 V and V_SB of 0, 0.2 and 0.4 V (magnitudes for the pmos). Each point gives I_D/W, g_m/I_D, g_ds/W, C_gg/W, C_dd/W, V_th and V_Dsat from the PSP operating point. C_gg and C_dd are totals at the pins (intrinsic, overlap, junction, and the Miller share of the kit's internal gate resistance), and matched an .ac run of the same device within 0.05% at the two bias points that `tests/test_gmid.py` checks. `make gmid` (`python -m kranpath.gmid sweep`) sweeps all ten files again, three ngspice runs at a time; on this 8-core machine the ten sweeps took 1.5 s wall and 2.7 s of ngspice CPU in all on 2026-12-22, and the files come to 3.1 MB. `make test` sweeps one slice again and compares it with the committed table, and checks the tables' model digest against the installed kit. `kranpath.gmid.load(device, corner)` interpolates any figure between grid points (I_D/W and g_ds/W on a log scale).
 
 ## Layout
 
