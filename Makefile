@@ -41,8 +41,8 @@ accuracy: kit setup build
 gmid: kit setup
 	$(VENV)/bin/python -m kranpath.gmid sweep --work build/gmid
 
-# Harmonic-sum bank model against transients of one bank alone, outside CI:
-# 56 ngspice runs of 6 to 25 CPU seconds, three at a time
+# Both bank models against transients of one bank alone, outside CI:
+# 28 transients of 14 to 31 CPU seconds, three at a time
 bankcheck: kit setup
 	$(VENV)/bin/python -m kranpath.bankcheck build/bankcheck --jobs 3
 

@@ -29,9 +29,9 @@ Each finding of the plan's design review has a row here, with what was done abou
      - open until the sizing flow sizes C_B from the full out-of-band impedance
    * - O4
      - moderate
-     - Three in-band tones at -5, +2.5 and +7.5 MHz, whose images miss each other, and a quadratic fit of 1/\|A_V\|^2 that gives the gain at f_LO.
-     - ``tests/test_measure.py`` (``test_first_order_bandpass`` with the peak off f_LO, ``test_unequal_gains_both_orders``).
-     - closed
+     - Three in-band tones at -5, +2.5 and +7.5 MHz, whose images miss each other, and a quadratic fit of 1/\|A_V\|^2 that gives the gain at f_LO. The fit is exact for a first-order bank only. With R_D beside the bank and C_C in series it reads low when the tones lie outside the bank's bandwidth (see the listed misses).
+     - ``tests/test_measure.py`` (``test_first_order_bandpass`` with the peak off f_LO, ``test_unequal_gains_both_orders``), and ``make bankcheck`` for the residual.
+     - open: the fit's residual error
    * - L1
      - serious
      - A current-reuse PMOS bleed carries most of the current, and a common-mode loop sets the output level at 0.66 VDD. M1 is 360 um and M3 120 um, so that every transistor keeps 50 mV above V_Dsat at 1.08 V. The bleed master's sink is a resistor (RAS), which needs no headroom of its own, and the bias diode MR1 takes its source from the ground under the input pair, so the core's ground drop does not come off V_GS(M1).
@@ -200,12 +200,14 @@ These weaknesses were found and left. None of them is hidden by a passing check.
    * - The harmonic sum and the article's RLC form part out of band
      - With no node capacitance they agree exactly at f_LO, but at f_LO + 80 MHz the RLC form lies 0.12 to 0.21 dB above the harmonic sum at 1.5 GHz and 0.27 to 0.73 dB at 0.4 GHz, against the 0.1 dB that the equations issue asked (``test_harmonic_sum_against_rlc_at_the_blocker``, an expected failure). The RLC tank detunes as f/f_LO - f_LO/f and the model's envelope as 2 (f - f_LO) / f_LO.
    * - The harmonic sum overstates selectivity at low f_LO
-     - It leaves out the ripple that each capacitor takes in its own phase. Against the exact resistive bank it reads the blocker 0.3 to 0.5 dB low at 1.5 GHz and 1.0 to 1.5 dB low at 0.4 GHz, and against transients of a bank with kit switches and the ideal LO its selectivity is 0.7 to 0.8 dB high at 0.4 GHz (within the 1 dB asked). The low band (0.4 to 0.7 GHz) will be sized with that error.
+     - It leaves out the ripple that each capacitor takes in its own phase. Against the exact resistive bank it reads the blocker 0.3 to 0.5 dB low at 1.5 GHz and 1.0 to 1.5 dB low at 0.4 GHz, and against transients of a bank with kit switches and the ideal LO its selectivity is 0.2 to 0.5 dB high at 0.4 GHz (within the 1 dB asked). The switched model (``equations.bank_load_switched_ohm``) has no such error and is within 0.21 dB of those transients, so the sizing flow can check its result with it.
    * - The harmonic sum has no LO gaps
-     - Against transients with the twotone bench's LO, whose phases leave 2.8% of the period between 50% crossings, seven of 28 points miss 1 dB: the blocker of 4 to 12 um switches (up to 1.67 dB, the model low) and the gain of 24 to 48 um switches at 1.5 GHz (up to 1.19 dB, the model low). ``test_model_against_transient_with_the_bench_lo_narrow_switch`` holds one as an expected failure.
+     - Against transients with the twotone bench's LO, whose phases leave 2.8% of the period between 50% crossings, nine of 28 points miss 1 dB: the blocker of 4 to 12 um switches (up to 1.67 dB, the model low) and the gain of 24 to 48 um switches (up to 1.20 dB, the model low). ``test_model_against_transient_with_the_bench_lo_narrow_switch`` holds one as an expected failure. The switched model with the gap is within 0.72 dB at every point.
    * - Figure 4(b) of the article rests on a C_S of our choice
      - The article gives no N-path capacitor for that figure, so ``make loadcheck`` sweeps C_S from 5 to 20 pF and the RX-to-TX difference with the filter on goes from 9.2 to 17.9 dB.
    * - The gm/ID lookup between V_DS grid values
      - V_DS is tabled at 0.05, 0.25 and 0.8 V. At a bleed-like pmos bias (tt, L 0.2 um, V_SG 0.655 V, V_SD 0.4 V, V_BS 0.1 V) the lookup reads g_m/I_D 2.3% low against a direct operating point (limit 2%, an expected failure in ``tests/test_gmid.py``), I_D/W 3.6% low, C_dd 6% high and g_ds 49% high, because the 0.25 V curve has barely left triode there. A fourth V_DS value would cut the g_m/I_D error to about 2.2% (a scratch study, not kept); the plan asks for three.
    * - The pre-amplifier's input impedance against equations (12) and (13)
      - Equation (13) misses the .ac run at every frequency from 0.7 to 1.5 GHz (abs(Z_in) 2.4 to 3.7 dB low, S11 10 to 19 dB low, limit 2 dB), because Z_L,A is under twice R_F. Equation (12) holds abs(Z_in) within 0.6 dB, and S11 within 0.8 dB with C_gd taken to ground but 2.23 and 2.45 dB apart at 1.3 and 1.5 GHz with the Miller factor of (14). The row ``kranpath:equations:preamp_zin`` stays on ``signoff/pending`` with these figures, and ``tests/test_preamp.py`` holds them as expected failures. The match holds at tt only (S11 about -7 dB at ss_hot), and the 200 fF load stands in for a next stage lighter than today's gm stage input.
+   * - The twotone bench's quadratic fit reads the gain low
+     - The three in-band tones span -5 to +7.5 MHz, wider than a bank's bandwidth, and with R_D beside the bank and C_C in series 1/\|Z_L\|^2 is not quadratic in the offset. In the bank of ``make bankcheck`` (1 kohm, 8 pF, 4 pF C_C) the fit lies 0.01 to 0.10 dB under the harmonic sum's own value at f_LO at 1.5 GHz and 0.25 to 0.51 dB under it at 0.4 GHz, and the transients follow the fit (``doc/equations.md``). A bank with a narrower band reads further low: the switched model with values near the block's (R_D 1.2 kohm, C_B 16.2 pF, C_C 7.8 pF, 170 and 60 fF on the two sides, estimated, not the record's) puts the fit 0.72 dB low at 0.7 GHz, 0.31 dB at 1.1 GHz and 0.16 dB at 1.5 GHz. The specification asks for the gain at f_LO and the bench takes it from the fit, so the sign-off figures understate it, which errs against the block and never in its favour. The sizing flow must predict the fit, not the value at f_LO, which ``kranpath.bankcheck.model`` already does. Tones nearer f_LO need a longer window, which the CPU budget does not have.

@@ -1,10 +1,12 @@
-"""The harmonic-sum bank model against a transient of one bank alone.
+"""The two bank models against a transient of one bank alone.
 
 A resistor source drives a node with C_node, and through C_C one
 single-ended four-phase bank of kit switches and cmim capacitors. An
-operating point with phase 0 on gives the model its switch resistance and
-bank-side capacitance; a transient with the twotone bench's tones and LO
-gives |v(out)/v(source)| at f_LO and at the blocker, which is |Z_L| / R_D.
+operating point with phase 0 on gives the models their switch resistance
+and bank-side capacitance; a transient with the twotone bench's tones and
+an LO gives |v(out)/v(source)| at f_LO and at the blocker, which is
+|Z_L| / R_D. The harmonic sum is held to LIMIT_DB; the switched model is
+printed beside it.
 """
 
 import argparse
@@ -34,6 +36,11 @@ CORNER = "tt"
 # plan's ideal LO, 20 ps edges and 50% crossings a quarter period apart
 LO_KINDS = ("bench", "pulse")
 PULSE_EDGE = "20p"
+
+# The switched model's time with no switch on between phases, as a
+# fraction of the period: the gap between 50% crossings of the LO
+LO_GAP = {"bench": netlist.lo_timing()["gap"], "pulse": 0.0}
+MODEL_FORMS = ("harmonic sum", "switched")
 
 SETTLE_S = 600e-9
 WINDOW_S = 400e-9
@@ -126,13 +133,27 @@ def model_inputs(switches):
     return {"r_sw_ohm": 1 / gds, "c_bank_f": c_bank}
 
 
-def model(flo_hz, inputs, c_node_f=C_NODE_F):
-    """|Z_L| / R_D at f_LO and at the blocker, in dB, from the harmonic-sum model."""
-    z = equations.bank_load_ohm(
-        [flo_hz, flo_hz + BLOCKER_HZ], flo_hz, R_D_OHM, inputs["r_sw_ohm"], cmim_f(cmim_side_um(C_B_F)),
-        c_c_f=cmim_f(cmim_side_um(C_C_F)), c_out_f=c_node_f, c_bank_f=inputs["c_bank_f"], r_x_ohm=R_X_OHM)
-    gain, blocker = (20 * math.log10(abs(value) / R_D_OHM) for value in z)
-    return {"gain_db": gain, "blocker_db": blocker, "sel_db": gain - blocker}
+def model(flo_hz, inputs, form="harmonic sum", gap_fraction=0.0, c_node_f=C_NODE_F):
+    """|Z_L| / R_D in dB from a bank model, read like the transient.
+
+    gain_db is the quadratic fit of 1/|H|^2 at the three in-band tones, as
+    the bench takes it, and gain_at_lo_db the model's own value at f_LO.
+    """
+    if form not in MODEL_FORMS:
+        raise BankError(f"no bank model {form!r}; forms are {', '.join(MODEL_FORMS)}")
+    frequencies = [flo_hz + offset for offset in TONE_OFFSETS_HZ] + [flo_hz + BLOCKER_HZ, flo_hz]
+    common = dict(r_d_ohm=R_D_OHM, r_sw_ohm=inputs["r_sw_ohm"], c_b_f=cmim_f(cmim_side_um(C_B_F)),
+                  c_c_f=cmim_f(cmim_side_um(C_C_F)), c_out_f=c_node_f, c_bank_f=inputs["c_bank_f"], r_x_ohm=R_X_OHM)
+    if form == "harmonic sum":
+        z = equations.bank_load_ohm(frequencies, flo_hz, **common)
+    else:
+        z = equations.bank_load_switched_ohm(frequencies, flo_hz, gap_fraction=gap_fraction, **common)
+    response = [abs(value) / R_D_OHM for value in z]
+    inverse = measure.fit_at_lo(list(TONE_OFFSETS_HZ), [1 / value ** 2 for value in response[:3]])
+    gain = -10 * math.log10(inverse)
+    blocker = 20 * math.log10(response[3])
+    return {"gain_db": gain, "blocker_db": blocker, "sel_db": gain - blocker,
+            "gain_at_lo_db": 20 * math.log10(response[4])}
 
 
 def transient_figures(folder):
@@ -172,7 +193,9 @@ def run_point(flo_hz, switch_w_um, folder, lo_kind="bench", corner=None, timeout
                        timeout=timeout)
     (folder / "tran" / "tran.log").write_text(output)
     result = {"flo_hz": flo_hz, "switch_w_um": switch_w_um, "lo_kind": lo_kind, **inputs,
-              "model": model(flo_hz, inputs), "transient": transient_figures(folder / "tran"),
+              "harmonic_sum": model(flo_hz, inputs),
+              "switched": model(flo_hz, inputs, "switched", LO_GAP[lo_kind]),
+              "transient": transient_figures(folder / "tran"),
               "cpu_s": runtime.cpu_seconds(output, str(folder / "tran"))}
     return result
 
@@ -209,17 +232,19 @@ def peak_width(results, source):
 
 def table(results):
     lines = [
-        "| LO | f_LO | Switch | R_SW | C_bank | Gain, transient | Gain, model | Blocker, transient | Blocker, model "
-        "| Selectivity, transient | Selectivity, model | CPU |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| LO | f_LO | Switch | R_SW | C_bank | Gain: transient / harmonic sum / switched "
+        "| Blocker: transient / harmonic sum / switched | Selectivity: transient / harmonic sum / switched "
+        "| Harmonic sum at f_LO | CPU |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in sorted(results, key=lambda item: (item["lo_kind"], -item["flo_hz"], item["switch_w_um"])):
-        t, m = result["transient"], result["model"]
+        cells = []
+        for name in ("gain_db", "blocker_db", "sel_db"):
+            cells.append(" / ".join(f"{result[source][name]:.2f}" for source in ("transient", "harmonic_sum", "switched")))
         lines.append(
-            f"| {result['lo_kind']} | {result['flo_hz'] / 1e9:g} GHz | {result['switch_w_um']:g} um | {result['r_sw_ohm']:.1f} ohm "
-            f"| {result['c_bank_f'] * 1e15:.1f} fF | {t['gain_db']:.2f} dB | {m['gain_db']:.2f} dB "
-            f"| {t['blocker_db']:.2f} dB | {m['blocker_db']:.2f} dB | {t['sel_db']:.2f} dB | {m['sel_db']:.2f} dB "
-            f"| {result['cpu_s']:.0f} s |")
+            f"| {result['lo_kind']} | {result['flo_hz'] / 1e9:g} GHz | {result['switch_w_um']:g} um "
+            f"| {result['r_sw_ohm']:.1f} ohm | {result['c_bank_f'] * 1e15:.1f} fF | {cells[0]} dB | {cells[1]} dB "
+            f"| {cells[2]} dB | {result['harmonic_sum']['gain_at_lo_db']:.2f} dB | {result['cpu_s']:.0f} s |")
     return "\n".join(lines)
 
 
@@ -256,16 +281,17 @@ def main(argv=None):
         subset = [result for result in results if result["flo_hz"] == flo and result["lo_kind"] == kind]
         if not subset:
             continue
-        width_t, sel_t = peak_width(subset, "transient")
-        width_m, sel_m = peak_width(subset, "model")
-        print(f"\n{kind} LO, {flo / 1e9:g} GHz: selectivity peaks at {width_t:g} um in the transient "
-              f"({sel_t:.2f} dB) and at {width_m:g} um in the model ({sel_m:.2f} dB)")
+        peaks = ", ".join(f"{source.replace('_', ' ')} {width:g} um ({value:.2f} dB)"
+                          for source in ("transient", "harmonic_sum", "switched")
+                          for width, value in [peak_width(subset, source)])
+        print(f"\n{kind} LO, {flo / 1e9:g} GHz: selectivity peaks in the {peaks}")
         for result in subset:
-            for name, transient, predicted, difference, within in compare(result["transient"], result["model"]):
-                if not within:
-                    status = 1
-                    print(f"  miss: {result['switch_w_um']:g} um {name}: transient {transient:.2f} dB, "
-                          f"model {predicted:.2f} dB ({difference:+.2f} dB, limit {LIMIT_DB} dB)")
+            for form, source in (("harmonic sum", "harmonic_sum"), ("switched", "switched")):
+                for name, transient, predicted, difference, within in compare(result["transient"], result[source]):
+                    if not within:
+                        status = 1
+                        print(f"  miss: {form}, {result['switch_w_um']:g} um {name}: transient {transient:.2f} dB, "
+                              f"model {predicted:.2f} dB ({difference:+.2f} dB, limit {LIMIT_DB} dB)")
     return status
 
 

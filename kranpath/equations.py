@@ -315,3 +315,95 @@ def selectivity_db(load, f_lo_hz, offset_hz, **parameters):
     """|Z(f_LO)| over |Z(f_LO + offset)| in dB for a load function of this module."""
     z = load(np.array([f_lo_hz, f_lo_hz + offset_hz]), f_lo_hz, **parameters)
     return 20 * math.log10(abs(z[0]) / abs(z[1]))
+
+
+def bank_load_switched_ohm(frequency_hz, f_lo_hz, r_d_ohm, r_sw_ohm, c_b_f, c_c_f, c_out_f, c_bank_f,
+                           r_x_ohm=math.inf, gap_fraction=0.0, n=PHASES):
+    """The same bank solved exactly as a switched linear network, with optional gaps between phases.
+
+    Node voltages (output, bank side, N capacitors) follow C dv/dt = -G v + i
+    with one G per interval: phase k on for 1/N - gap of the period, then a
+    gap with every switch off. Each interval is solved in closed form from
+    the eigenvectors of C^-1 G, the period is closed with v(T) = exp(j w T)
+    v(0), and the node voltage's component at f is the average of
+    v_out(t) exp(-j w t) over the period. Ripple on the capacitors and the
+    gaps, which the harmonic sum leaves out, are both in it.
+    """
+    _positive(f_lo_hz=f_lo_hz, r_d_ohm=r_d_ohm, r_sw_ohm=r_sw_ohm, c_b_f=c_b_f, c_c_f=c_c_f,
+              c_out_f=c_out_f, c_bank_f=c_bank_f)
+    _positive_or_infinite(r_x_ohm=r_x_ohm)
+    _phases(n)
+    if not (isinstance(gap_fraction, (int, float)) and 0 <= gap_fraction < 1 / n):
+        raise EquationError(f"gap_fraction must lie from 0 up to 1/N, got {gap_fraction!r}")
+
+    size = 2 + n
+    capacitance = np.zeros((size, size))
+    capacitance[0, 0] = c_out_f + c_c_f
+    capacitance[1, 1] = c_bank_f + c_c_f
+    capacitance[0, 1] = capacitance[1, 0] = -c_c_f
+    for k in range(n):
+        capacitance[2 + k, 2 + k] = c_b_f
+    base = np.zeros((size, size))
+    base[0, 0] = 1 / r_d_ohm
+    base[1, 1] = 0 if math.isinf(r_x_ohm) else 1 / r_x_ohm
+
+    # C = L L^T, so C^-1 G = L^-T (L^-1 G L^-T) L^T with a symmetric middle
+    lower = np.linalg.cholesky(capacitance)
+    lower_inverse = np.linalg.inv(lower)
+    period = 1 / f_lo_hz
+    on = period * (1 / n - gap_fraction)
+    intervals = []
+    for k in list(range(n)) + [None]:
+        conductance = base.copy()
+        if k is not None:
+            g = 1 / r_sw_ohm
+            conductance[1, 1] += g
+            conductance[2 + k, 2 + k] += g
+            conductance[1, 2 + k] -= g
+            conductance[2 + k, 1] -= g
+        rates, basis = np.linalg.eigh(lower_inverse @ conductance @ lower_inverse.T)
+        intervals.append((conductance, -rates, lower_inverse.T @ basis, basis.T @ lower.T))
+    schedule = []
+    for k in range(n):
+        schedule.append((intervals[k], on))
+        if gap_fraction > 0:
+            schedule.append((intervals[n], period * gap_fraction))
+
+    drive = np.linalg.solve(capacitance, np.eye(size)[0])
+    frequencies = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
+    result = np.empty(frequencies.shape, dtype=complex)
+    for index, f in enumerate(frequencies):
+        _positive(frequency_hz=float(f))
+        w = 2 * math.pi * f
+
+        # particular solution P e^{jwt} and the homogeneous map of each interval
+        steps = []
+        for (conductance, rates, vectors, inverse), length in schedule:
+            particular = np.linalg.solve(1j * w * capacitance + conductance, np.eye(size)[0])
+            steps.append((rates, vectors, inverse, length, particular))
+
+        # close the period: v(T) = M v(0) + c = exp(jwT) v(0)
+        transfer = np.eye(size, dtype=complex)
+        offset = np.zeros(size, dtype=complex)
+        start = 0.0
+        for rates, vectors, inverse, length, particular in steps:
+            decay = vectors @ np.diag(np.exp(rates * length)) @ inverse
+            end = start + length
+            transfer = decay @ transfer
+            offset = decay @ offset + particular * np.exp(1j * w * end) - decay @ particular * np.exp(1j * w * start)
+            start = end
+        state = np.linalg.solve(np.exp(1j * w * period) * np.eye(size) - transfer, offset)
+
+        # average of v_out(t) exp(-jwt) over the period
+        total = 0.0j
+        start = 0.0
+        for rates, vectors, inverse, length, particular in steps:
+            homogeneous = state - particular * np.exp(1j * w * start)
+            shifted = rates - 1j * w
+            integral = vectors @ np.diag((np.exp(shifted * length) - 1) / shifted) @ inverse @ homogeneous
+            total += particular[0] * length + np.exp(-1j * w * start) * integral[0]
+            state = vectors @ np.diag(np.exp(rates * length)) @ inverse @ homogeneous + particular * np.exp(
+                1j * w * (start + length))
+            start += length
+        result[index] = total / period
+    return result if np.ndim(frequency_hz) else result[0]

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from kranpath import bankcheck, measure
+from kranpath import bankcheck, measure, opcheck, spice
 
 SWITCH = {"gds": 1 / 40.0, "cdd": 4e-15, "cgdol": 8e-15, "cjd": 3e-15}
 OFF = {"gds": 1e-11, "cdd": 0.0, "cgdol": 8e-15, "cjd": 3e-15}
@@ -84,9 +84,9 @@ def test_missing_record_fails(tmp_path):
 
 # Transients of one bank, a few seconds of ngspice each
 
-def run(tmp_path, f_lo, width, lo_kind):
+def run(tmp_path, f_lo, width, lo_kind, form="harmonic_sum"):
     result = bankcheck.run_point(f_lo, width, tmp_path / "bank", lo_kind)
-    return bankcheck.compare(result["transient"], result["model"])
+    return bankcheck.compare(result["transient"], result[form])
 
 
 @pytest.mark.parametrize("f_lo", [1.5e9, 0.4e9])
@@ -100,9 +100,31 @@ def test_model_against_transient_with_the_bench_lo(tmp_path):
         assert within, f"{name}: transient {transient:.2f} dB, model {model:.2f} dB"
 
 
+def test_switched_model_against_transient_with_the_bench_lo(tmp_path):
+    for name, transient, model, difference, within in run(tmp_path, 0.4e9, 8, "bench", "switched"):
+        assert abs(difference) <= 0.5, f"{name}: transient {transient:.2f} dB, switched model {model:.2f} dB"
+
+
+def test_unknown_model_fails():
+    with pytest.raises(bankcheck.BankError, match="no bank model"):
+        bankcheck.model(1.5e9, {"r_sw_ohm": 40.0, "c_bank_f": 50e-15}, "rlc")
+
+
 # Listed miss: the bench LO's gaps between phases leave the switch node
-# floating for 3% of each period, which the model does not have
+# floating for 11% of each period, which the harmonic sum does not have
 @pytest.mark.xfail(strict=True, reason="bench LO, 0.4 GHz, 8 um: blocker -15.97 dB in the transient, -17.35 dB in the model")
 def test_model_against_transient_with_the_bench_lo_narrow_switch(tmp_path):
     for name, transient, model, difference, within in run(tmp_path, 0.4e9, 8, "bench"):
         assert within, f"{name}: transient {transient:.2f} dB, model {model:.2f} dB"
+
+
+def test_switch_resistance_against_a_dc_run(tmp_path):
+    # second simulation: the on switch with 10 mV across it, R = V / I
+    corner = opcheck.corners()["tt"]
+    output = spice.run(bankcheck.deck("operating point", 1.5e9, 16, corner), tmp_path / "op", name="op.sp")
+    r_sw = bankcheck.model_inputs(bankcheck.read_switches(output))["r_sw_ohm"]
+    deck = (f"* switch on-resistance\n{spice.corner_header(corner)}"
+            "xs d g 0 0 sg13_lv_nmos w=16u l=0.13u ng=2\nvd d 0 0.01\nvg g 0 {vdd}\n"
+            ".control\nop\nprint -i(vd)\n.endc\n.end\n")
+    current = float(spice.run(deck, tmp_path / "dc", name="dc.sp").split("-i(vd) =")[1].split()[0])
+    assert r_sw == pytest.approx(0.01 / current, rel=0.03)

@@ -190,3 +190,42 @@ def test_node_capacitance_needs_switch_resistance():
 def test_phase_count_is_checked():
     with pytest.raises(eq.EquationError, match="phases"):
         eq.shunt_factor(1)
+
+
+# The switched bank
+
+@pytest.mark.parametrize("f_lo", [1.5e9, 0.4e9])
+def test_switched_bank_is_the_exact_resistive_bank(f_lo):
+    # near-zero node capacitance and a near-short C_C leave only resistors ahead of the switches
+    f = f_lo + np.array([0, -5e6, 7.5e6, 80e6])
+    exact = eq.resistive_bank_ohm(f, f_lo, 1000, 10, 8e-12)
+    switched = eq.bank_load_switched_ohm(f, f_lo, 1000, 10, 8e-12, 1e-6, 1e-18, 1e-18)
+    assert np.max(np.abs(db(switched) - db(exact))) <= 0.01
+
+
+def test_switched_bank_agrees_with_the_harmonic_sum_in_band():
+    # 1.5 GHz, a node with capacitance on both sides of C_C: in band the two agree closely
+    args = dict(c_c_f=4e-12, c_out_f=150e-15, c_bank_f=54e-15, r_x_ohm=20e3)
+    hs = eq.bank_load_ohm(1.5e9, 1.5e9, 1000, 37.8, 8e-12, **args)
+    switched = eq.bank_load_switched_ohm(1.5e9, 1.5e9, 1000, 37.8, 8e-12, **args)
+    assert abs(db(hs) - db(switched)) <= 0.1
+
+
+@pytest.mark.parametrize("gap", [0.01, 0.03])
+def test_gaps_cost_the_node_capacitance_less(gap):
+    args = dict(c_c_f=4e-12, c_out_f=150e-15, c_bank_f=54e-15)
+    closed = eq.bank_load_switched_ohm(1.5e9, 1.5e9, 1000, 37.8, 8e-12, **args)
+    gapped = eq.bank_load_switched_ohm(1.5e9, 1.5e9, 1000, 37.8, 8e-12, gap_fraction=gap, **args)
+    assert abs(gapped) > abs(closed)
+
+
+@pytest.mark.parametrize("gap", [-0.01, 0.25, float("nan")])
+def test_gap_out_of_range_fails(gap):
+    with pytest.raises(eq.EquationError, match="gap_fraction"):
+        eq.bank_load_switched_ohm(1.5e9, 1.5e9, 1000, 37.8, 8e-12, 4e-12, 150e-15, 54e-15, gap_fraction=gap)
+
+
+def test_switched_bank_needs_node_capacitance():
+    with pytest.raises(eq.EquationError, match="c_out_f"):
+        eq.bank_load_switched_ohm(1.5e9, 1.5e9, 1000, 37.8, 8e-12, 4e-12, 0.0, 54e-15)
+

@@ -23,7 +23,7 @@ The `kranpath` command is installed in the virtual environment. Call it as `.ven
 | `make test` | the pytest tests |
 | `make gmid` | sweeps the gm/ID tables of `data/gmid/` again, outside CI (under 2 s wall on 8 cores) |
 | `make loadcheck` | prints the article's load check and the bank's three forms (`doc/equations.md`) |
-| `make bankcheck` | the harmonic-sum bank model against transients of one bank alone, outside CI (56 runs, about 15 CPU minutes) |
+| `make bankcheck` | both bank models against transients of one bank alone, outside CI (28 points, about 9 CPU minutes) |
 | `make accuracy` | the twotone bench against a quarter of its step cap on the extracted block, outside CI (about 15 minutes on 6 cores) |
 | `make lef` | copies the last built LEF over the committed one in `lef/` |
 | `make pending` | prints `signoff/pending` |
@@ -79,7 +79,7 @@ Everything is written to a scratch folder first and moved into place at the end,
 
 ## Equations and gm/ID tables
 
-The equations of the N-path LNA article and the harmonic-sum model of one bank are plain functions in `kranpath/equations.py`. `doc/equations.md` holds them against the article's load check, an exact solution and ngspice transients of a bank alone, with the commands that made each number.
+The equations of the N-path LNA article and two models of one bank are plain functions in `kranpath/equations.py`: the harmonic-sum model of the plan, and a switched-network solution that keeps the capacitors' ripple and the gaps between LO phases. `doc/equations.md` holds them against the article's load check, an exact solution and ngspice transients of a bank alone, with the commands that made each number.
 
 `python -m kranpath.preamp FOLDER` sizes the complementary pre-amplifier of the article's Section III.A for a 50 ohm match at tt from operating points (`--size`, or the sizes kept in the module), and compares its input impedance from an .ac run with equations (12) and (13). It is not laid out in this release.
 
