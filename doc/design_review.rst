@@ -211,3 +211,5 @@ These weaknesses were found and left. None of them is hidden by a passing check.
      - Equation (13) misses the .ac run at every frequency from 0.7 to 1.5 GHz (abs(Z_in) 2.4 to 3.7 dB low, S11 10 to 19 dB low, limit 2 dB), because Z_L,A is under twice R_F. Equation (12) holds abs(Z_in) within 0.6 dB, and S11 within 0.8 dB with C_gd taken to ground but 2.23 and 2.45 dB apart at 1.3 and 1.5 GHz with the Miller factor of (14). The row ``kranpath:equations:preamp_zin`` stays on ``signoff/pending`` with these figures, and ``tests/test_preamp.py`` holds them as expected failures. The match holds at tt only (S11 about -7 dB at ss_hot), and the 200 fF load stands in for a next stage lighter than today's gm stage input.
    * - The twotone bench's quadratic fit reads the gain low
      - The three in-band tones span -5 to +7.5 MHz, wider than a bank's bandwidth, and with R_D beside the bank and C_C in series 1/\|Z_L\|^2 is not quadratic in the offset. In the bank of ``make bankcheck`` (1 kohm, 8 pF, 4 pF C_C) the fit lies 0.01 to 0.10 dB under the harmonic sum's own value at f_LO at 1.5 GHz and 0.25 to 0.51 dB under it at 0.4 GHz, and the transients follow the fit (``doc/equations.md``). A bank with a narrower band reads further low: the switched model with values near the block's (R_D 1.2 kohm, C_B 16.2 pF, C_C 7.8 pF, 170 and 60 fF on the two sides, estimated, not the record's) puts the fit 0.72 dB low at 0.7 GHz, 0.31 dB at 1.1 GHz and 0.16 dB at 1.5 GHz. The specification asks for the gain at f_LO and the bench takes it from the fit, so the sign-off figures understate it, which errs against the block and never in its favour. The sizing flow must predict the fit, not the value at f_LO, which ``kranpath.bankcheck.model`` already does. Tones nearer f_LO need a longer window, which the CPU budget does not have.
+   * - The gm/ID tables are swept at 5 um fingers
+     - The reference device has two 5 um fingers, while the input pair has 18 um fingers and the cascodes and bleeds 20 um. At equal current density an 18 um finger of sg13_lv_nmos (L 0.13 um, V_DS 0.25 V, tt) has 1.6 to 3.4% more g_m/I_D and a V_GS 28 to 37 mV lower than a 5 um finger, from 1 to 60 uA/um (one DC sweep of both, not kept). The sizing flow must either sweep the finger widths it uses or correct for this.
