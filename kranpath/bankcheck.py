@@ -167,20 +167,7 @@ def transient_figures(folder):
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{folder / 'bank.dat'}: {error}") from None
     lo_bin, bins = measure.tone_bins(plan)
-
-    vout = measure.tone_phasors(record["vout"][late], bins)
-    vin = measure.tone_phasors(record["vin"][late], bins)
-    vout_early = measure.tone_phasors(record["vout"][early], bins)
-    measure.check_settled({name: abs(vout[name]) for name in bins}, {name: abs(vout_early[name]) for name in bins})
-
-    response = {name: abs(vout[name] / vin[name]) for name in bins}
-    offsets = [bins[name] - lo_bin for name in measure.IN_BAND]
-    inverse = measure.fit_at_lo(offsets, [1 / response[name] ** 2 for name in measure.IN_BAND])
-    if inverse <= 0:
-        raise measure.MeasureError(f"fitted 1/|H|^2 at f_LO is {inverse:.4g}, not positive")
-    gain = -10 * math.log10(inverse)
-    blocker = 20 * math.log10(response["blocker"])
-    return {"gain_db": gain, "blocker_db": blocker, "sel_db": gain - blocker}
+    return measure.tone_figures(record, (late, early), lo_bin, bins)
 
 
 def run_point(flo_hz, switch_w_um, folder, lo_kind="bench", corner=None, timeout=900):

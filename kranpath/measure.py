@@ -268,7 +268,8 @@ def check_settled(late, early):
     return worst_db
 
 
-def measure(record, windows, lo_bin, bins):
+def tone_figures(record, windows, lo_bin, bins):
+    """gain_db at f_LO from the quadratic fit, blocker_db and sel_db, from vout over vin at the tones."""
     late, early = windows
 
     vout = tone_phasors(record["vout"][late], bins)
@@ -290,14 +291,20 @@ def measure(record, windows, lo_bin, bins):
     if inverse <= 0:
         raise MeasureError(f"gain_db: fitted 1/|A_V|^2 at f_LO is {inverse:.4g}, not positive")
     gain_db = -10 * math.log10(inverse)
-    sel_db = gain_db - 20 * math.log10(abs(gain["blocker"]))
+    blocker_db = 20 * math.log10(abs(gain["blocker"]))
+    return {"gain_db": gain_db, "blocker_db": blocker_db, "sel_db": gain_db - blocker_db}
+
+
+def measure(record, windows, lo_bin, bins):
+    figures = tone_figures(record, windows, lo_bin, bins)
 
     # Supply current, ngspice reports i(vdd) negative when VDD delivers
+    late, _ = windows
     idd_ma = -1e3 * float(np.mean(record["idd"][late]))
     if idd_ma <= 0:
         raise MeasureError(f"idd_ma: supply current {idd_ma:.4g} mA is not positive, check the sign of i(vdd)")
 
-    return {"gain_db": gain_db, "sel_db": sel_db, "idd_ma": idd_ma}
+    return {"gain_db": figures["gain_db"], "sel_db": figures["sel_db"], "idd_ma": idd_ma}
 
 
 def twotone(rundir):

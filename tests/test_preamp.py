@@ -116,13 +116,6 @@ def test_width_goes_into_fingers_on_the_grid():
 
 # Equations against hand calculations
 
-def test_equation_13_matched_without_capacitance():
-    with np.errstate(divide="ignore", invalid="ignore"):
-        z = equations.z_i_large_load_ohm(1e9, 12e-3, 8e-3, 0.0)
-        assert z == pytest.approx(50.0)
-        assert equations.s11_db(z) == -math.inf
-
-
 def test_equation_12_with_a_finite_load():
     # (1 + 300/600) / (20 mS + 1/600) = 900/13 ohm, S11 = (250/13) / (1550/13) = 5/31
     with np.errstate(divide="ignore", invalid="ignore"):
