@@ -1,12 +1,14 @@
-"""Twotone bench accuracy: the chosen step cap against a quarter of it.
+"""Twotone bench accuracy: the chosen set-up against a finer run.
 
 Runs outside CI (make accuracy). Each point runs twice on the same netlist,
-models and LO; gain_db and sel_db of the chosen bench must lie within
-LIMIT_DB of the finer run.
+models and LO. The finer run has a quarter of the step cap, twice the settle
+time and ngspice's default tolerances; gain_db and sel_db of the chosen bench
+must lie within LIMIT_DB of it.
 """
 
 import argparse
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,29 +17,36 @@ from . import band, measure, netlist, opcheck, runtime, spice
 
 LIMIT_DB = 0.03
 FIGURES = ("gain_db", "sel_db")
-# tt at both ends of the band, and ff_cold at 0.7 GHz, where the step error
-# of the earlier tanh bench was largest
-POINTS = (("tt", 7e8), ("tt", 1.5e9), ("ff_cold", 7e8))
+# tt at every band point, ff_cold at 0.7 GHz, where the step error of the
+# earlier tanh bench was largest, and ss_cold at 1.5 GHz
+POINTS = (("tt", 7e8), ("tt", 1.1e9), ("tt", 1.5e9), ("ff_cold", 7e8), ("ss_cold", 1.5e9))
 FINER = 4
+FINER_SETTLE = 2
+FINER_OPTIONS = "klu"
 
 
 class AccuracyError(Exception):
     pass
 
 
-def deck(rec, corner, flo, cells, tmax):
-    """The twotone deck with the corner's models, f_LO, the netlist and a step cap."""
-    text = netlist.twotone(rec, tmax=tmax)
+def deck(rec, corner, flo, cells, finer=False):
+    """The twotone deck with the corner's models, f_LO and the netlist, as chosen or finer."""
+    if finer:
+        text = netlist.twotone(rec, tmax=f"({netlist.TMAX})/{FINER}", options=FINER_OPTIONS,
+                               settle_scale=FINER_SETTLE)
+    else:
+        text = netlist.twotone(rec)
     header = spice.corner_header(corner) + f".param flo={flo:.9g}\n.include {Path(cells).resolve()}\n"
     title, body = text.split("\n", 1)
     return f"{title}\n{header}{body}"
 
 
-def run_point(rec, corner, flo, cells, tmax, folder, timeout):
-    output = spice.run(deck(rec, corner, flo, cells, tmax), folder, name="run.sp", timeout=timeout)
+def run_point(rec, corner, flo, cells, finer, folder, timeout):
+    output = spice.run(deck(rec, corner, flo, cells, finer), folder, name="run.sp", timeout=timeout)
     (Path(folder) / "run.log").write_text(output)
     figures = measure.twotone(folder)
-    figures["cpu_s"] = runtime.cpu_seconds(output, str(folder))
+    cost = runtime.cost(output, str(folder))
+    figures["cpu_s"], figures["iterations"] = cost["cpu_s"], cost["iterations"]
     return figures
 
 
@@ -57,14 +66,16 @@ def compare(chosen, finer, limit=LIMIT_DB):
     return rows
 
 
-def table(results, tmax, finer_tmax, limit=LIMIT_DB):
-    lines = [f"| corner | f_LO | figure | step cap {tmax} | step cap {finer_tmax} | difference | within {limit} dB |",
+def table(results, limit=LIMIT_DB):
+    lines = [f"| corner | f_LO | figure | chosen | finer | difference | within {limit} dB |",
              "|---|---|---|---|---|---|---|"]
     for (corner, flo), (chosen, finer) in results.items():
         for name, value, reference, difference, within in compare(chosen, finer, limit):
             lines.append(f"| {corner} | {flo / 1e9:g} GHz | {name} | {value:.4f} | {reference:.4f} | "
                          f"{difference:+.4f} | {'yes' if within else 'NO'} |")
         lines.append(f"| {corner} | {flo / 1e9:g} GHz | CPU s | {chosen['cpu_s']:.0f} | {finer['cpu_s']:.0f} | | |")
+        lines.append(f"| {corner} | {flo / 1e9:g} GHz | Newton iterations | {chosen['iterations']:,} "
+                     f"| {finer['iterations']:,} | | |")
     return "\n".join(lines)
 
 
@@ -73,7 +84,8 @@ def main(argv=None):
     parser.add_argument("design", help="band file (.toml)")
     parser.add_argument("cells", help="netlist of the cell: extracted or schematic")
     parser.add_argument("folder", help="run folder, one subfolder per run")
-    parser.add_argument("--jobs", type=int, default=2 * len(POINTS), help="runs at a time, one core each")
+    parser.add_argument("--jobs", type=int, default=min(2 * len(POINTS), os.cpu_count() or 1),
+                        help="runs at a time, one core each")
     parser.add_argument("--timeout", type=int, default=7200, help="s per run")
     args = parser.parse_args(argv)
     try:
@@ -82,18 +94,19 @@ def main(argv=None):
         rec = netlist.record(band.load(args.design), args.design)
         corners = opcheck.corners()
         opcheck.seed_record(rec, args.folder)
-        finer_tmax = f"({netlist.TMAX})/{FINER}"
         runs = {}
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             for corner, flo in POINTS:
-                for label, tmax in (("chosen", netlist.TMAX), ("finer", finer_tmax)):
+                for label, finer in (("chosen", False), ("finer", True)):
                     folder = Path(args.folder) / f"{corner}_flo_{flo:g}_{label}"
                     runs[(corner, flo, label)] = pool.submit(run_point, rec, corners[corner], flo, args.cells,
-                                                             tmax, folder, args.timeout)
+                                                             finer, folder, args.timeout)
             results = {(corner, flo): (runs[(corner, flo, "chosen")].result(), runs[(corner, flo, "finer")].result())
                        for corner, flo in POINTS}
         print(f"twotone accuracy on {args.cells}")
-        print(table(results, netlist.TMAX, finer_tmax))
+        print(f"chosen: step cap {netlist.TMAX}, options {netlist.OPTIONS}; finer: step cap "
+              f"({netlist.TMAX})/{FINER}, options {FINER_OPTIONS}, {FINER_SETTLE} times the settle time")
+        print(table(results))
         missed = [row for pair in results.values() for row in compare(*pair) if not row[4]]
         if missed:
             print(f"accuracy: {len(missed)} figure(s) differ by more than {LIMIT_DB} dB", file=sys.stderr)

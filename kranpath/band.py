@@ -82,6 +82,21 @@ SIZE_MIN = {
 }
 CMIM_AREA_MAX = 5625  # um2, MIM.g
 
+# Largest sizes in um that the kit's PCell parameters take (techParams of
+# sg13g2_tech.json: nmos_maxL, nmos_maxNG, rppd_maxW and the like). A MOS is
+# held to maxNG fingers of maxW each in all; its finger width alone is not
+# held to maxW, because the block's input pair and cascodes use 18 to 20 um
+# fingers (an open item on signoff/pending).
+SIZE_MAX = {
+    "nmos": {"w": 1000, "l": 10},
+    "pmos": {"w": 1000, "l": 10},
+    "rppd": {"w": 1000, "l": 1000},
+    "rhigh": {"w": 1000, "l": 1000},
+    "rsil": {"w": 1000, "l": 1000},
+    "cmim": {"w": 1000, "l": 1000},
+}
+FINGERS_MAX = 100
+
 # The MOS PCells snap the finger width and length down to the 5 nm grid. A
 # finger under 0.3 um is centred on its contact, so it must also be a
 # multiple of 10 nm to keep the active edges on the grid.
@@ -211,6 +226,16 @@ def check_kit_size(where, size):
                 raise BandError(f"{where}.{key}: {names[key]} {nanometres[key] / 1e3:g} um is not "
                                 f"a multiple of {grid} nm")
 
+    for key, maximum in SIZE_MAX[kind].items():
+        micrometres = size[key] * 1e6
+        if micrometres > maximum + 1e-6:
+            name = "width" if key == "w" else "length"
+            whole = f" ({FINGERS_MAX} fingers of {maximum / FINGERS_MAX:g} um)" if mos and key == "w" else ""
+            raise BandError(f"{where}.{key}: {name} {micrometres:g} um is over the "
+                            f"{maximum:g} um maximum of {kind}{whole}")
+    if mos and size["fingers"] > FINGERS_MAX:
+        raise BandError(f"{where}.fingers: {size['fingers']} fingers are over the {FINGERS_MAX} of {kind}")
+
     area = size["w"] * size["l"] * 1e12
     if kind == "cmim" and area > CMIM_AREA_MAX + 1e-6:
         raise BandError(f"{where}: {area:g} um2 exceeds the {CMIM_AREA_MAX} um2 of one cmim")
@@ -285,6 +310,9 @@ def load(path):
     for index, point in enumerate(band["flo_points"]):
         if not band["flo_min"] <= point <= band["flo_max"]:
             raise BandError(f"band.flo_points[{index}]: {point / 1e9:g} GHz lies outside the band")
+        for other in range(index):
+            if abs(point - band["flo_points"][other]) < 1.0:
+                raise BandError(f"band.flo_points[{index}]: {point / 1e9:g} GHz repeats band.flo_points[{other}]")
 
     # Coherent window: f_LO, every tone and the blocker on its bins
     for key, values in (("band.flo_points", band["flo_points"]), ("bench.tone_offsets", bench["tone_offsets"]),

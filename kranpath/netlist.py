@@ -11,12 +11,15 @@ TEMPLATES = Path(__file__).parent / "templates"
 # Grid the post step resamples the twotone record onto
 STEP = 10e-12
 
-# Twotone solver set-up: step cap and options (the deck's comment gives
-# the measurements that chose them). The start-up bench's operating point
-# must find the dead state if there is one, so it gets no first guess and
-# keeps the default sparse solver, which needs none.
-TMAX = "10p"
-OPTIONS = "klu"
+# Twotone solver set-up: step cap and options (doc/starting_point.md gives
+# the measurements that chose them). The cap is 1/66.67 of the LO period,
+# 10 ps at 1.5 GHz, and never above 15 ps. The start-up bench's operating
+# point must find the dead state if there is one, so it gets no first guess
+# and keeps the default sparse solver, which needs none.
+STEPS_PER_PERIOD = 66.67
+STEP_CAP_MAX = "15p"
+TMAX = f"min({STEP_CAP_MAX}, 1/({STEPS_PER_PERIOD:g}*flo))"
+OPTIONS = "klu abstol=1e-9"
 STARTUP_OPTIONS = "sparse"
 
 # LO: 10 to 90% edge as a fraction of the period, and the level (fraction
@@ -153,9 +156,9 @@ def lo_deck(lo):
     }
 
 
-def twotone(rec, tmax=TMAX):
+def twotone(rec, tmax=TMAX, options=OPTIONS, settle_scale=1):
     bench = rec["bench"]
-    tstop = bench["settle_s"] + bench["window_s"] + bench["lookback_s"]
+    tstop = settle_scale * bench["settle_s"] + bench["window_s"] + bench["lookback_s"]
     return environment().get_template("twotone.sp.j2").render(
         cell=rec["cell"],
         source=rec["source"],
@@ -169,9 +172,12 @@ def twotone(rec, tmax=TMAX):
         step=spice_number(bench["step_s"]),
         lo=lo_deck(lo_timing()),
         tmax=tmax,
-        options=OPTIONS,
-        nodeset=[(net, f"{value:.4f}") for net, value in sorted(bench.get("nodeset_v", {}).items())],
-        settle_tau=f'{bench["settle_tau"]:g}',
+        options=options,
+        guesses=[{"corners": ", ".join(guess["corners"]), "vdd": f'{guess["vdd"]:g}',
+                  "rsh_rppd": f'{guess["rsh_rppd"]:g}',
+                  "nodeset": [(net, f"{value:.4f}") for net, value in sorted(guess["nodeset_v"].items())]}
+                 for guess in bench.get("guesses", [])],
+        settle_tau=f'{settle_scale * bench["settle_tau"]:g}',
         lookback_tau=f'{bench["lookback_tau"]:g}',
     )
 

@@ -52,6 +52,12 @@ def transistors(netlist_text):
     return found
 
 
+def transistor_nets(netlist_text):
+    """Every net on a terminal of an sg13_lv transistor."""
+    transistors(netlist_text)
+    return {net for match in MOS_LINE.findall(netlist_text) for net in match[1:5]}
+
+
 def check_ports(netlist_text, cell):
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist_text, re.M | re.I)
     if not match:
@@ -195,12 +201,42 @@ def seed(netlist_path, corner, cell="npath_gm", timeout=300):
     return voltages
 
 
-def seed_record(rec, folder):
-    """Write the record's schematic into folder and put its tt operating point into the record's bench."""
+def guesses(schematic, table, cell="npath_gm"):
+    """First Newton guesses of the twotone bench, one for each set of corners that its deck can tell apart.
+
+    The deck sees the supply and the res section's sheet resistance, not the
+    temperature or the MOS section, so corners that share both (ss_hot and
+    ss_cold) get the mean of their operating points. The typical corner's
+    guess comes last; the deck takes it for any corner it does not know.
+    Only nets on a transistor terminal get a guess: KLU cannot add the
+    diagonal that a nodeset needs on a net that joins only the kit's
+    resistors (sb2 of the schematic)."""
+    if TYPICAL not in table:
+        raise OpError(f"no corner named {TYPICAL} in the corner table")
+    terminals = transistor_nets(read_cell(schematic, cell))
+    groups = {}
+    for name, corner in table.items():
+        try:
+            sheet = spice.sheet_resistance(corner["res"])
+        except spice.SpiceError as error:
+            raise OpError(f"{name}: {error}") from None
+        groups.setdefault((round(corner["vdd"], 6), sheet), []).append(name)
+    typical_key = next(key for key, names in groups.items() if TYPICAL in names)
+    result = []
+    for key in sorted(groups, key=lambda key: (key == typical_key, key)):
+        names = sorted(groups[key])
+        points = [seed(schematic, table[name], cell) for name in names]
+        mean = {net: sum(point[net] for point in points) / len(points) for net in points[0] if net in terminals}
+        result.append({"corners": names, "vdd": key[0], "rsh_rppd": key[1], "nodeset_v": mean})
+    return result
+
+
+def seed_record(rec, folder, limits_path=LIMITS):
+    """Write the record's schematic into folder and put the bench's first guesses into the record."""
     schematic = Path(folder) / f"{rec['cell']}.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
     schematic.write_text(netlist.schematic(rec))
-    rec["bench"]["nodeset_v"] = seed(schematic, corners()[TYPICAL], rec["cell"])
+    rec["bench"]["guesses"] = guesses(schematic, corners(limits_path), rec["cell"])
     return schematic
 
 

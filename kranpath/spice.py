@@ -38,6 +38,25 @@ def corner_header(corner):
     ]) + "\n"
 
 
+def sheet_resistance(res_corner, material="rppd"):
+    """The kit's sheet resistance (rsh_<material>, ohm per square) in a res section of cornerRES.lib."""
+    path = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path} ({error.strerror})") from None
+    section = re.search(rf"^\.lib\s+res_{re.escape(res_corner)}\s*$(.*?)^\.endl", text, re.I | re.M | re.S)
+    if not section:
+        raise SpiceError(f"{path}: no section res_{res_corner}")
+    values = re.findall(rf"^\s*\.param\s+rsh_{material}\s*=\s*(\S+)\s*$", section.group(1), re.I | re.M)
+    if len(values) != 1:
+        raise SpiceError(f"{path}: res_{res_corner} gives rsh_{material} {len(values)} times, expected once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise SpiceError(f"{path}: cannot read rsh_{material} = {values[0]!r} in res_{res_corner}") from None
+
+
 def run(deck, folder, name="deck.sp", timeout=600):
     """Write the deck into folder beside the kit's .spiceinit and run it; returns stdout and stderr."""
     if shutil.which("ngspice") is None:

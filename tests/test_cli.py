@@ -47,6 +47,12 @@ BROKEN = {
     "input_fingers": "device.M1.fingers: the layout row draws M1 with 20 fingers",
     "mirror_fingers": "device.MB5.fingers: the layout row draws MB5 with 6 fingers",
     "mirror_finger_width": "device.MB6.w: MB3, MB5 and MB6 share one row",
+    "repeated_band_point": "band.flo_points[1]: 0.7 GHz repeats band.flo_points[0]",
+    "huge_device": "device.M1.w: width 360000 um is over the 1000 um maximum of nmos",
+    "long_gate": "device.MS2.l: length 10.005 um is over the 10 um maximum",
+    "wide_bleed": "device.M5.w: width 1000.02 um is over the 1000 um maximum",
+    "many_fingers": "device.MB1.fingers: 101 fingers are over the 100 of nmos",
+    "long_rhigh": "device.RX.l: length 1000.5 um is over the 1000 um maximum",
     "not_utf8": "not UTF-8 text",
     "is_a_directory": "is a folder, not a band file",
 }

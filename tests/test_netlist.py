@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kranpath import band, netlist
+from kranpath import band, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmim"}
@@ -63,6 +63,26 @@ def test_twotone_deck(rec):
     tstop = bench["settle_s"] + bench["window_s"] + bench["lookback_s"]
     assert f".csparam tstop={tstop:.6g}" in deck
     assert f".csparam tmax='{netlist.TMAX}'" in deck and f".options {netlist.OPTIONS}" in deck
+    assert ".save v(outp) v(outn) v(inp) v(inn) i(vdd)" in deck
+    assert "rusage all\ninventory\n" in deck
+
+
+def test_finer_twotone_deck(rec):
+    deck = netlist.twotone(rec, tmax="(10p)/4", options="klu", settle_scale=2)
+    bench = rec["bench"]
+    tstop = 2 * bench["settle_s"] + bench["window_s"] + bench["lookback_s"]
+    assert f".csparam tstop={tstop:.6g}" in deck and ".csparam tmax='(10p)/4'" in deck
+    assert ".options klu\n" in deck and "are 3 and\n* 0.5 time constants" in deck
+
+
+@pytest.mark.parametrize("flo, cap", [(0.7e9, 15e-12), (1.1e9, 13.636e-12), (1.5e9, 10.0e-12)])
+def test_step_cap_follows_the_lo_period(flo, cap, tmp_path):
+    # by hand: 1 / (66.67 * 1.5 GHz) = 10.0 ps, 1 / (66.67 * 1.1 GHz) = 13.64 ps; at 0.7 GHz
+    # the period gives 21.4 ps, over the 15 ps ceiling. ngspice reads the deck's expression.
+    deck = (f"* step cap\n.param flo={flo:g}\n.csparam tmax='{netlist.TMAX}'\nr1 a 0 1\nv1 a 0 1\n"
+            ".control\nop\necho \"tmax = $&tmax\"\n.endc\n.end\n")
+    output = spice.run(deck, tmp_path, "cap.sp", timeout=60)
+    assert float(re.search(r"^tmax = (\S+)$", output, re.M).group(1)) == pytest.approx(cap, rel=1e-3)
 
 
 def test_bank_time_constant(rec):
@@ -71,8 +91,8 @@ def test_bank_time_constant(rec):
     # 4 * 1469 ohm * 16.152 pF = 94.91 ns
     bench = rec["bench"]
     assert bench["bank_tau_s"] == pytest.approx(94.91e-9, rel=1e-3)
-    # 2 and 0.5 time constants of the band file, rounded up to whole ns
-    assert bench["settle_s"] == pytest.approx(190e-9) and bench["lookback_s"] == pytest.approx(48e-9)
+    # 1.5 and 0.5 time constants of the band file, rounded up to whole ns: 142.4 -> 143 ns
+    assert bench["settle_s"] == pytest.approx(143e-9) and bench["lookback_s"] == pytest.approx(48e-9)
 
 
 def test_bank_time_constant_follows_the_sizes(rec):
@@ -99,3 +119,30 @@ def test_startup_deck(rec):
     deck = netlist.startup(rec)
     assert "uic" in deck and "pwl(0 0 'tramp' {vdd})" in deck
     assert ".lib" not in deck
+
+
+@pytest.mark.parametrize("corner, sheet", [("typ", netlist.RPPD_SHEET), ("bcs", 234.0), ("wcs", 286.0),
+                                           ("bcs_mismatch", 234.0)])
+def test_sheet_resistance_of_a_res_section(corner, sheet):
+    assert spice.sheet_resistance(corner) == sheet
+
+
+@pytest.mark.parametrize("text, message", [
+    (".LIB res_typ\n.param rsh_rppd = 260\n.ENDL res_typ\n", "no section res_bcs"),
+    (".LIB res_bcs\n.param rsh_rhigh = 1020\n.ENDL res_bcs\n", "gives rsh_rppd 0 times"),
+    (".LIB res_bcs\n.param rsh_rppd = 234\n.param rsh_rppd = 235\n.ENDL res_bcs\n", "gives rsh_rppd 2 times"),
+    (".LIB res_bcs\n.param rsh_rppd = 2x4\n.ENDL res_bcs\n", "cannot read rsh_rppd = '2x4'"),
+])
+def test_sheet_resistance_of_a_garbled_kit(tmp_path, monkeypatch, text, message):
+    models = tmp_path / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "cornerRES.lib").write_text(text)
+    monkeypatch.setattr(spice, "kit_root", lambda: tmp_path)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.sheet_resistance("bcs")
+
+
+def test_sheet_resistance_without_the_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "kit_root", lambda: tmp_path)
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.sheet_resistance("typ")

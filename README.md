@@ -24,7 +24,7 @@ The `kranpath` command is installed in the virtual environment. Call it as `.ven
 | `make gmid` | sweeps the gm/ID tables of `data/gmid/` again, outside CI (under 2 s wall on 8 cores) |
 | `make loadcheck` | prints the article's load check and the bank's three forms (`doc/equations.md`) |
 | `make bankcheck` | both bank models against transients of one bank alone, outside CI (28 points, about 9 CPU minutes) |
-| `make accuracy` | the twotone bench against a quarter of its step cap on the extracted block, outside CI (about 15 minutes on 6 cores) |
+| `make accuracy` | the twotone bench against a finer run (a quarter of the step cap, twice the settle time, default tolerances) on the extracted block, outside CI (about 25 minutes on 8 cores) |
 | `make lef` | copies the last built LEF over the committed one in `lef/` |
 | `make pending` | prints `signoff/pending` |
 | `make setup` | makes `.venv` and installs the package with its test extras |
@@ -55,10 +55,11 @@ We looked at pygmid, the Python port of the gm/ID starter kit on the package ind
 The band file is checked before anything is written. Each of these stops the build with exit 1 and a one-line message naming the key:
 
 - a missing or unknown section or key, a number without its unit or with the wrong one
-- an LO range outside 0.1 to 5 GHz, or a band point outside the range
+- an LO range outside 0.1 to 5 GHz, a band point outside the range, or a band point given twice
 - a frequency that is not a whole number of cycles in the window
 - a device that is not one of the schematic's roles, a missing role, or a kind that does not fit its role (M1 must be nmos, RD rppd)
 - a size under the kit's minimum (gate length 0.13 um, cmim 1.14 um, rppd and rsil 0.5 um, rhigh 0.5 um wide and 0.96 um long), a MOS finger under the 0.26 um that the layout can contact, a size off the kit's grid, a cmim over 5,625 um2
+- a size over the largest that the kit's PCell parameters take: gate length 10 um, 100 fingers, a MOS wider than 100 fingers of 10 um, a resistor or cmim side of 1 mm (a MOS finger over 10 um is still taken, see `signoff/pending`)
 - a finger count that the interdigitated rows of the layout cannot draw
 - a load, window, settle, lookback, blocker offset or designed current of zero or less, or a settle or lookback that is not a count of bank time constants (`"2 tau"`)
 - tone offsets that are not three distinct non-zero offsets inside the blocker offset, or a tone on the image of another
@@ -93,7 +94,7 @@ The floorplan, the wiring of the bank paths on the thick metals and the pins are
 
 | Bench | Figures | Method |
 |---|---|---|
-| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 10 ps with KLU (`.options klu`), Newton started from the schematic's operating point at tt (`.nodeset` on every internal net, from `kranpath.opcheck.seed` in the build), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
+| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 1/66.67 of the LO period and never over 15 ps (10 ps at 1.5 GHz, 13.6 ps at 1.1 GHz, 15 ps at 0.7 GHz) with KLU and abstol 1 nA (`.options klu abstol=1e-9`), Newton started from the schematic's operating point of the run's corner (`.nodeset` on every internal net, from `kranpath.opcheck.guesses` in the build; table below), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
 | startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the default sparse solver and no first guess, so that its operating point can find a dead state |
 | cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported (`kranpath.cmloop`) |
 
@@ -108,11 +109,20 @@ The twotone LO is four 25% phases with raised-cosine edges, each phase centred a
 
 A phase starts to rise only when the one before has fallen to 0.25 VDD, so two adjacent switches never conduct together. `tests/test_lo.py` runs the LO alone in ngspice and checks this, the high time, the edge and the phase order, and runs the record's switch at each corner with 0.25 VDD on its gate and 50 mV across it: it draws 3 nA (ss_cold) to 4.2 uA (ff_hot), under the 12.3 uA of 100 nA per square that the test takes as the switch's threshold.
 
-The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the default band), and the band file gives settle and lookback in units of it (`settle = "2 tau"`, `lookback = "0.5 tau"`, so 190 ns and 48 ns, a 638 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D.
+The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the default band), and the band file gives settle and lookback in units of it (`settle = "1.5 tau"`, `lookback = "0.5 tau"`, so 143 ns and 48 ns, a 591 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D. At ff_cold and 0.7 GHz the tone amplitudes still ring for about 150 ns after the tones start, so one bound (95 ns) failed the settling check there (0.062 dB).
 
-`make accuracy` runs the twotone bench on the extracted block at tt (0.7 and 1.5 GHz) and ff_cold (0.7 GHz) twice, with the chosen 10 ps cap and with a quarter of it, and fails when gain_db or sel_db differs by more than 0.03 dB (`kranpath.accuracy`); its last result is in `doc/starting_point.md`. It is not part of CI: the six runs take 4 to 13 CPU minutes each.
+KLU finds the twotone operating point only from a first guess. The build runs the schematic's operating point in the bench's DC state (LO0 high) at every corner of the limits file, and the deck picks the guess of its corner with `.if` on what it can see: the supply `vdd` and the kit's rppd sheet resistance `rsh_rppd`, which the res section of the corner sets. Corners that share both get the mean of their operating points:
 
-`.venv/bin/python -m kranpath.runtime build/signoff/npath_gm/spec/twotone` prints the CPU seconds of every twotone run of the last sign-off run and their sum, from the `Total analysis time` line that the deck's `rusage` writes into each run log; CI prints it after `signoff run`.
+| Guess | Corners | Selected by |
+|---|---|---|
+| 1 | ss_hot, ss_cold | vdd 1.08 V, rsh_rppd 234 (res bcs) |
+| 2 | ff_hot | vdd 1.08 V, rsh_rppd 286 (res wcs) |
+| 3 | ff_cold | vdd 1.32 V, rsh_rppd 286 |
+| 4 | tt, and any corner the deck does not know | `.else` |
+
+`make accuracy` runs the twotone bench on the extracted block at tt (0.7, 1.1 and 1.5 GHz), ff_cold (0.7 GHz) and ss_cold (1.5 GHz) twice: as chosen, and finer, with a quarter of the step cap, twice the settle time and ngspice's default tolerances. It fails when gain_db or sel_db differs by more than 0.03 dB (`kranpath.accuracy`); its last result is in `doc/starting_point.md`. It is not part of CI: the ten runs take 2 to 10 CPU minutes each.
+
+`.venv/bin/python -m kranpath.runtime build/signoff/npath_gm/spec/twotone` prints the cost table of the twotone runs of the last sign-off run: for each run the CPU seconds, the accepted and rejected time points, the Newton iterations (operating point included), the circuit equations, the devices and transistors, and whether its operating point needed gmin or source stepping, all read from the `rusage all` and `inventory` lines and the notes that ngspice writes into each run log. A run log without one of these lines, or with a garbled or repeated one, fails with the run folder named. CI prints the table for the twotone and the startup runs, fails when a twotone operating point needed stepping (`--direct-op`), and holds the band's Newton iterations to the budget (`--budget-iterations`, exit status 3) unless `kranpath:bench:cpu_budget` stands on `signoff/pending`. The budget is counted in iterations because CPU seconds move with the load on the machine.
 
 The startup post step fails a run whose operating point or settled current lies under half the designed supply current (`idd_design` in the band file), because a block whose operating point is itself the dead state would otherwise match it. The cmloop bench fails a corner where the loop gain never crosses unity.
 
