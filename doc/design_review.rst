@@ -64,9 +64,9 @@ Each finding of the plan's design review has a row here, with what was done abou
      - closed for the default band; the retarget is ``npath_gm_low``
    * - B4
      - serious
-     - Every ngspice run uses one thread (signoff's own start-up file sets ``num_threads``, and ``kranpath.spice.run`` writes it beside each deck). The twotone bench uses KLU, started from the schematic's operating point at tt, and a 10 ps cap, and settles for times taken from the bank's time constant in the record (638 ns a run instead of 800 ns). ``.ci/run`` prints the CPU seconds of every twotone run from its log. On a clean clone of commit 1dd42f4 (8 cores, 2026-12-22) CI took 851 s in all, and the 23 twotone runs of the band 220 to 287 CPU s each, 5,758 CPU s together: 2.3 times the budget of 2,500 CPU s a band that two bands with faults need on 2 cores (the earlier bench: 1,793 s and about 8,000 CPU s). The same bench on the extraction of commit 158087b took 4,940 CPU s (198 to 234 s a run): the cost moves with the order in which the extraction numbers its nodes. A run costs its points (64,000 at 10 ps) times about three Newton iterations of 1.1 to 1.3 ms, 56% of it in the evaluation of the 134 extracted transistor fingers (31 instances on the schematic) and 37% in the LU factorisation of 1,123 equations. The sparse solver, which needs no first guess, took 8,694 CPU s. A 15 ps cap would cost 25% less and read up to 0.025 dB low; the budget needs about 109 CPU s a run, so the rest has to come from an extracted netlist about half as costly per iteration, which is layout work (fewer, longer fingers; fewer resistor nodes on the wide nets).
-     - The CPU seconds that ``.ci/run`` prints for each twotone run, and ``doc/starting_point.md``. Budgets of the later benches are set when those benches exist.
-     - open, 2.3 times over budget
+     - Every ngspice run uses one thread (signoff's own start-up file sets ``num_threads``, and ``kranpath.spice.run`` writes it beside each deck). The twotone bench uses KLU with abstol 1 nA, a step cap of 1/66.67 of the LO period and at most 15 ps, Newton started from the schematic's operating point of its own corner, and settles for 1.5 bank time constants (591 ns a run). ``.ci/run`` prints the cost table of every twotone run from ngspice's own counts and fails a run whose operating point needed stepping. Against the bench of commit 8d5ec26 (about 180,000 Newton iterations a run) a run now takes 93,000 to 146,000, see ``doc/starting_point.md``. The band still needs about 1.26 times the 2,320,000 iterations that are 2,500 CPU s at 1.077 ms an iteration; the rest has to come from a cheaper iteration (54% device evaluation of 134 transistor fingers, 38% LU of 1,123 equations), which is layout work.
+     - The cost table that ``.ci/run`` prints, ``kranpath:bench:cpu_budget`` on ``signoff/pending``, and ``doc/starting_point.md``. Budgets of the later benches are set when those benches exist.
+     - open, 1.26 times over budget
    * - B5
      - moderate
      - The tables are fine in V_GS (10 mV) only, with three values of V_DS and of V_SB, at the lengths sizing uses, 3.1 MB of plain text in ten files. ``make gmid`` sweeps them again outside CI.
@@ -89,7 +89,7 @@ Each finding of the plan's design review has a row here, with what was done abou
      - open
    * - R4
      - moderate
-     - The transient starts from the operating point without uic. Settling comes from the record: the band file gives settle and lookback in units of the bank's envelope bound 4 R_D (2 C_F + C_G) (2 and 0.5 of 94.9 ns), and the post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window one lookback earlier. The measured envelope time constants are 15 to 30 ns. The solver's step is limited to 10 ps; ``make accuracy`` holds the bench against a quarter of that step on the extracted block (within 0.007 dB at tt and ff_cold, 0.7 GHz, and tt, 1.5 GHz, in two runs), see ``doc/starting_point.md``.
+     - The transient starts from the operating point without uic. Settling comes from the record: the band file gives settle and lookback in units of the bank's envelope bound 4 R_D (2 C_F + C_G) (1.5 and 0.5 of 94.9 ns), and the post step fails a run whose tone amplitudes differ by more than 0.05 dB between the last window and the window one lookback earlier. The measured envelope time constants are 15 to 30 ns, and at ff_cold and 0.7 GHz the amplitudes ring for about 150 ns, which one bound of settle did not cover. ``make accuracy`` holds the bench against a run with a quarter of its step cap, twice its settle time and the default tolerances on the extracted block (within 0.015 dB at tt at all three band points, ff_cold at 0.7 GHz and ss_cold at 1.5 GHz), see ``doc/starting_point.md``.
      - ``tests/test_measure.py`` (``test_settle_limit_amplitudes``, ``test_settle_limit_record``, ``test_unsettled_record``), ``tests/test_netlist.py`` (``test_bank_time_constant``), every twotone run of ``signoff run``, and ``make accuracy`` outside CI.
      - closed
    * - R5
@@ -176,25 +176,25 @@ These weaknesses were found and left. None of them is hidden by a passing check.
    * - Miss
      - What was seen
    * - The start-up branch is not exercised
-     - A study of the reference alone in batch ngspice (decks not kept in the repository) found no zero-current equilibrium at any corner: with p1 forced to VDD the loop still pulls p1 down with 142 pA at ss_cold and 9 nA at tt, from the off current of MB2, and the loop gain at low current is 5 to 15. The uic ramp of the start-up bench never visits the zero state either, because p1 lags VDD by 0.2 to 0.26 V. Parked in the zero state and released, the whole block without MS1 starts in 834 us at ss_cold and 9.2 us at tt, and with MS1 in 0.25 to 0.60 us. Only with an ideal test resistor that makes the zero state stable could the branch be seen working (61.4 kohm from p1 to VDD: the reference stays dead without MS1 and starts with it at every corner and ramp). The row ``kranpath:startup:branch`` that should carry this on ``signoff/pending`` is refused by ``signoff lock``, which allows the project to add only 'tool:' rows, so it is listed here.
+     - A study of the reference alone in batch ngspice (decks not kept in the repository) found no zero-current equilibrium at any corner: with p1 forced to VDD the loop still pulls p1 down with 142 pA at ss_cold and 9 nA at tt, from the off current of MB2, and the loop gain at low current is 5 to 15. The uic ramp of the start-up bench never visits the zero state either, because p1 lags VDD by 0.2 to 0.26 V. Parked in the zero state and released, the whole block without MS1 starts in 834 us at ss_cold and 9.2 us at tt, and with MS1 in 0.25 to 0.60 us. Only with an ideal test resistor that makes the zero state stable could the branch be seen working (61.4 kohm from p1 to VDD: the reference stays dead without MS1 and starts with it at every corner and ramp). The row ``kranpath:startup:branch`` carries this on ``signoff/pending`` since the locked list allows it.
    * - The start-up release can hang half on
      - MS3 releases MS1 from vcas, which is mirrored from p1, the node that MS1 pulls down. With the same study's test resistor from n1 to VSS (52.7 kohm), the block stayed stuck on the 10 us ramp at tt, ss_hot, ss_cold and ff_cold (0.11 to 0.20 mA, MS1 half on, a DC state at ss_cold). With the kit's models the design never reaches that state, but the release should be taken from a node that MS1 does not drive. For the sizing flow.
    * - A sign swap of vin or vout is not caught
      - The twotone post step uses magnitudes only, so a deck that negated vin or vout would read the same figures. ``tests/test_deck_figure.py`` catches a single-ended vin (6 dB) and a missing input, not a whole sign swap, which does not change any figure.
    * - The stand-in's selectivity is small
      - The linear stand-in of ``tests/test_deck_figure.py`` has 0.89 dB of selectivity and a single pole, so a sel_db error under 0.2 dB passes and the error of the quadratic fit is not exercised.
-   * - Kit maximum sizes
-     - The band file check has the kit's minimum sizes and the largest cmim, not the PCells' largest MOS width and length (10 um per finger, 10 um long) or the grid of resistor sizes.
-   * - The twotone bench is over its CPU budget
-     - 5,758 CPU s for the 23 twotone runs of one band in CI (4,940 on an earlier extraction), against 2,500 (see B4). No solver set-up that keeps the bench within 0.03 dB of a quarter of its step reaches it on today's extracted netlist.
+   * - MOS fingers wider than the model card's range
+     - The band file check now stops a size over the largest that the kit's PCell parameters take (10 um of gate length, 100 fingers, 100 fingers of 10 um in all, 1 mm of resistor or cmim), but it lets a MOS finger over 10 um pass, because the input pair, cascodes, bleeds, replicas and mirror rows use 16 to 20 um fingers, over the 10 um that the kit's PSP model card is fitted to. The row ``kranpath:layout:finger_width`` on ``signoff/pending`` carries it; narrower fingers add devices to every twotone run.
+   * - The twotone bench is over its budget
+     - About 2.9 million Newton iterations for the 23 twotone runs of one band against 2,320,000 (see B4). No solver set-up that keeps the bench within 0.03 dB of a finer run reaches it on today's extracted netlist; ``kranpath:bench:cpu_budget`` on ``signoff/pending`` has the figure of the last CI run.
    * - The bank's time constant is taken at typical sheet values
      - ``bank_tau_s`` uses rsh_rppd and cap_carea of the typical corner files at every corner; at the corners with high resistance and high capacitance the bound itself would be up to 1.21 times longer. The bound already lies 3 to 6 times above the measured envelope time constants (15 to 30 ns), and the settling check still fails a run that has not settled, so no figure depends on it.
-   * - The accuracy check covers three points
-     - ``make accuracy`` runs tt at 0.7 and 1.5 GHz and ff_cold at 0.7 GHz on today's extracted netlist, outside CI. Other corners, the mismatch samples and a resized block are not checked against a finer step.
+   * - The accuracy check covers five points
+     - ``make accuracy`` runs tt at 0.7, 1.1 and 1.5 GHz, ff_cold at 0.7 GHz and ss_cold at 1.5 GHz on today's extracted netlist, outside CI. Other corners, the mismatch samples and a resized block are not checked against a finer run, and the largest difference it found (0.014 dB at ff_cold, 0.7 GHz) uses half of the 0.03 dB.
    * - CPU seconds depend on the load
-     - The same extracted run took 126 CPU s in a batch of seven runs on eight cores and 210 to 222 s among eighteen, so the budget figure of a CI run depends on how many runs share the machine; the figures above are from CI with eight runs at a time on eight cores.
+     - The same extracted run took 126 CPU s in a batch of seven runs on eight cores and 210 to 222 s among eighteen, so the CPU seconds of a CI run depend on how many runs share the machine. The budget is therefore held in Newton iterations, converted once at the cost of an iteration measured with the run alone (1.077 ms). That cost changes with the netlist, so the conversion has to be measured again when the layout changes.
    * - KLU's operating point rests on a first guess
-     - The twotone bench runs KLU from the schematic's operating point at tt (nodesets). On two extractions it converged at every corner, once (ss_cold) only by source stepping. A later extraction or sizing on which it fails would not fail fast: ngspice then tries a transient operating point, which did not finish in 40 minutes, and the run ends at the bench's 90-minute time-out.
+     - The twotone bench runs KLU from the schematic's operating point of its corner (nodesets, one guess for each group of corners that the deck can tell apart, the ss corners sharing the mean of theirs). On the extraction of 2026-12-23 every corner converged in 10 to 12 iterations, and CI fails a run that needed stepping. A corner added to the limits file that shares supply and res section with another gets their mean, and one the deck does not know gets the tt guess; neither is checked until CI runs it.
    * - A switch at the gap level is not fully off
      - At ff_hot the record's switch draws 4.2 uA with 0.25 VDD on its gate and 50 mV across it, a third of the 100 nA per square that the LO test takes as its threshold, while the next phase has started to rise. The test holds the switch under that threshold, not at zero.
    * - The harmonic sum and the article's RLC form part out of band

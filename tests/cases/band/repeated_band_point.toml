@@ -12,8 +12,7 @@ load_cap = "50 fF"
 idd_design = "3.57 mA"
 
 # Design margins on top of the limits in signoff/npath_gm.limits.toml, for
-# the sizing flow. The build reads no limit and no margin; it takes only the
-# typical corner of the limits file, for the twotone bench's first Newton guess.
+# the sizing flow. The build reads neither limits nor margins.
 [margins]
 gain = "2 dB"
 sel = "2 dB"

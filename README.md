@@ -11,7 +11,7 @@ make        # builds the default band and runs signoff on it
 make test   # runs the tests
 ```
 
-Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 1dd42f4 took 851 s on 2026-12-22, most of it in `signoff run`, whose 23 twotone runs used 5,758 CPU s, so a 2-core machine would need about 50 minutes for the default band (worked out from those CPU seconds, not run on 2 cores). `make test` takes about one minute. CI runs `.ci/run`, which does the same from source and prints the open items.
+Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 498b120 took 654 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs used 3,184 CPU s, so a 2-core machine would need about 30 minutes for the default band (worked out from those CPU seconds, not run on 2 cores). `make test` takes under three minutes. CI runs `.ci/run`, which does the same from source and prints the open items.
 
 The `kranpath` command is installed in the virtual environment. Call it as `.venv/bin/kranpath`, or activate the environment first (`. .venv/bin/activate`). The Makefile puts `.venv/bin` on its own PATH, so its targets need neither.
 
@@ -50,7 +50,7 @@ We looked at pygmid, the Python port of the gm/ID starter kit on the package ind
 
 ## How a band is built
 
-`kranpath build designs/npath_gm.toml` reads the band file, writes the sizing record (`build/npath_gm/sizing.json`), renders the schematic, runs one ngspice operating point of it at the typical corner of `signoff/npath_gm.limits.toml` for the twotone bench's first Newton guess, renders the bench decks with Jinja2, places the PCells and assembles the block with gdstk, and writes the LEF. The sizes in the band file are starting values until the sizing flow exists. The band file carries no limits of its own. The specification's limits are in `signoff/npath_gm.limits.toml`, and the margins in the band file are for the sizing flow.
+`kranpath build designs/npath_gm.toml` reads the band file, writes the sizing record (`build/npath_gm/sizing.json`), renders the schematic, runs ngspice operating points of it at the corners of `signoff/npath_gm.limits.toml` for the twotone bench's first Newton guesses, renders the bench decks with Jinja2, places the PCells and assembles the block with gdstk, and writes the LEF. The sizes in the band file are starting values until the sizing flow exists. The band file carries no limits of its own. The specification's limits are in `signoff/npath_gm.limits.toml`, and the margins in the band file are for the sizing flow.
 
 The band file is checked before anything is written. Each of these stops the build with exit 1 and a one-line message naming the key:
 

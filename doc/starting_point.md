@@ -102,20 +102,71 @@ The cap binds almost everywhere, so a run costs its number of points times about
 
 **Settle and lookback.** The record's `bank_tau_s` is the bound 4 R_D (2 C_F + C_G) = 94.9 ns. The envelope time constants fitted from the tone responses (f_p from the quadratic fit of 1/|A_V|^2) are 21.7 and 29.1 ns on the schematic and 15.3 and 24.2 ns extracted, at 1.5 and 0.7 GHz. In sliding 400 ns windows of an extracted run at 0.7 GHz the tone amplitudes came within 0.003 dB of their final values for windows starting after 160 to 180 ns. The bench settles for 2 bounds (190 ns) and looks back 0.5 (48 ns): tstop is 638 ns instead of 800 ns. At tt the 638 ns runs of the accuracy check below read the same as the 600 ns runs above within 0.0005 dB.
 
-**Accuracy check.** `make accuracy` on the extracted netlist of commit 158087b, 2026-12-22, six runs at once:
+**Accuracy check and CPU budget of the 10 ps bench.** `make accuracy` on the extracted netlist of commit 158087b held the 10 ps bench within 0.007 dB of a 2.5 ps cap at tt (0.7 and 1.5 GHz) and ff_cold (0.7 GHz). In CI on a clean clone of commit 1dd42f4 its 23 twotone runs took 5,758 CPU s, and on the extraction of commit 158087b 4,940 CPU s, against the budget of 2,500 CPU s a band. The next section cuts that cost.
 
-| Corner | f_LO | Figure | Cap 10 ps | Cap 2.5 ps | Difference |
+## Cost of the twotone bench
+
+A twotone run costs its Newton iterations, and each iteration costs the same on a given netlist: the tt run at 1.5 GHz of the set-up below took 1.077 ms an iteration when it ran alone on this 8-core machine (145,516 iterations in 156.7 CPU s, 2026-12-23), 54% of it in the evaluation of the devices (134 PSP transistor fingers, 17 r3_cmc resistors, 2,480 linear elements) and 38% in the LU factorisation (1,123 equations, 9,252 non-zeros and 18,034 more from fill-in). CPU seconds move with the load on the machine and iterations do not, so the budget is held in iterations: 2,500 CPU s are 2,320,000 iterations at that cost.
+
+Every lever was measured on the extracted netlist of the default band at tt, eight runs at a time, one ngspice thread each, scratch decks made from the bench's own with one change at a time (not kept). The starting point is the bench of commit 8d5ec26: 10 ps cap, KLU, default tolerances, settle 190 ns, 638 ns a run. The reference is a 2.5 ps cap with the same settle.
+
+| f_LO | Set-up | Newton iterations | Time points (rejected) | gain_db | sel_db |
 |---|---|---|---|---|---|
-| tt | 0.7 GHz | gain_db | 16.9797 | 16.9843 | -0.0046 |
-| tt | 0.7 GHz | sel_db | 13.4923 | 13.4900 | +0.0023 |
-| tt | 1.5 GHz | gain_db | 12.2208 | 12.2278 | -0.0070 |
-| tt | 1.5 GHz | sel_db | 11.3646 | 11.3658 | -0.0012 |
-| ff_cold | 0.7 GHz | gain_db | 17.7981 | 17.8035 | -0.0054 |
-| ff_cold | 0.7 GHz | sel_db | 14.7218 | 14.7193 | +0.0025 |
+| 1.5 GHz | 2.5 ps reference | 611,961 | 255,253 (22) | 12.2278 | 11.3658 |
+| 1.5 GHz | starting point | 180,663 | 64,044 (30) | 12.2216 | 11.3649 |
+| 1.5 GHz | abstol 1 nA | 157,126 | 63,980 (0) | 12.2209 | 11.3646 |
+| 1.5 GHz | reltol 2e-3 | 169,686 | 63,836 (13) | 12.2197 | 11.3637 |
+| 1.5 GHz | gear integration | 232,256 | 70,102 (10,850) | 12.2458 | 11.3303 |
+| 1.5 GHz | settle 380 ns | 233,987 | 83,106 (35) | 12.2203 | 11.3657 |
+| 1.5 GHz | abstol 1 nA, settle 95 ns | 133,739 | 54,455 (0) | 12.2205 | 11.3623 |
+| 1.5 GHz | the same, abstol 10 nA | 131,946 | 54,455 (0) | 12.2205 | 11.3624 |
+| 1.5 GHz | the same, vntol 10 uV | 133,240 | 54,455 (0) | 12.2206 | 11.3622 |
+| 1.5 GHz | the same, 12.5 ps cap | 125,540 | 44,660 (3,956) | 12.2251 | 11.3721 |
+| 1.5 GHz | abstol 1 nA, 20 ps cap | 112,817 | 35,230 (4,671) | 12.2013 | 11.3080 |
+| 0.7 GHz | 2.5 ps reference | 602,855 | 255,286 (37) | 16.9843 | 13.4900 |
+| 0.7 GHz | starting point | 188,841 | 63,921 (53) | 16.9797 | 13.4924 |
+| 0.7 GHz | abstol 1 nA, settle 95 ns, 15 ps cap | 85,871 | 36,209 (0) | 16.9682 | 13.4923 |
+| 1.1 GHz | starting point | 177,617 | 63,889 (38) | 14.4729 | 12.4895 |
+| 1.1 GHz | abstol 1 nA, settle 95 ns, 13.6 ps cap | 102,499 | 40,099 (1,097) | 14.4671 | 12.4900 |
 
-Every difference lies within the 0.03 dB of the check. The 10 ps runs took 247 to 249 CPU s each and the 2.5 ps runs 748 to 807 s. Run again on commit 4c4bcd6, where KLU starts from the tt first guess, with a CI run sharing the machine: -0.0046/+0.0024 dB at tt and 0.7 GHz, -0.0061/-0.0009 dB at tt and 1.5 GHz, -0.0053/+0.0030 dB at ff_cold and 0.7 GHz (gain_db/sel_db), 463 to 518 CPU s for a 10 ps run under that load.
+What each lever bought:
 
-**CPU budget.** In CI on a clean clone of commit 1dd42f4 (8 cores, eight runs at a time, 851 s in all) the 23 twotone runs of the band took 220 to 287 CPU s each, 5,758 CPU s together, as `kranpath.runtime` read them from the run logs; the ten start-up runs took 22 CPU s together. On the extraction of commit 158087b (711 s in all, KLU without a first guess) the same runs took 198 to 234 CPU s each, 4,940 together, and read the same figures within 0.002 dB. The budget of 2,500 CPU s a band is missed by 3,258 s (2.3 times); doc/design_review.rst, B4, says what would close it.
+- abstol 1 nA instead of 1 pA: 13% fewer iterations at the same points, figures within 0.001 dB. A tenfold looser abstol, a looser reltol or vntol saved at most 2% more. Even with the LO held still a run takes 2.2 iterations a point (30 ns scratch runs), against the 2 that ngspice needs at least, so little is left to gain from the tolerances.
+- A step cap that follows the LO period, T/66.67 and at most 15 ps: 10 ps at 1.5 GHz as before, 13.6 ps at 1.1 GHz, 15 ps at 0.7 GHz, a third fewer points at 0.7 GHz. At 1.5 GHz a coarser cap costs selectivity (20 ps: -0.058 dB), and from 12.5 ps on the truncation error control rejects points, which eats most of the saving. A cap of 20 ps at 0.7 GHz with the LO edges refined by a dummy capacitor whose charge follows the edges read within 0.01 dB of the reference, but at 1.5 GHz the same trick refined the edges to only 13 to 15 ps and left the selectivity 0.065 dB low, so it was dropped.
+- Settle: the time constant bound is 94.9 ns; the band file now asks for 1.5 of it (143 ns) instead of 2. One bound (95 ns) read within 0.004 dB at tt, but at ff_cold and 0.7 GHz the tone amplitudes ring for about 150 ns after the tones start, with a period near 1/7.5 MHz, and that run failed the settling check (tone3 moved 0.062 dB in the lookback). Sliding windows of the finer run there put the gain within 0.003 dB of its final value for windows that start after 156 ns; with 1.5 bounds the measured window starts at 191 ns.
+- A run saves only the five vectors that the post step reads (`.save`), which cut its memory, not its time.
+- Gear integration, a trapezoid LO and trtol 1 each cost more (the earlier table above).
+
+`make accuracy` on the extracted netlist of commit 498b120, 2026-12-23, ten runs at once on eight cores. The finer run has a quarter of the step cap, twice the settle time and ngspice's default tolerances, so it holds every lever at once:
+
+| Corner | f_LO | Figure | Chosen | Finer | Difference |
+|---|---|---|---|---|---|
+| tt | 0.7 GHz | gain_db | 16.9722 | 16.9837 | -0.0115 |
+| tt | 0.7 GHz | sel_db | 13.4952 | 13.4905 | +0.0047 |
+| tt | 1.1 GHz | gain_db | 14.4694 | 14.4796 | -0.0102 |
+| tt | 1.1 GHz | sel_db | 12.4935 | 12.4882 | +0.0053 |
+| tt | 1.5 GHz | gain_db | 12.2210 | 12.2273 | -0.0063 |
+| tt | 1.5 GHz | sel_db | 11.3643 | 11.3665 | -0.0022 |
+| ff_cold | 0.7 GHz | gain_db | 17.7893 | 17.8034 | -0.0141 |
+| ff_cold | 0.7 GHz | sel_db | 14.7244 | 14.7199 | +0.0045 |
+| ss_cold | 1.5 GHz | gain_db | 12.0795 | 12.0831 | -0.0037 |
+| ss_cold | 1.5 GHz | sel_db | 10.6395 | 10.6458 | -0.0063 |
+
+Every figure lies within the 0.03 dB of the check; the largest difference is the gain at ff_cold and 0.7 GHz (-0.014 dB), where the 15 ps cap binds. The chosen runs took 93,489 to 146,186 Newton iterations (112 to 160 CPU s), the finer ones 471,074 to 724,242 (509 to 766 CPU s).
+
+**First guess at every corner.** With the tt guess alone the extracted block's operating point needed dynamic gmin stepping at ss_cold (180 iterations, 2026-12-23), and ss_cold was the corner that hung on an earlier extraction. The guess of each corner's own operating point, or of the ss corners' mean, converged at every corner in 10 to 12 iterations on the extracted netlist and in 8 to 11 on the schematic. At ss_cold the guesses of tt, ff_cold and ff_hot all needed gmin stepping (180 to 190 iterations), and at ss_hot the ff_cold guess took 95 iterations, so the deck picks the guess of its own corner (README, twotone bench). Nets that join only the kit's resistors get no guess: KLU cannot add the diagonal that a nodeset needs there, and the schematic's deck failed on sb2 until this was mended.
+
+**The CI run.** `.ci/run` on a clean clone of commit 498b120 with an empty HOME, alone on this 8-core machine, 2026-12-23: exit 0 in 654 s, SIGNOFF OPEN, every figure within 0.011 dB of the CI run before the change. The cost table it printed (CPU seconds with eight runs at a time):
+
+| Runs | Newton iterations a run | Time points a run (rejected) | Iterations a point | CPU s a run |
+|---|---|---|---|---|
+| 0.7 GHz, five corners | 93,057 to 94,171 | 39,409 (0) | 2.36 to 2.39 | 98.7 to 103.8 |
+| 1.1 GHz, five corners | 107,732 to 117,572 | 43,378 to 44,215 (0 to 2,600) | 2.48 to 2.66 | 115.2 to 129.7 |
+| 1.5 GHz, five corners | 144,184 to 156,504 | 59,113 to 59,799 (0 to 2,618) | 2.44 to 2.62 | 154.2 to 165.1 |
+| 1.5 GHz, tt, eight mismatch samples | 145,956 to 148,189 | 59,286 to 59,403 (134 to 883) | 2.46 to 2.49 | 154.4 to 163.8 |
+| all 23 runs | 2,937,322 in all | 1,186,337 (10,983) in all | 2.48 | 3,183.7 in all |
+
+Every run has 1,123 equations and 2,635 devices, 134 of them transistors, and no operating point needed gmin or source stepping. The band takes 1.27 times the 2,320,000 iterations of the budget (before the change: 5,043 to 7,773 CPU s in CI, and about 4.2 million iterations worked out from the starting-point runs above). The bench's own levers are spent: the largest step error left is 0.014 dB, and the settle cannot shrink without failing ff_cold. To close the rest, an iteration of the extracted netlist has to cost about 21% less, 0.85 ms instead of 1.077 ms. Device evaluation is 54% of it and LU 38%, so about 40 fewer transistor fingers (the 15 dummy fingers among the 134 are simulated too) or a third fewer non-zeros in the matrix would each buy roughly 15%, and the two together what is missing. This estimate assumes that the load time scales with the transistors and the LU time with the non-zeros; it was not measured. On 2 cores the 3,184 CPU s of these runs are about 27 minutes, and the whole CI about 30 (worked out from the CPU seconds, not run on 2 cores).
 
 ## Grounded against floating path capacitors
 
