@@ -31,8 +31,8 @@ signoff: kit setup
 test: kit setup
 	$(VENV)/bin/python -m pytest -q
 
-# Twotone bench against a quarter of its step cap on the extracted block,
-# outside CI: six runs of 4 to 13 CPU minutes, one core each
+# Twotone bench against a finer run on the extracted block, outside CI:
+# ten runs of 2 to 13 CPU minutes, one core each
 accuracy: kit setup build
 	signoff run signoff/$(BAND).toml --only pex
 	$(VENV)/bin/python -m kranpath.accuracy designs/$(BAND).toml build/signoff/$(BAND)/netlists/$(BAND).spice build/accuracy
