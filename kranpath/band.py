@@ -25,9 +25,10 @@ UNITS = {
     "dB": "ratio_db",
     "%": "percent",
     "tau": "bank_tau",
+    "ohm": "resistance",
 }
 
-QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)(Hz|F|A|s|m|dB|%|tau)\s*$")
+QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)(Hz|F|A|s|m|dB|%|tau|ohm)\s*$")
 
 BAND_KEYS = {
     "cell": "text",
@@ -40,6 +41,8 @@ BAND_KEYS = {
 }
 MARGIN_KEYS = {"gain": "ratio_db", "sel": "ratio_db", "idd": "percent", "area": "percent"}
 # settle and lookback count the bank's envelope time constant of the record
+# Layout wiring that pre-layout runs add to the schematic (the LVS netlist has none)
+WIRING_KEYS = {"rb": "resistance"}
 BENCH_KEYS = {"settle": "bank_tau", "window": "time", "lookback": "bank_tau", "tone_offsets": "frequency_list"}
 
 # Each device kind and the sizes it takes
@@ -82,6 +85,11 @@ SIZE_MIN = {
 }
 CMIM_AREA_MAX = 5625  # um2, MIM.g
 
+# A cmim over MIM.g is drawn as equal tiles in parallel, each side at most
+# the square root of CMIM_AREA_MAX (in nm here). The record keeps w and l of
+# the whole capacitor.
+CMIM_TILE_SIDE = math.isqrt(CMIM_AREA_MAX) * 1000
+
 # Largest sizes in um that the kit's PCell parameters take (techParams of
 # sg13g2_tech.json: nmos_maxL, nmos_maxNG, rppd_maxW and the like). A MOS is
 # held to maxNG fingers of maxW each in all; its finger width alone is not
@@ -105,9 +113,9 @@ NARROW_FINGER = 300
 NARROW_GRID = 10
 
 # Devices drawn in the interdigitated rows of the layout: pattern, its
-# letters and the device of each letter
+# letters and the device of each letter. The input pair's pattern follows
+# its finger count, which must be even.
 LAYOUT_ROWS = (
-    (block.INPUT_PATTERN, "AB", ("M1", "M1")),
     (block.BLEED_PATTERN, "AB", ("M5", "M5")),
     (block.STEER_PATTERN, "AB", ("MA1", "MA1")),
     (block.MIRROR_PATTERN, block.MIRROR_DEVICES, ("MB3", "MB3", "MB5", "MB6")),
@@ -236,13 +244,43 @@ def check_kit_size(where, size):
     if mos and size["fingers"] > FINGERS_MAX:
         raise BandError(f"{where}.fingers: {size['fingers']} fingers are over the {FINGERS_MAX} of {kind}")
 
-    area = size["w"] * size["l"] * 1e12
-    if kind == "cmim" and area > CMIM_AREA_MAX + 1e-6:
-        raise BandError(f"{where}: {area:g} um2 exceeds the {CMIM_AREA_MAX} um2 of one cmim")
+    if kind == "cmim":
+        check_tiles(where, size)
+
+
+def cmim_tiles(w, l):
+    """Equal tiles of a cmim: (columns, rows, tile width, tile length), lengths in m."""
+    columns = math.ceil(w * 1e9 / CMIM_TILE_SIDE - 1e-6)
+    rows = math.ceil(l * 1e9 / CMIM_TILE_SIDE - 1e-6)
+    return columns, rows, round(w / columns, 12), round(l / rows, 12)
+
+
+def check_tiles(where, size):
+    # With 75 um tiles a split tile is over 37.5 um and within MIM.g, so the
+    # minimum and the area only guard a change of CMIM_TILE_SIDE
+    columns, rows, tile_w, tile_l = cmim_tiles(size["w"], size["l"])
+    for key, count, tile in (("w", columns, tile_w), ("l", rows, tile_l)):
+        name = "width" if key == "w" else "length"
+        said = f"{name} {size[key] * 1e6:g} um is"
+        if count > 1:
+            said += f" drawn as {count} tiles of {tile * 1e6:g} um,"
+        if tile * 1e9 < SIZE_MIN["cmim"][key] - 1e-3:
+            raise BandError(f"{where}.{key}: {said} under the {SIZE_MIN['cmim'][key] / 1e3:g} um minimum of cmim")
+        if not on_grid(tile * 1e9, GRID):
+            raise BandError(f"{where}.{key}: {said} not a multiple of {GRID} nm")
+
+    area = tile_w * tile_l * 1e12
+    if area > CMIM_AREA_MAX + 1e-6:
+        tiles = f" in tiles of {tile_w * 1e6:g} x {tile_l * 1e6:g} um" if columns * rows > 1 else ""
+        raise BandError(f"{where}: {area:g} um2{tiles} exceeds the {CMIM_AREA_MAX} um2 of one cmim")
 
 
 def check_layout_rows(devices):
     """The finger counts that the interdigitated rows and the split RBS can draw."""
+    fingers = devices["M1"]["fingers"]
+    if fingers % 2:
+        raise BandError(f"device.M1.fingers: the input pair is drawn in finger pairs, so {fingers} "
+                        "fingers cannot be drawn")
     for pattern, letters, names in LAYOUT_ROWS:
         counts = modules.finger_counts(pattern, letters)
         for letter, name in zip(letters, names):
@@ -286,13 +324,17 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise BandError(f"not valid TOML ({error})") from None
 
-    unknown = sorted(set(data) - {"band", "margins", "bench", "device"})
+    unknown = sorted(set(data) - {"band", "margins", "bench", "device", "wiring"})
     if unknown:
         raise BandError(f"[{unknown[0]}]: unknown section")
     band = read_table(data, "band", BAND_KEYS)
     margins = read_table(data, "margins", MARGIN_KEYS)
     bench = read_table(data, "bench", BENCH_KEYS)
+    wiring = read_table(data, "wiring", WIRING_KEYS) if "wiring" in data else {key: 0.0 for key in WIRING_KEYS}
     devices = read_devices(data)
+    for key, value in wiring.items():
+        if value < 0:
+            raise BandError(f"wiring.{key}: must not be negative")
 
     # Positive quantities
     for section, values, keys in (("band", band, ("blocker_offset", "load_cap", "idd_design")),
@@ -324,7 +366,7 @@ def load(path):
 
     check_tones(bench["tone_offsets"], band["blocker_offset"], bench["window"])
     check_layout_rows(devices)
-    return {"name": path.stem, "band": band, "margins": margins, "bench": bench, "devices": devices}
+    return {"name": path.stem, "band": band, "margins": margins, "bench": bench, "wiring": wiring, "devices": devices}
 
 
 def check_tones(tones, blocker, window):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import jinja2
 
+from . import band
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 # Grid the post step resamples the twotone record onto
@@ -91,6 +93,14 @@ def record(design, source):
     """The sizing record: every device size, the bench timing and where they came from."""
     bench = design["bench"]
     tau = bank_tau(design["devices"])
+
+    # A cmim keeps w and l of the whole and gets the tiles it is drawn as
+    devices = {name: dict(size) for name, size in design["devices"].items()}
+    for size in devices.values():
+        if size["kind"] == "cmim":
+            columns, rows, size["tile_w"], size["tile_l"] = band.cmim_tiles(size["w"], size["l"])
+            size["tiles"] = [columns, rows]
+
     return {
         "cell": design["band"]["cell"],
         "band": design["name"],
@@ -110,13 +120,15 @@ def record(design, source):
             "tone_offsets_hz": bench["tone_offsets"],
             "step_s": STEP,
         },
-        "devices": design["devices"],
+        "wiring": {"rb_ohm": design.get("wiring", {}).get("rb", 0.0)},
+        "devices": devices,
     }
 
 
-def schematic(rec):
+def schematic(rec, wiring=False):
+    """The LVS netlist, or with wiring the netlist of pre-layout runs, which adds the layout's known wiring."""
     return environment().get_template("npath_gm.spice.j2").render(
-        cell=rec["cell"], source=rec["source"], dev=rec["devices"])
+        cell=rec["cell"], source=rec["source"], dev=rec["devices"], wiring=rec["wiring"] if wiring else None)
 
 
 def lo_timing(edge=LO_EDGE, gap_level=LO_GAP_LEVEL):

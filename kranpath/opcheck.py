@@ -232,11 +232,16 @@ def guesses(schematic, table, cell="npath_gm"):
 
 
 def seed_record(rec, folder, limits_path=LIMITS):
-    """Write the record's schematic into folder and put the bench's first guesses into the record."""
+    """Write the record's schematic into folder and put the bench's first guesses into the record.
+
+    The guesses come from the netlist of pre-layout runs, which carries the
+    layout's wiring of R_B and so the current of the extracted block."""
     schematic = Path(folder) / f"{rec['cell']}.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
     schematic.write_text(netlist.schematic(rec))
-    rec["bench"]["guesses"] = guesses(schematic, corners(limits_path), rec["cell"])
+    simulated = Path(folder) / f"{rec['cell']}_wiring.spice"
+    simulated.write_text(netlist.schematic(rec, wiring=True))
+    rec["bench"]["guesses"] = guesses(simulated, corners(limits_path), rec["cell"])
     return schematic
 
 
@@ -344,10 +349,10 @@ def report(point):
 
 
 def schematic(band_path, folder):
-    """Render the schematic of a band file into folder; returns its path and cell."""
+    """Render the pre-layout netlist of a band file, with the layout's wiring, into folder; returns its path and cell."""
     rec = netlist.record(band.load(band_path), str(band_path))
     path = Path(folder) / f"{rec['cell']}.spice"
-    path.write_text(netlist.schematic(rec))
+    path.write_text(netlist.schematic(rec, wiring=True))
     return path, rec["cell"]
 
 

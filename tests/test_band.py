@@ -146,6 +146,10 @@ def test_coherence_slack(tmp_path):
     ("RBS", "l", '"1 um"', '"0.99 um"', "2 pieces of 0.495 um, under the 0.5 um minimum of rsil"),
     ("CD", "w", '"1.14 um"', '"1.135 um"', "under the 1.14 um minimum of cmim"),
     ("CD", "l", '"1.14 um"', '"1.135 um"', "under the 1.14 um minimum of cmim"),
+    ("CD", "w", '"20.005 um"', '"20.0025 um"', "width 20.0025 um is not a multiple of 5 nm"),
+    ("CF", "w", '"110.01 um"', '"110.005 um"', "width 110.005 um is drawn as 2 tiles of 55.0025 um, not a multiple of 5 nm"),
+    ("CF", "l", '"110.01 um"', '"110.005 um"', "length 110.005 um is drawn as 2 tiles of 55.0025 um, not a multiple"),
+    ("CC", "w", '"150.015 um"', '"150.01 um"', "width 150.01 um is drawn as 3 tiles of 50.0033 um, not a multiple"),
 ])
 def test_kit_limits(tmp_path, name, key, inside, outside, message):
     band.load(resized(tmp_path, {(name, key): inside}))
@@ -162,11 +166,61 @@ def test_finger_width_of_a_multi_finger_device(tmp_path):
         band.load(resized(tmp_path, {("MB2", "w"): '"1 um"'}))
 
 
-@pytest.mark.parametrize("width, length", [('"75.05 um"', '"75 um"'), ('"75 um"', '"75.05 um"')])
-def test_largest_cmim(tmp_path, width, length):
-    band.load(resized(tmp_path, {("CC", "w"): '"75 um"', ("CC", "l"): '"75 um"'}))
-    with pytest.raises(band.BandError, match=r"device.CC: 5628.75 um2 exceeds the 5625 um2"):
-        band.load(resized(tmp_path, {("CC", "w"): width, ("CC", "l"): length}))
+# A cmim over 75 um a side is drawn as equal tiles; the record keeps the whole
+@pytest.mark.parametrize("width, length, tiles", [
+    ("75 um", "75 um", [1, 1]), ("75.01 um", "75 um", [2, 1]), ("75 um", "75.01 um", [1, 2]),
+    ("110 um", "110 um", [2, 2]), ("150.015 um", "72 um", [3, 1]),
+])
+def test_large_cmim_splits_into_tiles(tmp_path, width, length, tiles):
+    design = band.load(resized(tmp_path, {("CF", "w"): f'"{width}"', ("CF", "l"): f'"{length}"'}))
+    size = netlist.record(design, "x")["devices"]["CF"]
+    assert size["tiles"] == tiles
+    assert (size["w"], size["l"]) == pytest.approx((float(width[:-3]) * 1e-6, float(length[:-3]) * 1e-6))
+    assert size["tile_w"] * tiles[0] == pytest.approx(size["w"])
+    assert size["tile_l"] * tiles[1] == pytest.approx(size["l"])
+    assert size["tile_w"] * size["tile_l"] <= band.CMIM_AREA_MAX * 1e-12 * (1 + 1e-9)
+
+
+# With the kit's 75 um side a tile can be neither too large nor too small, so
+# these checks are tried with other sides
+@pytest.mark.parametrize("width, length, message", [
+    (75.05, 75, r"^device.CC: 5628.75 um2 exceeds the 5625 um2 of one cmim"),
+    (75, 75.05, r"^device.CC: 5628.75 um2 exceeds the 5625 um2 of one cmim"),
+    (150.1, 75, r"^device.CC: 5628.75 um2 in tiles of 75.05 x 75 um exceeds the 5625 um2"),
+])
+def test_tile_area_guard(monkeypatch, width, length, message):
+    monkeypatch.setattr(band, "CMIM_TILE_SIDE", 80000)
+    band.check_kit_size("device.CC", {"kind": "cmim", "w": 75e-6, "l": 75e-6})
+    band.check_kit_size("device.CC", {"kind": "cmim", "w": 150e-6, "l": 75e-6})
+    with pytest.raises(band.BandError, match=message):
+        band.check_kit_size("device.CC", {"kind": "cmim", "w": width * 1e-6, "l": length * 1e-6})
+
+
+def test_tile_minimum_guard(monkeypatch):
+    monkeypatch.setattr(band, "CMIM_TILE_SIDE", 2000)
+    band.check_kit_size("device.CD", {"kind": "cmim", "w": 2.28e-6, "l": 2e-6})
+    with pytest.raises(band.BandError, match=r"^device.CD.w: width 2.27 um is drawn as 2 tiles of 1.135 um, "
+                                             r"under the 1.14 um minimum of cmim"):
+        band.check_kit_size("device.CD", {"kind": "cmim", "w": 2.27e-6, "l": 2e-6})
+
+
+def test_tiles_keep_the_side_limits(tmp_path):
+    # 14 tiles of 71.425 um; 1000 um would be 14 tiles off the grid
+    band.load(resized(tmp_path, {("CF", "w"): '"999.95 um"', ("CF", "l"): '"100 um"'}))
+    with pytest.raises(band.BandError, match=r"^device.CF.w: width 1000.01 um is over the 1000 um maximum of cmim"):
+        band.load(resized(tmp_path, {("CF", "w"): '"1000.01 um"', ("CF", "l"): '"100 um"'}))
+
+
+@pytest.mark.parametrize("value, message", [
+    ('"0 um"', "device.CF.w: must be positive"),
+    ('"-110 um"', "device.CF.w: must be positive"),
+    ('"110 uF"', "device.CF.w: '110 uF' is a capacitance, expected a length"),
+    ('"2 x 55 um"', "device.CF.w: cannot read '2 x 55 um'"),
+])
+def test_garbled_cmim_size(tmp_path, value, message):
+    with pytest.raises(band.BandError) as caught:
+        band.load(resized(tmp_path, {("CF", "w"): value}))
+    assert str(caught.value).startswith(message)
 
 
 @pytest.mark.parametrize("old, inside, outside, message", [
@@ -236,7 +290,7 @@ def test_roles_match_the_schematic_template():
     assert {name: size["kind"] for name, size in design["devices"].items()} == band.ROLES
 
     # every role the template reads, and nothing else
-    devices = Recorder(design["devices"])
+    devices = Recorder(netlist.record(design, "x")["devices"])
     netlist.environment().get_template("npath_gm.spice.j2").render(cell="npath_gm", source="x", dev=devices)
     assert devices.used == set(band.ROLES)
 
@@ -249,7 +303,18 @@ def test_roles_match_the_schematic_template():
         assert band.ROLES[role] in fits[macro], (macro, role)
 
 
-@pytest.mark.parametrize("name", ["M1", "M5", "MA1", "MB3", "MB5", "MB6"])
+def test_input_pair_takes_any_even_finger_count(tmp_path):
+    size = band.load(DEFAULT)["devices"]["M1"]
+    finger = size["w"] * 1e6 / size["fingers"]
+    for fingers in (10, 30):
+        path = resized(tmp_path, {("M1", "fingers"): fingers, ("M1", "w"): f'"{finger * fingers:g} um"'})
+        assert band.load(path)["devices"]["M1"]["fingers"] == fingers
+    path = resized(tmp_path, {("M1", "fingers"): 21, ("M1", "w"): f'"{finger * 21:g} um"'})
+    with pytest.raises(band.BandError, match="^device.M1.fingers: the input pair is drawn in finger pairs, so 21"):
+        band.load(path)
+
+
+@pytest.mark.parametrize("name", ["M5", "MA1", "MB3", "MB5", "MB6"])
 def test_row_fingers_agree_with_the_layout(tmp_path, name):
     design = band.load(DEFAULT)
     size = design["devices"][name]

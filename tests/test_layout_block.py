@@ -69,8 +69,8 @@ def test_mirror_is_its_own_inverse():
 def test_rows_need_the_record_finger_counts():
     rec = netlist.record(band.load(ROOT / "designs" / "npath_gm.toml"), "x")
     block.check_rows(rec["devices"])
-    rec["devices"]["M1"]["fingers"] = 70
-    with pytest.raises(ValueError, match="input pair"):
+    rec["devices"]["M1"]["fingers"] = 71
+    with pytest.raises(ValueError, match="finger pairs"):
         block.check_rows(rec["devices"])
 
 
@@ -96,3 +96,61 @@ def test_block_and_lef_are_repeatable(built, tmp_path):
     rec, folder = built
     block.build(rec, tmp_path)
     assert (tmp_path / "npath_gm.lef").read_text() == (folder / "npath_gm.lef").read_text()
+
+
+# Drop widths in the channel
+
+@pytest.mark.parametrize("widths", [(1.0, 0.3), (0.3, 1.0)])
+def test_columns_keep_half_of_both_drops_plus_the_space(widths):
+    # 1.0 and 0.3 wide need (1.0 + 0.3) / 2 + 0.30 = 0.95 between centres
+    distance = sum(widths) / 2 + channel.SPACE
+
+    def nets(gap):
+        return [channel.Net("a", [channel.Terminal(10.0, width=widths[0])]),
+                channel.Net("b", [channel.Terminal(10.0 + gap, width=widths[1])])]
+
+    with pytest.raises(ValueError, match="closer than 0.95"):
+        channel.check_columns(nets(distance - 0.005))
+    channel.check_columns(nets(distance))
+    # the listing order of the nets does not matter
+    with pytest.raises(ValueError, match="closer than 0.95"):
+        channel.check_columns(nets(distance - 0.005)[::-1])
+    channel.check_columns(nets(distance)[::-1])
+
+
+def test_fat_drop_must_land_inside_its_rail():
+    rail = (0.0, 0.0, 2.0, 0.4)
+    blk = Block("t")
+    channel.fat_drop(blk, channel.Terminal(1.0, rail, width=1.0), 5.0, 0.3)
+    # 1.0 wide at x = 1.8 reaches 2.3, past the rail end at 2.0
+    with pytest.raises(ValueError, match="misses the rail"):
+        channel.fat_drop(blk, channel.Terminal(1.8, rail, width=1.0), 5.0, 0.3)
+
+
+@pytest.mark.parametrize("space", [0.0, 0.6])
+def test_trunk_levels_add_the_net_space(space):
+    # two 0.3 trunks sit 0.3 + 0.30 apart, plus the space asked for below b
+    nets = [channel.Net("a"), channel.Net("b", space=space), channel.Net("c")]
+    up = channel.levels_of(nets, 10.0)
+    down = channel.levels_of(nets, 10.0, downward=True)
+    assert up["b"] - up["a"] == pytest.approx(0.6 + space)
+    assert down["a"] - down["b"] == pytest.approx(0.6 + space)
+    assert up["c"] - up["b"] == pytest.approx(0.6)
+
+
+# Input pair pattern
+
+@pytest.mark.parametrize("fingers", [10, 20, 30])
+def test_input_pattern_holds_the_fingers(fingers):
+    from kranpath.layout import modules
+
+    pattern = block.input_pattern(fingers)
+    assert modules.finger_counts(pattern, "AB") == {"A": fingers, "B": fingers, "D": 4}
+    assert pattern[0] == pattern[-1] == "D"
+    assert "D" not in pattern[1:-1]
+
+
+@pytest.mark.parametrize("fingers", [0, 7])
+def test_input_pattern_needs_finger_pairs(fingers):
+    with pytest.raises(ValueError, match="finger pairs"):
+        block.input_pattern(fingers)

@@ -1,10 +1,14 @@
+from pathlib import Path
+
 import gdstk
 import pytest
 
-from kranpath.layout import devices, modules, route
+from kranpath import band, netlist
+from kranpath.layout import block, devices, modules, route
 from kranpath.layout.rules import GRID, LAYERS, PIN_DATATYPE
 
 M2 = LAYERS["Metal2"]
+ROOT = Path(__file__).resolve().parent.parent
 
 DEVICES = [
     devices.mos_row("N4", "nmos", 4, 1.0, 0.13),
@@ -16,6 +20,9 @@ DEVICES = [
     {"name": "RP", "pcell": "rppd", "params": {"w": "0.5u", "l": "3.3u"}},
     {"name": "RH", "pcell": "rhigh", "params": {"w": "0.5u", "l": "8u"}},
     {"name": "CM", "pcell": "cmim", "params": {"w": "20u", "l": "20u"}},
+    {"name": "CT", "pcell": "cmim", "params": {"w": "55u", "l": "55u"}},
+    {"name": "CW", "pcell": "cmim", "params": {"w": "72u", "l": "72u"}},
+    {"name": "CR", "pcell": "cmim", "params": {"w": "30u", "l": "20u"}},
 ]
 
 
@@ -41,6 +48,8 @@ def built(library):
         "rppd": modules.resistor("T_RP", library["RP"]),
         "rhigh": modules.resistor("T_RH", library["RH"]),
         "cmim": modules.capacitor("T_CM", library["CM"]),
+        "tiles": modules.capacitor_tiles("T_CT", library["CT"], 2, 2),
+        "strip": modules.capacitor_tiles("T_CR", library["CR"], 3, 2),
         "ptap": modules.guard_ring("T_PRING", (0, 0, 10, 6), "ptap"),
         "ntap": modules.guard_ring("T_NRING", (0, 0, 10, 6), "ntap", net="VDD"),
     }
@@ -57,6 +66,8 @@ EXPECTED_PORTS = {
     "rppd": {"PLUS": M2, "MINUS": M2},
     "rhigh": {"PLUS": M2, "MINUS": M2},
     "cmim": {"PLUS": LAYERS["TopMetal1"], "MINUS": LAYERS["Metal5"]},
+    "tiles": {"PLUS": LAYERS["TopMetal1"], "MINUS": LAYERS["Metal5"]},
+    "strip": {"PLUS": LAYERS["TopMetal1"], "MINUS": LAYERS["Metal5"]},
     "ptap": {"B": M2},
     "ntap": {"VDD": M2},
 }
@@ -228,6 +239,66 @@ def test_library_cells_are_plain(library):
         assert cell.polygons
 
 
+# Tiled capacitors
+
+def merged(cell, layer):
+    return gdstk.boolean(shapes_on(cell, layer), [], "or", layer=layer[0], datatype=layer[1])
+
+
+@pytest.mark.parametrize("key, columns, rows, side", [("tiles", 2, 2, (55, 55)), ("strip", 3, 2, (30, 20))])
+def test_tiles_share_both_plates(built, key, columns, rows, side):
+    cell, ports = built[key]
+    mims = sorted(box_of(polygon) for polygon in shapes_on(cell, LAYERS["MIM"]))
+    assert len(mims) == columns * rows
+    assert {(round(box[2] - box[0], 4), round(box[3] - box[1], 4)) for box in mims} == {side}
+    # MIM.b apart in both directions
+    assert sorted({round(box[0], 4) for box in mims}) == [round(n * (side[0] + 0.6), 4) for n in range(columns)]
+    assert sorted({round(box[1], 4) for box in mims}) == [round(n * (side[1] + 0.6), 4) for n in range(rows)]
+
+    # One bottom plate with its tab, one top plate that is exactly the PLUS box
+    bottom, = merged(cell, LAYERS["Metal5"])
+    top, = merged(cell, LAYERS["TopMetal1"])
+    assert box_of(top) == pytest.approx(ports["PLUS"][1])
+    assert top.area() == pytest.approx(route.width_of(ports["PLUS"][1]) * route.height_of(ports["PLUS"][1]))
+    (x0, y0), (x1, y1) = bottom.bounding_box()
+    assert ports["MINUS"][1] == pytest.approx((x0, y0, x1, y0 + modules.CAP_TAB))
+    assert ports["MINUS"][1][3] <= min(box[1] for box in mims) - 0.6 + 1e-9
+
+
+def test_one_tile_has_the_ports_of_a_capacitor(library):
+    _, single = modules.capacitor("T_ONE", library["CM"])
+    _, tiled = modules.capacitor_tiles("T_ONE_TILE", library["CM"], 1, 1)
+    assert tiled == single
+
+
+@pytest.mark.parametrize("device, columns, rows, error", [
+    ("RP", 2, 2, modules.DeviceCellError), ("CM", 0, 2, ValueError), ("CM", 2, -1, ValueError)])
+def test_tiles_of_a_wrong_device_or_count(library, device, columns, rows, error):
+    with pytest.raises(error):
+        modules.capacitor_tiles("T_BAD_TILES", library[device], columns, rows)
+
+
+def test_block_draws_a_large_path_capacitor_as_tiles(tmp_path):
+    text = (ROOT / "designs" / "npath_gm.toml").read_text()
+    cf = '[device.CF]\nkind = "cmim"\nw = "72 um"\nl = "72 um"\n'
+    assert cf in text
+    (tmp_path / "large.toml").write_text(text.replace(cf, cf.replace("72 um", "110 um")))
+    dev = netlist.record(band.load(tmp_path / "large.toml"), "large.toml")["devices"]
+    entries = {entry["name"]: entry for entry in block.library_entries(dev)}
+    assert entries["CF"]["params"] == {"w": "55u", "l": "55u"}
+    assert entries["CC"]["params"] == {"w": "72u", "l": "72u"}
+
+    library = devices.load_library(devices.build_library(list(entries.values()), tmp_path / "devices.gds"))
+    cells = block.modules_of(library, dev)
+    assert len(shapes_on(cells["CF"][0], LAYERS["MIM"])) == 4
+    assert len(shapes_on(cells["CC"][0], LAYERS["MIM"])) == 1
+    assert set(cells["CF"][1]) == set(cells["CC"][1]) == {"PLUS", "MINUS"}
+
+
+# A 110 um path capacitor as 2 x 2 tiles of 55 um and a one-tile 72 um one,
+# through the kit's own deck: the main rules and the extra rules, which hold
+# MIM.b, MIM.e and MIM.g. Density is left out, since a lone module cannot
+# meet the chip's fill figures. About 11 s.
 def test_via_stack_fills_box():
     cell = gdstk.Cell("T_STACK")
     cuts = route.via_stack(cell, "Metal1", "TopMetal1", (0, 0, 2, 2))
@@ -254,3 +325,30 @@ def test_wire_is_manhattan_and_on_grid():
         route.wire(cell, "Metal3", [(0, 0), (1, 1)], 0.3)
     with pytest.raises(ValueError, match="minimum"):
         route.wire(cell, "Metal2", [(0, 0), (1, 0)], 0.1)
+
+
+# Gate track order
+
+def test_custom_gate_order_puts_the_dummy_track_in_the_middle(library):
+    cell, ports = modules.mos_group("T_ORDER", library["ROW6"], "DABBAD", "AB", shared_source=True,
+                                    dummy_net="S", gate_order=["G_A", "S", "G_B"])
+    low, high = ports["G_A"][1], ports["G_B"][1]
+    assert high[1] > low[3]
+    middle = [box_of(polygon) for polygon in shapes_on(cell, M2)
+              if box_of(polygon)[1] >= low[3] - 1e-9 and box_of(polygon)[3] <= high[1] + 1e-9]
+    assert middle
+    assert all(box[3] - box[1] == pytest.approx(low[3] - low[1]) for box in middle)
+
+
+def test_default_gate_order_stacks_the_device_tracks(built):
+    # G_A, then G_B right above it, then the dummies
+    _, ports = built["shared"]
+    low, high = ports["G_A"][1], ports["G_B"][1]
+    assert high[1] - low[3] == pytest.approx(modules.TRACK_SPACE)
+
+
+@pytest.mark.parametrize("order", [["G_A", "G_B"], ["G_A", "S", "G_B", "G_C"], ["G_A", "S", "S"]])
+def test_gate_order_must_name_exactly_the_gate_nets(library, order):
+    with pytest.raises(modules.PatternError, match="must name exactly"):
+        modules.mos_group("T_BADORDER", library["ROW6"], "DABBAD", "AB", shared_source=True,
+                          dummy_net="S", gate_order=order)

@@ -51,6 +51,53 @@ def test_ports_and_banks(rec):
         assert re.search(rf"^XCF{k} b[pn]{k} b[pn]{k} cap_cmim", text, re.M)
 
 
+def tiled_record(tmp_path, width, length):
+    text = (ROOT / "designs" / "npath_gm.toml").read_text()
+    cf = '[device.CF]\nkind = "cmim"\nw = "72 um"\nl = "72 um"\n'
+    assert cf in text
+    path = tmp_path / "npath_gm.toml"
+    path.write_text(text.replace(cf, f'[device.CF]\nkind = "cmim"\nw = "{width}"\nl = "{length}"\n'))
+    return netlist.record(band.load(path), str(path))
+
+
+def test_cmim_tiles_in_the_record(rec):
+    for name, size in rec["devices"].items():
+        if size["kind"] == "cmim":
+            assert size["tiles"] == [1, 1], name
+            assert (size["tile_w"], size["tile_l"]) == pytest.approx((size["w"], size["l"])), name
+        else:
+            assert "tiles" not in size, name
+
+
+def test_large_path_capacitor_is_drawn_as_tiles(tmp_path, rec):
+    tiled = tiled_record(tmp_path, "110 um", "110 um")
+    cf = tiled["devices"]["CF"]
+    assert cf["tiles"] == [2, 2]
+    assert (cf["w"], cf["l"], cf["tile_w"], cf["tile_l"]) == pytest.approx((110e-6, 110e-6, 55e-6, 55e-6))
+
+    # C_F from the whole: the bank time constant grows with the area
+    ratio = tiled["bench"]["bank_tau_s"] / rec["bench"]["bank_tau_s"]
+    before, cg = rec["devices"]["CF"], rec["devices"]["CG"]
+    expected = (2 * 110e-6 ** 2 + cg["w"] * cg["l"]) / (2 * before["w"] * before["l"] + cg["w"] * cg["l"])
+    assert ratio == pytest.approx(expected)
+
+    # four tiles per phase, all in parallel, no multiplier
+    text = netlist.schematic(tiled)
+    for k in range(4):
+        lines = [line.split() for line in text.splitlines() if line.startswith(f"XCF{k}")]
+        assert [words[0] for words in lines] == [f"XCF{k}_{index}" for index in range(4)]
+        assert len({tuple(words[1:]) for words in lines}) == 1
+        assert lines[0][3:] == ["cap_cmim", "w=55u", "l=55u"]
+    assert not re.search(r"\bm\s*=", text)
+    assert re.search(r"^XCCP xp OUTP cap_cmim w=72u l=72u$", text, re.M)
+
+
+def test_two_by_one_tiles(tmp_path):
+    text = netlist.schematic(tiled_record(tmp_path, "110 um", "72 um"))
+    assert re.findall(r"^XCF0\S* .*$", text, re.M) == [f"XCF0_{index} bp0 bn0 cap_cmim w=55u l=72u"
+                                                      for index in range(2)]
+
+
 def test_twotone_deck(rec):
     deck = netlist.twotone(rec)
     assert deck.startswith("* twotone bench")
@@ -146,3 +193,27 @@ def test_sheet_resistance_without_the_file(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "kit_root", lambda: tmp_path)
     with pytest.raises(spice.SpiceError, match="cannot read"):
         spice.sheet_resistance("typ")
+
+
+def test_wiring_of_r_b_only_in_the_pre_layout_netlist():
+    rec = netlist.record(band.load(ROOT / "designs" / "npath_gm.toml"), "x")
+    assert rec["wiring"]["rb_ohm"] == pytest.approx(140.0)
+    lvs = netlist.schematic(rec)
+    simulated = netlist.schematic(rec, wiring=True)
+    assert "Rwiring_rb" not in lvs and "XRBS sb2 VSS VSS rsil" in lvs
+    assert "XRBS sb2 rbw VSS rsil" in simulated and "Rwiring_rb rbw VSS 140" in simulated
+    # the two differ in R_B alone
+    assert [line for line in simulated.splitlines() if line not in lvs.splitlines()] == [
+        "XRBS sb2 rbw VSS rsil w=0.5u l=60u b=0",
+        "* heads and wiring that the extraction adds to R_B; pre-layout runs only, the LVS netlist has none",
+        "Rwiring_rb rbw VSS 140"]
+
+
+def test_band_without_wiring_adds_none(tmp_path):
+    text = (ROOT / "designs" / "npath_gm.toml").read_text()
+    start = text.index("[wiring]")
+    path = tmp_path / "npath_gm.toml"
+    path.write_text(text[:start] + text[text.index("\n\n", start):])
+    rec = netlist.record(band.load(path), "x")
+    assert rec["wiring"]["rb_ohm"] == 0.0
+    assert netlist.schematic(rec, wiring=True) == netlist.schematic(rec)

@@ -14,7 +14,6 @@ from .. import lef
 from . import devices, modules
 
 # Finger-pair patterns of the interdigitated rows (D is a dummy)
-INPUT_PATTERN = "D" + "ABBA" * 5 + "D"
 BLEED_PATTERN = "ABBA"
 STEER_PATTERN = "DABBAD"
 MIRROR_PATTERN = "DABCEECEECBAD"
@@ -22,6 +21,14 @@ MIRROR_DEVICES = "ABCE"  # MB3, MB4, MB5, MB6
 RBS_SEGMENTS = 2
 
 PORTS = lef.NPATH_GM_PORTS
+
+
+def input_pattern(fingers):
+    """Finger pairs of the input pair, ABBA repeated, with a dummy pair at each end."""
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"the input pair is drawn in finger pairs, so {fingers} fingers cannot be drawn")
+    pairs = fingers // 2
+    return "D" + ("ABBA" * pairs)[:2 * pairs] + "D"
 
 
 def um(value):
@@ -49,7 +56,8 @@ def library_entries(dev):
     """The PCells of the block: one per module, rows sized by their patterns."""
     mos = devices.mos_row
     entries = [
-        mos("ROW_INPUT", "nmos", pattern_fingers(INPUT_PATTERN), finger_width(dev["M1"]), um(dev["M1"]["l"])),
+        mos("ROW_INPUT", "nmos", pattern_fingers(input_pattern(dev["M1"]["fingers"])), finger_width(dev["M1"]),
+            um(dev["M1"]["l"])),
         mos("ROW_CASCODE", "nmos", dev["M3"]["fingers"], finger_width(dev["M3"]), um(dev["M3"]["l"])),
         mos("ROW_BLEED", "pmos", pattern_fingers(BLEED_PATTERN), finger_width(dev["M5"]), um(dev["M5"]["l"])),
         mos("ROW_STEER", "nmos", pattern_fingers(STEER_PATTERN), finger_width(dev["MA1"]), um(dev["MA1"]["l"])),
@@ -61,17 +69,20 @@ def library_entries(dev):
         entries.append(mos(name, size["kind"], size["fingers"], finger_width(size), um(size["l"])))
     for name, size in dev.items():
         if size["kind"] in ("rppd", "rhigh", "rsil", "cmim"):
-            length = um(size["l"])
+            width, length = um(size["w"]), um(size["l"])
             # The long rsil is drawn as equal straight pieces in series
             if name == "RBS":
                 length = round(round(length / RBS_SEGMENTS / 0.005) * 0.005, 3)
+            # A cmim over MIM.g is drawn as tiles of the record's tile size
+            if size["kind"] == "cmim":
+                width, length = um(size["tile_w"]), um(size["tile_l"])
             entries.append({"name": name, "pcell": size["kind"],
-                            "params": {"w": f"{um(size['w']):g}u", "l": f"{length:g}u"}})
+                            "params": {"w": f"{width:g}u", "l": f"{length:g}u"}})
     return entries
 
 
 def check_rows(dev):
-    check_pattern("the input pair", [dev["M1"], dev["M1"]], INPUT_PATTERN, "AB")
+    check_pattern("the input pair", [dev["M1"], dev["M1"]], input_pattern(dev["M1"]["fingers"]), "AB")
     check_pattern("the bleeds", [dev["M5"], dev["M5"]], BLEED_PATTERN, "AB")
     check_pattern("the steering pair", [dev["MA1"], dev["MA1"]], STEER_PATTERN, "AB")
     check_pattern("the mirror row", [dev["MB3"], dev["MB3"], dev["MB5"], dev["MB6"]], MIRROR_PATTERN, MIRROR_DEVICES)
@@ -84,8 +95,10 @@ def check_rows(dev):
 def modules_of(library, dev):
     """Every module cell with its ports."""
     cells = {}
-    cells["input"] = modules.mos_group("input_pair", library["ROW_INPUT"], INPUT_PATTERN, "AB",
-                                       shared_source=True, dummy_net="S", top_tap=True)
+    # The dummies' gate track runs between the two gate tracks, to keep gp and gn apart
+    cells["input"] = modules.mos_group("input_pair", library["ROW_INPUT"], input_pattern(dev["M1"]["fingers"]), "AB",
+                                       shared_source=True, dummy_net="S", top_tap=True,
+                                       gate_order=["G_A", "S", "G_B"])
     cells["cascode"] = modules.mos("cascode", library["ROW_CASCODE"], top_tap=True)
     cells["bleed"] = modules.mos_group("bleeds", library["ROW_BLEED"], BLEED_PATTERN, "AB",
                                        shared_source=True, dummy_net="S", top_tap=True)
@@ -97,8 +110,10 @@ def modules_of(library, dev):
     for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4"):
         cells[name] = modules.mos(name.lower(), library[name])
     for name, size in dev.items():
-        if size["kind"] == "cmim":
+        if size["kind"] == "cmim" and size["tiles"] == [1, 1]:
             cells[name] = modules.capacitor(f"cap_{name.lower()}", library[name])
+        elif size["kind"] == "cmim":
+            cells[name] = modules.capacitor_tiles(f"cap_{name.lower()}", library[name], *size["tiles"])
         elif size["kind"] in ("rppd", "rhigh", "rsil"):
             cells[name] = modules.resistor(f"res_{name.lower()}", library[name])
     return cells

@@ -6,50 +6,59 @@ half is drawn and the N half is its mirror image about the centre line,
 except for the bias and the common-mode loop, which sit on the centre line.
 """
 
+import math
+
 from . import modules
-from .channel import PITCH, Net, Terminal, route
+from .channel import PITCH, SPACE, Net, Terminal, levels_of, route
 from .draw import WIRE, Block
-from .route import cut_array, snap
+from .route import cut_array, grow, snap
 from .rules import VIAS
 
-# Columns: left capacitors, channel, centre, channel, right capacitors
-CAP = 73.2
+# Columns: left capacitors, channel, centre, channel, right capacitors. Rows:
+# inputs and bias, gm core, banks, common-mode capacitors. The frame below is
+# set by frame() from the modules' outlines before anything is placed; these
+# are only the values that a first, trial placement starts from.
 CHANNEL = 8.0
-CENTRE = 80.0
 LEFT = 0.0
-MIDDLE_X0 = LEFT + CAP + CHANNEL
-RIGHT = MIDDLE_X0 + CENTRE + CHANNEL
-WIDTH = RIGHT + CAP
-AXIS = WIDTH / 2
-
-# Rows: inputs and bias, gm core, banks, common-mode capacitors
 ROW_A = 0.0
-ROW_B = 58.0
-ROW_C = 138.0
-ROW_D = 230.0
+CAP = 0.0
+WIDTH = 2000.0
+AXIS = 1000.0
+ROW_B = 1000.0
+ROW_C = 3000.0
+CF2_Y = 3000.0
+ROW_D = 6000.0
+VSS_COLUMN = VDD_COLUMN = VBP_COLUMN = CM_COLUMN = SPINE_COLUMN = AXIS
+RF_PITCH = 4.70  # RF plus the TopMetal1 spacing, rounded up
+BANK_X0 = AXIS
 
 POWER = 1.0  # supply trunks and verticals
 WIDE = 2.0  # core supply trunks
 COLUMN = 3.0  # supply columns between the bias and the core
-CORE_CHANNEL = 5.0  # between the input row and the bleed row
 LOW = 0.40  # wires that carry the core current
+OUT_TRUNK = 1.0  # output trunks of the core
+C1_TRUNK = 0.8  # cascode node trunks, two rows of Via3 under each drop
+DROP = 0.7  # drops from the rails that carry the core current, two Via2 columns wide
+PAIR_DROP = 0.9  # one drop in place of two columns of the narrow cascodes
+RF_SPACE = 0.6  # added between the trunks of the two sides
+# Trunks between the input row and the bleed row, bottom up: width and added space
+CORE_TRUNKS = {"c1p": (C1_TRUNK, 0.0), "c1n": (C1_TRUNK, RF_SPACE), "vcas": (WIRE, 0.0),
+               "OUTP": (OUT_TRUNK, 0.0), "OUTN": (OUT_TRUNK, RF_SPACE)}
+TRUNK_FIRST = 0.8  # first trunk over the input row's top
+VBP_STEP = 1.2  # bleed gate bias trunk over the last one
+OUT = 2.0  # Metal5 from an output trunk to its coupling capacitor
 GAP = 3.0  # between small modules, room for side taps
 
-# Columns that carry nets between the bias and the core
-VSS_COLUMN = 87.5
-VDD_COLUMN = 160.0
-VBP_COLUMN = 91.5
-CM_COLUMN = 93.3
 TOP_HALF = 0.9  # half of a TopMetal1 landing
-SPINE_COLUMN = 163.0
 
 # Banks: one switch module per path, each under its own TopMetal1 vertical
 RF = 3.0  # TopMetal1 verticals and the Metal5 and TopMetal1 trunks of the bank nodes
 RF_TRUNK = 4.0
-RF_PITCH = 4.70  # RF plus the TopMetal1 spacing, rounded up
 PAD_WIDTH = 3.92  # drain and source rails extended to this width for the via arrays
 BUS = 3.5  # source bus of a bank, Metal4 to TopMetal1
-BANK_X0 = AXIS - 21.2  # first vertical of the P bank
+BUS_CLEARANCE = 3.4  # from the top plate of C_P to the bus
+FEED = 3.0  # TopMetal2 input feed and its via stacks
+TM1_SPACE = 1.64  # TM1.b
 # Paths of the P bank from the outside in; the N bank is the mirror image, with
 # phases 0 and 1 and phases 2 and 3 swapped, so that each vertical meets the
 # path capacitor on its own side
@@ -170,7 +179,80 @@ def tab(block, minus, x):
     return x, y
 
 
+# Margins of the frame, in um. The lanes beside the core (supply, bias and
+# common-mode columns, the output feeds and the TopMetal2 input feed) keep
+# the room they had in the first drawn layout.
+CORE_LANES_LEFT = 22.04  # core's left edge to the left capacitor column
+CORE_LANES_RIGHT = 25.03  # right capacitor column to the core's right edge
+CP_MARGIN = 1.8  # current-reuse capacitor to the channel
+CG_MARGIN = 2.0
+BANK_MARGIN = 4.0
+BIAS_SIDE = 60.8  # from the input capacitor's inner edge to the centre line
+BIAS_ROW = 26.0  # NMOS bias row start, left of the centre line
+ROUTES_UNDER_CORE = 8.45  # gap routes between the bias and the core row
+CC_GAP = 4.3
+CORE_TOP_ROUTES = 14.0  # supply, common-mode and bleed gate trunks over the core
+BANK_TOP_ROUTES = 1.0  # over the LO trunks and the drain stacks of the switches
+PATH_TRUNKS = 16.3  # gap between the two rows of path capacitors
+DRAIN_STACK = 6.0  # TopMetal1 stack over a switch's drain pad
+INNER_VERTICAL = 7.1  # innermost TopMetal1 vertical of a bank from the centre line
+CORE = ["input", "M3", "M4", "bleed", "RDP", "RDN", "RSP", "RSN", "RBPP", "RBPN", "MC", "RC"]
+BIAS_RESISTORS = ("RB", "RBS", "RBS", "RG", "RV1", "RV2", "RAS")
+
+
+def frame(cells):
+    """Columns and rows of the block from the modules' sizes and a trial placement of the core and banks."""
+    globals().update(CAP=max(size(cells["CF"])[0], size(cells["CC"])[0]), AXIS=1000.0, WIDTH=2000.0,
+                     ROW_B=1000.0, ROW_C=3000.0, CF2_Y=3000.0, ROW_D=6000.0)
+    switch_width = size(cells["switch"])[0]
+    globals().update(RF_PITCH=snap(max(4.70, switch_width + 1.0, PAD_WIDTH + 0.78)))
+    globals().update(BANK_X0=snap(AXIS - INNER_VERTICAL - 3 * RF_PITCH))
+    trial = Block("trial")
+    place_capacitors(trial, cells)
+    place_core(trial, cells)
+    place_banks(trial, cells)
+    core = union([trial.outline(name) for name in CORE])
+    core_left, core_right, core_top = core[0] - AXIS, core[2] - AXIS, core[3] - ROW_B
+    banks = union([trial.outline(name) for name in switch_names("P") + switch_names("N") + ["RXP", "RXN"]])
+    switch = trial.outline(switch_names("P")[0])
+    drain = trial.port(switch_names("P")[0], "D")
+    bank_top = max(switch[3] + 1.2 + 3 * PITCH + WIRE / 2, drain[1] + DRAIN_STACK) + BANK_TOP_ROUTES - ROW_C
+
+    cap = CAP
+    cin_w, cin_h = size(cells["CIN"])
+    cf_h = size(cells["CF"])[1]
+    resistors = sum(size(cells[name])[0] for name in BIAS_RESISTORS) + GAP * len(BIAS_RESISTORS)
+    half = max(size(cells["CP"])[0] + 1.0 + CP_MARGIN,
+               1.5 * size(cells["CG"])[0] + 4.8 + CG_MARGIN,
+               max(AXIS - banks[0], banks[2] - AXIS) + BANK_MARGIN,
+               -core_left + CORE_LANES_LEFT - CHANNEL,
+               core_right + CORE_LANES_RIGHT - CHANNEL,
+               cin_w + BIAS_SIDE - cap - CHANNEL,
+               cin_w + 2.0 + resistors + BIAS_ROW - cap - CHANNEL)
+    axis = snap(cap + CHANNEL + snap_up_tenth(half))
+    bias_top = max(cin_h, 29.0 + size(cells["mirror"])[1], 21.0 + size(cells["CD"])[1])
+    row_b = snap_up_tenth(bias_top + ROUTES_UNDER_CORE)
+    row_c = snap_up_tenth(max(row_b + size(cells["CC"])[1] + CC_GAP, row_b + core_top + CORE_TOP_ROUTES))
+    cf2_y = snap_up_tenth(row_c + max(0.0, bank_top - (cf_h - modules.CAP_TAB)))
+    return {
+        "CAP": cap, "AXIS": axis, "WIDTH": 2 * axis, "ROW_B": row_b, "ROW_C": row_c, "CF2_Y": cf2_y,
+        "ROW_D": snap_up_tenth(cf2_y + cf_h + PATH_TRUNKS),
+        "VSS_COLUMN": snap(min(axis + core_left - 7.74, axis - 33.7)),
+        "VBP_COLUMN": snap(min(axis + core_left - 3.74, axis - 29.7)),
+        "CM_COLUMN": snap(min(axis + core_left - 1.94, axis - 27.9)),
+        "VDD_COLUMN": snap(max(axis + core_right + 15.83, axis + 38.8)),
+        "SPINE_COLUMN": snap(max(axis + core_right + 18.83, axis + 41.8)),
+        "RF_PITCH": RF_PITCH,
+        "BANK_X0": snap(axis - INNER_VERTICAL - 3 * RF_PITCH),
+    }
+
+
+def snap_up_tenth(value):
+    return round(math.ceil(value * 10 - 1e-6) / 10, 1)
+
+
 def assemble(name, cells):
+    globals().update(frame(cells))
     block = Block(name)
     place_capacitors(block, cells)
     place_core(block, cells)
@@ -182,6 +264,7 @@ def assemble(name, cells):
     wire_paths(block, banks)
     wire_grounded(block)
     wire_inputs(block)
+    wire_gate_feeds(block, core)
     place_rings(block, core)
     block.normalize()
     return block
@@ -231,7 +314,7 @@ def place_rings(block, core):
 def place_capacitors(block, cells):
     place_pair(block, "CINP", "CINN", cells["CIN"], LEFT, ROW_A)
     place_pair(block, "CCP", "CCN", cells["CC"], LEFT, ROW_B, flip_y=True)
-    place_pair(block, "CF2", "CF3", cells["CF"], LEFT, ROW_C, flip_y=True)
+    place_pair(block, "CF2", "CF3", cells["CF"], LEFT, CF2_Y, flip_y=True)
     place_pair(block, "CF0", "CF1", cells["CF"], LEFT, ROW_D)
 
     # Current-reuse coupling capacitors just above the core, towards the bleed gates
@@ -263,7 +346,9 @@ def place_core(block, cells):
     block.place("RC", cells["RC"], block.outline("MC")[0] - 3.0 - width, row[1] + 2.0)
 
     width, _ = size(cells["bleed"])
-    second = max(row[3], m3[3]) + CORE_CHANNEL
+    levels = levels_of([Net(name, width=width, space=space) for name, (width, space) in CORE_TRUNKS.items()],
+                       TRUNK_FIRST)
+    second = snap(max(row[3], m3[3]) + levels["OUTN"] + VBP_STEP + WIRE / 2 + 1.0)
     block.place("bleed", cells["bleed"], AXIS - width / 2, second)
     bleed = block.outline("bleed")
     width, _ = size(cells["RD"])
@@ -288,7 +373,7 @@ def place_bias(block, cells):
     block.place("MA4", cells["MA4"], block.outline("MA5")[2] + 1.0, mirror_box[1])
 
     # NMOS row below, with room for side taps
-    x = AXIS - 26.0
+    x = AXIS - BIAS_ROW
     for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAT"):
         block.place(name, cells[name], x, ROW_A + 8.0)
         x = block.outline(name)[2] + GAP + 1.0
@@ -300,14 +385,23 @@ def place_bias(block, cells):
     # Resistors on the left, standing side by side
     x = left
     for name, cell in (("RB", "RB"), ("RBS1", "RBS"), ("RBS2", "RBS"),
-                       ("RGP", "RG"), ("RGN", "RG"), ("RV1", "RV1"), ("RV2", "RV2"), ("RAS", "RAS")):
+                       ("RGP", "RG"), ("RV1", "RV1"), ("RV2", "RV2"), ("RAS", "RAS")):
         block.place(name, cells[cell], x, ROW_A + 4.0)
         x = block.outline(name)[2] + GAP
+
+    # R_G of the N side mirrors that of the P side, so that gn stays on its own half
+    rgp = block.outline("RGP")
+    block.place("RGN", cells["RG"], mirror_left(rgp[0], rgp[2] - rgp[0]), rgp[1])
 
 
 def place_banks(block, cells):
     """One switch per path in a row over the current-reuse capacitors, with R_X at the outer end."""
-    bottom = snap(block.outline("CPP")[3] + 2.8)
+    # The drain stacks of the switches must clear the TopMetal1 of the bus below them
+    switch, ports = cells["switch"]
+    (_, y0), _ = switch.bounding_box()
+    drain = ports["D"][1][1] - y0
+    bus_top = block.port("CPP", "PLUS")[3] + BUS_CLEARANCE + BUS
+    bottom = snap_up_tenth(max(block.outline("CPP")[3] + 2.8, bus_top + TM1_SPACE - drain))
     for index, (p_path, n_path) in enumerate(zip(P_PATHS, N_PATHS)):
         x = snap(BANK_X0 + RF_PITCH * index - PAD_WIDTH / 2)
         place_pair(block, f"S{p_path}P", f"S{n_path}N", cells["switch"], x, bottom)
@@ -335,48 +429,56 @@ def wire_core(block):
     # side channels; the top plates go to the banks, where plate capacitance costs most
     tab = block.port("CCP", "MINUS")
     x_out = snap(tab[2] + 4.8)
-    y_tab = middle(tab)[1]
-    for flip_box, flip in ((lambda box: box, lambda value: value), (mirror_box, mirror)):
+    for flip_box in (lambda box: box, mirror_box):
         block.stack("Metal4", "Metal5", flip_box((snap(tab[2] - 4.0), tab[1], tab[2], tab[3])))
-        block.hwire("Metal4", y_tab, flip(snap(tab[2] - 3.0)), flip(x_out), 1.0)
+        block.box("Metal5", flip_box((snap(tab[2] - 4.0), tab[1], x_out + OUT / 2, tab[3])))
 
     # Channel between the input row and the bleed row
     x_vcas = snap(block.outline("M3")[0] - 1.5)
     m3_x = [snap(m3["S"][0] + 0.45 + 0.6 * index) for index in range(5)]
     bleed_x = free_columns(bleed["D_A"], [], step=1.2, margin=0.45)
-    span = block.outline("bleed")
-    under = [x for x in free_columns(inp["D_A"], [snap(inp["G_A"][0] + 0.45), snap(inp["G_B"][2] - 0.45)],
-                                     step=1.2, margin=0.6) if not span[0] - 0.6 < x < span[2] + 0.6]
+    # One wide drop from each bleed drain, at the ends, leaves the middle to the supply drops
+    out_a = bleed_x[:1]
+    out_b = bleed_x[-1:]
+    x_gate = snap(inp["G_A"][0] + 0.45)
+    under = free_columns(inp["D_A"], [x_gate, mirror(x_gate)] + out_a + out_b, step=1.2, margin=0.6,
+                         clearance=DROP + SPACE)
     a_x, b_x = under[0::2], under[1::2]
-    out_a = bleed_x[0::2]
-    out_b = bleed_x[1::2]
+    m3_out, m3_c1 = snap((m3_x[0] + m3_x[1]) / 2), snap((m3_x[3] + m3_x[4]) / 2)
+    x_rd = middle(rd["MINUS"])[0]
     nets = [
-        Net("c1p", [Terminal(x, inp["D_A"]) for x in a_x] + [Terminal(m3_x[0], m3["S"]), Terminal(m3_x[2], m3["S"])],
-            width=LOW),
-        Net("c1n", [Terminal(x, inp["D_B"]) for x in b_x] + [Terminal(mirror(m3_x[0]), m4["S"]),
-                                                              Terminal(mirror(m3_x[2]), m4["S"])], width=LOW),
-        Net("vcas", [Terminal(m3_x[4], m3["G"]), Terminal(mirror(m3_x[4]), m4["G"]),
+        Net("c1p", [Terminal(x, inp["D_A"], width=DROP) for x in a_x] + [Terminal(m3_c1, m3["S"], width=PAIR_DROP)],
+            width=CORE_TRUNKS["c1p"][0], space=CORE_TRUNKS["c1p"][1]),
+        Net("c1n", [Terminal(x, inp["D_B"], width=DROP) for x in b_x] +
+            [Terminal(mirror(m3_c1), m4["S"], width=PAIR_DROP)], width=CORE_TRUNKS["c1n"][0],
+            space=CORE_TRUNKS["c1n"][1]),
+        Net("vcas", [Terminal(m3_x[2], m3["G"]), Terminal(mirror(m3_x[2]), m4["G"]),
                      Terminal(middle(mc["D"])[0], mc["D"])], reach=(x_vcas,)),
-        Net("OUTP", [Terminal(m3_x[3], m3["D"]), Terminal(m3_x[1], m3["D"])] +
-            [Terminal(x, bleed["D_A"]) for x in out_a] +
-            [Terminal(middle(rd["MINUS"])[0], rd["MINUS"]), Terminal(middle(rs["MINUS"])[0], rs["MINUS"]),
-             Terminal(x_out, None, y_tab)], width=LOW),
-        Net("OUTN", [Terminal(mirror(m3_x[3]), m4["D"]), Terminal(mirror(m3_x[1]), m4["D"])] +
-            [Terminal(x, bleed["D_B"]) for x in out_b] +
-            [Terminal(mirror(middle(rd["MINUS"])[0]), block.port("RDN", "MINUS")),
-             Terminal(mirror(middle(rs["MINUS"])[0]), block.port("RSN", "MINUS")),
-             Terminal(mirror(x_out), None, y_tab)], width=LOW),
+        Net("OUTP", [Terminal(m3_out, m3["D"], width=PAIR_DROP)] +
+            [Terminal(x, bleed["D_A"], width=DROP) for x in out_a] +
+            [Terminal(x_rd, rd["MINUS"], width=PAIR_DROP), Terminal(middle(rs["MINUS"])[0], rs["MINUS"])],
+            width=CORE_TRUNKS["OUTP"][0], space=CORE_TRUNKS["OUTP"][1], reach=(x_out,)),
+        Net("OUTN", [Terminal(mirror(m3_out), m4["D"], width=PAIR_DROP)] +
+            [Terminal(x, bleed["D_B"], width=DROP) for x in out_b] +
+            [Terminal(mirror(x_rd), block.port("RDN", "MINUS"), width=PAIR_DROP),
+             Terminal(mirror(middle(rs["MINUS"])[0]), block.port("RSN", "MINUS"))],
+            width=CORE_TRUNKS["OUTN"][0], space=CORE_TRUNKS["OUTN"][1], reach=(mirror(x_out),)),
     ]
-    levels = route(block, nets, snap(row_top + 0.8))
-    for net, x in (("OUTP", x_out), ("OUTN", mirror(x_out))):
-        block.vwire("Metal3", x, levels[net], y_tab, 1.0)
+    if [net.name for net in nets] != list(CORE_TRUNKS):
+        raise ValueError("the core channel's nets must follow CORE_TRUNKS")
+    levels = route(block, nets, snap(row_top + TRUNK_FIRST))
+
+    # Output trunks to the coupling capacitor tabs on Metal5 down the side channels
+    for net, flip_box in (("OUTP", lambda box: box), ("OUTN", mirror_box)):
+        y = levels[net]
+        block.box("Metal5", flip_box((x_out - OUT / 2, y - OUT / 2, x_out + OUT / 2, tab[3])))
+        block.stack("Metal4", "Metal5", flip_box((x_out - OUT / 2, y - OUT / 2, x_out + OUT / 2, y + OUT / 2)))
 
     # Core ground: a wide trunk under the input row, drops from sources and taps all along
     y_vss = snap(block.outline("input")[1] - 1.6)
     block.hwire("Metal4", y_vss, VSS_COLUMN - COLUMN / 2 + WIDE / 2, SPINE_COLUMN, WIDE)
     join(block, VSS_COLUMN, y_vss, COLUMN, WIDE)
     join(block, SPINE_COLUMN, y_vss, POWER, WIDE)
-    x_gate = snap(inp["G_A"][0] + 0.45)
     ground_x = free_columns(inp["S"], [x_gate, mirror(x_gate)], step=0.6)
     for index, x in enumerate(ground_x):
         block.drop(inp["S"] if index % 2 == 0 else inp["B"], x, y_vss, layer="Metal4")
@@ -395,8 +497,8 @@ def wire_core(block):
     join(block, VDD_COLUMN, y_vdd, COLUMN, WIDE)
     block.drop(rd["PLUS"], middle(rd["PLUS"])[0], y_vdd, layer="Metal4")
     block.drop(block.port("RDN", "PLUS"), mirror(middle(rd["PLUS"])[0]), y_vdd, layer="Metal4")
-    taken = [gate_column, mirror(gate_column)] + bleed_x
-    for index, x in enumerate(free_columns(bleed["S"], taken, step=0.6)):
+    taken = [gate_column, mirror(gate_column)] + out_a + out_b
+    for index, x in enumerate(free_columns(bleed["S"], taken, step=0.6, clearance=DROP / 2 + WIRE / 2 + 0.25)):
         block.drop(bleed["S"] if index % 2 == 0 else bleed["B"], x, y_vdd, layer="Metal4")
 
     # Common-mode sense ends, then down to the steering pair
@@ -412,10 +514,17 @@ def wire_core(block):
         gate = bleed["G_A"] if side == "P" else bleed["G_B"]
         x = gate_column if side == "P" else mirror(gate_column)
         plate = block.port("CPP" if side == "P" else "CPN", "PLUS")
-        x_strap = snap(plate[2] - 3.0) if side == "P" else snap(plate[0] + 3.0)
-        landing = strap(block, plate, "bottom", x_strap, reach=5.0)
-        block.drop(gate, x, landing[1], layer="Metal4")
+        # The plate's strap comes down to just over the jog, so that the Metal3
+        # drop to the rail is short and lands on a full via array
+        x_strap = snap(x - 0.5) if side == "P" else snap(x + 0.5)
+        y_land = snap(y_jog + 1.4)
+        landing = strap(block, plate, "bottom", x_strap, reach=snap(plate[1] - 0.69 - y_land))
+        block.box("Metal3", (x - DROP / 2, middle(gate)[1] - 0.15, x + DROP / 2, landing[1]))
+        rail_cuts(block, gate, snap(x - DROP / 2), snap(x + DROP / 2))
         block.hwire("Metal4", landing[1], x, x_strap)
+        pad = (x_strap - TOP_HALF, y_land - TOP_HALF, x_strap + TOP_HALF, y_land + TOP_HALF)
+        block.box("Metal3", pad)
+        cut_array(block.cell, VIAS["Via3"], grow(pad, -0.06))
         x_r = middle(rbp)[0] if side == "P" else mirror(middle(rbp)[0])
         resistor = rbp if side == "P" else block.port("RBPN", "PLUS")
         block.hwire("Metal4", y_jog, x_r, x)
@@ -423,7 +532,7 @@ def wire_core(block):
         block.drop(resistor, x_r, y_jog, layer="Metal4")
 
     # Bleed gate bias: the other ends of the gate resistors on one trunk, below the core channel
-    y_vbp = snap(levels["OUTN"] + 1.2)
+    y_vbp = snap(levels["OUTN"] + VBP_STEP)
     x_rbp = middle(block.port("RBPP", "MINUS"))[0]
     block.hwire("Metal4", y_vbp, VBP_COLUMN, mirror(x_rbp))
     block.drop(block.port("RBPP", "MINUS"), x_rbp, y_vbp, layer="Metal4")
@@ -431,6 +540,13 @@ def wire_core(block):
 
     return {"y_vcas": levels["vcas"], "x_vcas": x_vcas, "y_vdd": y_vdd, "y_cm": y_cm, "y_vbp": y_vbp,
             "y_vss": y_vss, "x_gate": x_gate, "ground_x": ground_x}
+
+
+def rail_cuts(block, rail, x0, x1):
+    """A row of Via2 along a one-cut-high gate rail between x0 and x1."""
+    y = middle(rail)[1]
+    half = VIAS["Via2"].size / 2
+    cut_array(block.cell, VIAS["Via2"], (x0 + 0.05, y - half, x1 - 0.05, y + half))
 
 
 def mirror_box(box):
@@ -445,7 +561,8 @@ def wire_banks(block):
     """Switches to their bus, their LO lines and their verticals; returns the levels the paths use."""
     top = max(block.outline(name)[3] for name in block.outlines)
     module_top = max(block.outline(name)[3] for name in switch_names("P"))
-    y_bus = snap(block.port("CPP", "PLUS")[3] + 1.7)
+    # The bus keeps its distance from the plates of C_P, the bleed gates
+    y_bus = snap(block.port("CPP", "PLUS")[3] + BUS_CLEARANCE)
     bus = (y_bus, snap(y_bus + BUS))
     levels = {}
 
@@ -739,7 +856,7 @@ def wire_bias(block, core):
     x_ms1_g, ms1_g = side_tap(block, nmos["MS1"]["G"], "left", 1.2)
     x_ms3_g, ms3_g = side_tap(block, nmos["MS3"]["G"], "left", 1.2)
     x_rgp, rgp_low = side_tap(block, res["RGP"]["MINUS"], "right", 1.6)
-    x_rgn, rgn_low = side_tap(block, res["RGN"]["MINUS"], "right", 1.6)
+    x_rgn, rgn_low = side_tap(block, res["RGN"]["MINUS"], "left", 1.6)
     x_mat = middle(nmos["MAT"]["D"])[0]
 
     # R_B sets the reference, so its top end gets two drops and a wide trunk
@@ -770,7 +887,11 @@ def wire_bias(block, core):
     cin = strap_out(block, "CINP", "top", snap(block.port("CINP", "PLUS")[2] - 6.0))
     cd = strap_out(block, "CD", "top", snap(block.port("CD", "PLUS")[0] + 4.0))
     strap_out(block, "CINN", "top", mirror(cin[0]))
+    # The input capacitors reach the gates on TopMetal1 (wire_gate_feeds), so these
+    # trunks take their plates only to the gate resistors
     gap = [
+        Net("gp", [Terminal(middle(res["RGP"]["PLUS"])[0], res["RGP"]["PLUS"]),
+                   Terminal(cin[0], None, cin[1])]),
         Net("vcas", [Terminal(core["x_vcas"], None, core["y_vcas"]),
                      Terminal(up[0], mirror_rails["D_E"]),
                      Terminal(cd[0], None, cd[1])]),
@@ -782,11 +903,7 @@ def wire_bias(block, core):
             Terminal(snap(ms2["S"][0] + 1.0), ms2["S"]), Terminal(x_ma3_s, ma3_s),
             Terminal(x_steer[1], steer["D_B"]), Terminal(x_ma4[1], ma4["S"]), Terminal(x_ma5[2], ma5["S"])],
             width=POWER),
-        Net("gp", [Terminal(core["x_gate"], block.port("input", "G_A")),
-                   Terminal(middle(res["RGP"]["PLUS"])[0], res["RGP"]["PLUS"]),
-                   Terminal(cin[0], None, cin[1])]),
-        Net("gn", [Terminal(mirror(core["x_gate"]), block.port("input", "G_B")),
-                   Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
+        Net("gn", [Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
                    Terminal(mirror(cin[0]), None, cin[1])]),
     ]
     route(block, gap, snap(top + 1.2))
@@ -840,27 +957,65 @@ def wire_bias(block, core):
     return {}
 
 
-def wire_inputs(block):
-    """Input tabs to the current-reuse capacitor tabs, and the pins of the block."""
+def wire_gate_feeds(block, core):
+    """TopMetal1 from each input capacitor's plate to the end of its gate rail.
+
+    It runs beside the channel route that also takes the plate to R_G, which
+    alone put 74 ohm between C_IN and the input gates.
+    """
+    plate = block.port("CINP", "PLUS")
+    row = block.outline("input")
+    cascode = block.outline("M3")
+    x_column = snap((cascode[2] + row[0]) / 2)
+    x_gate = core["x_gate"]
+    rail = block.port("input", "G_A")
+    y_bar = snap(max(block.outline("CINP")[3], block.outline("CD")[3]) + 2.0 * TM1_SPACE + FEED / 2 + 0.7)
+    y_land = snap(rail[1] - 1.6)
     for side in "PN":
         flip = (lambda value: value) if side == "P" else mirror
+        flip_box = (lambda box: box) if side == "P" else mirror_box
+        gate = rail if side == "P" else block.port("input", "G_B")
+        block.box("TopMetal1", flip_box((plate[2] - FEED, plate[3] - 2.0, plate[2], y_bar + FEED / 2)))
+        block.box("TopMetal1", flip_box((plate[2] - FEED, y_bar - FEED / 2, x_column + FEED / 2, y_bar + FEED / 2)))
+        block.box("TopMetal1", flip_box((x_column - FEED / 2, y_bar - FEED / 2, x_column + FEED / 2,
+                                         y_land + TOP_HALF)))
+        block.box("TopMetal1", flip_box((x_column - FEED / 2, y_land - TOP_HALF, x_gate + TOP_HALF,
+                                         y_land + TOP_HALF)))
+        block.stack("Metal4", "TopMetal1", flip_box((x_gate - TOP_HALF, y_land - TOP_HALF, x_gate + TOP_HALF,
+                                                     y_land + TOP_HALF)))
+        # Metal3 widened off the rail end, where no other column runs, with two Via2 on the rail
+        pad = flip_box((x_gate - TOP_HALF, y_land - TOP_HALF, x_gate + 0.25, gate[3]))
+        block.box("Metal3", pad)
+        cut_array(block.cell, VIAS["Via3"], flip_box((x_gate - TOP_HALF + 0.06, y_land - TOP_HALF + 0.06,
+                                                      x_gate + 0.19, y_land + TOP_HALF - 0.06)))
+        rail_cuts(block, gate, max(pad[0], gate[0]), min(pad[2], gate[2]))
+
+
+def wire_inputs(block):
+    """Input tabs to the current-reuse capacitor tabs, and the pins of the block.
+
+    The feed to C_P runs on TopMetal2, which nothing else in the block uses,
+    because the thin Metal3 and Metal4 route it replaces put 106 ohm in series
+    with the bleed gates.
+    """
+    for side in "PN":
+        flip = (lambda value: value) if side == "P" else mirror
+        flip_box = (lambda box: box) if side == "P" else mirror_box
+        cin = block.port("CINP", "MINUS")
+        cp = block.port("CPP", "MINUS")
+        channel = block.outline("CCP")[2]
+        x_start = snap(cin[2] + FEED / 2 + 1.2)
+        x_feed = snap(max(channel + 2 * TM1_SPACE + 6.2 + FEED / 2, cp[0] + FEED / 2 + 0.3))
+        y_end = snap(cp[1] - TM1_SPACE - FEED / 2)
+        block.box("Metal5", flip_box((cin[2] - 1.0, cin[1], x_start + FEED / 2, cin[3])))
+        block.stack("Metal5", "TopMetal2", flip_box((x_start - FEED / 2, cin[1], x_start + FEED / 2, cin[1] + FEED)))
+        y_start = snap(cin[1] + FEED / 2)
+        block.box("TopMetal2", flip_box((x_start - FEED / 2, cin[1], x_feed + FEED / 2, cin[1] + FEED)))
+        block.box("TopMetal2", flip_box((x_feed - FEED / 2, y_start, x_feed + FEED / 2, y_end + FEED / 2)))
+        block.stack("Metal5", "TopMetal2", flip_box((x_feed - FEED / 2, y_end - FEED / 2, x_feed + FEED / 2,
+                                                     y_end + FEED / 2)))
+        block.box("Metal5", flip_box((x_feed - FEED / 2, y_end, x_feed + FEED / 2, cp[3])))
         cin = block.port("CINP" if side == "P" else "CINN", "MINUS")
-        cp = block.port("CPP" if side == "P" else "CPN", "MINUS")
-        x_start = snap(cin[2] - 1.7) if side == "P" else snap(cin[0] + 1.7)
-        y_start = middle(cin)[1]
-        y_turn = snap(block.outline("CCP")[1] - 1.0)
-        x_channel = flip(75.0)
-        y_end = middle(cp)[1]
-        x_end = snap(cp[0] + 2.0) if side == "P" else snap(cp[2] - 2.0)
-        block.via("Metal3", "Metal5", x_start, y_start)
-        block.vwire("Metal3", x_start, y_start, y_turn)
-        block.cut("Via3", x_start, y_turn)
-        block.hwire("Metal4", y_turn, x_start, x_channel)
-        block.cut("Via3", x_channel, y_turn)
-        block.vwire("Metal3", x_channel, y_turn, y_end)
-        block.cut("Via3", x_channel, y_end)
-        block.hwire("Metal4", y_end, x_channel, x_end)
-        block.via("Metal4", "Metal5", x_end, y_end)
 
         # Pins: inputs on the input tabs, outputs on the coupling capacitor plates
         name = "INP" if side == "P" else "INN"

@@ -23,6 +23,7 @@ TAP_HEIGHT = 1.0
 RING_WIDTH = 1.0
 RING_CLEARANCE = 0.5
 CAP_TAB = 2.5
+MIM_SPACE = 0.60  # MIM.b
 
 M2 = LAYERS["Metal2"]
 
@@ -339,7 +340,7 @@ def mos(name, device, track_width=None, gate_width=GATE_TRACK, tap=True, top_tap
 
 
 def mos_group(name, device, pattern, devices="AB", shared_source=True, dummy_net="DUMMY",
-              track_width=None, gate_width=GATE_TRACK, tap=True, top_tap=False):
+              track_width=None, gate_width=GATE_TRACK, tap=True, top_tap=False, gate_order=None):
     """Interdigitated devices in one Activ row, placed by a finger-pair pattern.
 
     Every device gets G_x and D_x ports, the sources one S port (shared) or
@@ -362,8 +363,12 @@ def mos_group(name, device, pattern, devices="AB", shared_source=True, dummy_net
     order = [net for net in drains + sources + [dummy_net] if net in diffusion_nets]
     cell = gdstk.Cell(name)
     copy_device(cell, device)
-    gate_order = [f"G_{letter}" for letter in letters]
-    gate_order += [net for net in dict.fromkeys(gate_nets) if net not in gate_order]
+    default = [f"G_{letter}" for letter in letters]
+    default += [net for net in dict.fromkeys(gate_nets) if net not in default]
+    if gate_order is None:
+        gate_order = default
+    elif sorted(gate_order) != sorted(default):
+        raise PatternError(f"gate track order {gate_order} must name exactly {sorted(default)}")
     rails = draw_row(cell, geometry, gate_nets, diffusion_nets, gate_order, order, "B",
                      track_width, gate_width, tap, top_tap)
 
@@ -415,6 +420,41 @@ def capacitor(name, device, tab=CAP_TAB):
     plate = plates[0]
     minus = rect(cell, "Metal5", (plate[0], plate[1] - tab, plate[2], plate[1]))
     return cell, {"PLUS": (LAYERS["TopMetal1"], tops[0]), "MINUS": (LAYERS["Metal5"], minus)}
+
+
+def capacitor_tiles(name, device, columns, rows, tab=CAP_TAB):
+    """columns x rows copies of one cmim tile in parallel, with the ports of capacitor().
+
+    The tiles sit MIM.b apart, so their Metal5 plates overlap. One Metal5
+    and one TopMetal1 rectangle over all the plates join the bottom and the
+    top plates, so PLUS is solid TopMetal1 wherever a strap lands on it. The
+    Metal5 tab runs along the whole bottom edge.
+    """
+    mims = boxes_on(device, "MIM")
+    plates = boxes_on(device, "Metal5")
+    tops = boxes_on(device, "TopMetal1")
+    if len(mims) != 1 or len(plates) != 1 or len(tops) != 1:
+        raise DeviceCellError(f"{device.name}: expected one MIM with one Metal5 and one TopMetal1 plate")
+    if columns < 1 or rows < 1:
+        raise ValueError(f"{name}: {columns} x {rows} tiles")
+    pitch_x = snap(width_of(mims[0]) + MIM_SPACE)
+    pitch_y = snap(height_of(mims[0]) + MIM_SPACE)
+    cell = gdstk.Cell(name)
+    for column in range(columns):
+        for row in range(rows):
+            for polygon in device.get_polygons():
+                if polygon.datatype != PIN_DATATYPE:
+                    cell.add(polygon.copy().translate(column * pitch_x, row * pitch_y))
+
+    # Join the plates with TopMetal1 over every gap along its whole length.
+    # Straps over part of a gap would leave notches of the gap plus two plate
+    # insets (0.78 um with the 72 um PCell), under TM1.b. Outside MIM the metal
+    # is no wider than a gap, the rim or the tab, far under the 30 um of Slt.c.
+    span_x, span_y = (columns - 1) * pitch_x, (rows - 1) * pitch_y
+    plate = rect(cell, "Metal5", (plates[0][0], plates[0][1], plates[0][2] + span_x, plates[0][3] + span_y))
+    top = rect(cell, "TopMetal1", (tops[0][0], tops[0][1], tops[0][2] + span_x, tops[0][3] + span_y))
+    minus = rect(cell, "Metal5", (plate[0], plate[1] - tab, plate[2], plate[1]))
+    return cell, {"PLUS": (LAYERS["TopMetal1"], top), "MINUS": (LAYERS["Metal5"], minus)}
 
 
 # Guard rings

@@ -24,6 +24,8 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
@@ -99,6 +101,13 @@ RULES = {
     "TV1.d": 0.42,  # TopMetal1 enclosure
     "TM1.a": 1.64,
     "TM1.b": 1.64,
+    # TopVia2 and TopMetal2
+    "TV2.a": 0.90,  # width, exact
+    "TV2.b": 1.06,
+    "TV2.c": 0.50,  # TopMetal1 enclosure
+    "TV2.d": 0.50,  # TopMetal2 enclosure
+    "TM2.a": 2.00,
+    "TM2.b": 2.00,
     # MIM
     "MIM.c": 0.60,  # Metal5 enclosure of MIM
     "MIM.e": 0.60,  # TopMetal1 space to MIM
@@ -134,17 +143,20 @@ class Via:
 METALS = {
     "Metal1": Metal("Metal1", RULES["M1.a"], RULES["M1.d"]),
     "TopMetal1": Metal("TopMetal1", RULES["TM1.a"], 0.0),
+    "TopMetal2": Metal("TopMetal2", RULES["TM2.a"], 0.0),
 }
 for _number in range(2, 6):
     METALS[f"Metal{_number}"] = Metal(f"Metal{_number}", RULES["Mn.a"], RULES["Mn.d"])
 
-METAL_STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+METAL_STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 VIAS = {
     "Via1": Via("Via1", "Metal1", "Metal2", RULES["V1.a"], RULES["V1.b"], RULES["V1.b1"], 3,
                 RULES["V1.c1"], RULES["Mn.c1"]),
     "TopVia1": Via("TopVia1", "Metal5", "TopMetal1", RULES["TV1.a"], RULES["TV1.b"],
                    RULES["TV1.b"], 0, RULES["TV1.c"], RULES["TV1.d"]),
+    "TopVia2": Via("TopVia2", "TopMetal1", "TopMetal2", RULES["TV2.a"], RULES["TV2.b"],
+                   RULES["TV2.b"], 0, RULES["TV2.c"], RULES["TV2.d"]),
 }
 for _number in range(2, 5):
     VIAS[f"Via{_number}"] = Via(

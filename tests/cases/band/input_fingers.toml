@@ -1,4 +1,4 @@
-# M1 has 18 fingers, the input row draws 20.
+# M1 has 19 fingers; the input row draws finger pairs.
 
 [band]
 cell = "npath_gm"
@@ -28,9 +28,9 @@ tone_offsets = ["-5 MHz", "2.5 MHz", "7.5 MHz"]
 # gm core
 [device.M1]
 kind = "nmos"
-w = "360 um"
+w = "342 um"
 l = "0.13 um"
-fingers = 18
+fingers = 19
 
 [device.M3]
 kind = "nmos"

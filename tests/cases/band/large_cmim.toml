@@ -1,4 +1,4 @@
-# CC is a cmim of 75.05 um by 75 um, over the 5625 um2 of one MIM device.
+# CC is 75.005 um wide, two tiles of 37.5025 um, which are off the 5 nm grid.
 
 [band]
 cell = "npath_gm"
@@ -72,8 +72,8 @@ l = "2 um"
 # N-path banks
 [device.CC]
 kind = "cmim"
-w = "75.05 um"
-l = "75 um"
+w = "75.005 um"
+l = "72 um"
 
 [device.RX]
 kind = "rhigh"

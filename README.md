@@ -58,12 +58,14 @@ The band file is checked before anything is written. Each of these stops the bui
 - an LO range outside 0.1 to 5 GHz, a band point outside the range, or a band point given twice
 - a frequency that is not a whole number of cycles in the window
 - a device that is not one of the schematic's roles, a missing role, or a kind that does not fit its role (M1 must be nmos, RD rppd)
-- a size under the kit's minimum (gate length 0.13 um, cmim 1.14 um, rppd and rsil 0.5 um, rhigh 0.5 um wide and 0.96 um long), a MOS finger under the 0.26 um that the layout can contact, a size off the kit's grid, a cmim over 5,625 um2
+- a size under the kit's minimum (gate length 0.13 um, cmim 1.14 um, rppd and rsil 0.5 um, rhigh 0.5 um wide and 0.96 um long), a MOS finger under the 0.26 um that the layout can contact, a size off the kit's grid, a cmim side that does not split into tiles on the 5 nm grid
 - a size over the largest that the kit's PCell parameters take: gate length 10 um, 100 fingers, a MOS wider than 100 fingers of 10 um, a resistor or cmim side of 1 mm (a MOS finger over 10 um is still taken, see `signoff/pending`)
 - a finger count that the interdigitated rows of the layout cannot draw
 - a load, window, settle, lookback, blocker offset or designed current of zero or less, or a settle or lookback that is not a count of bank time constants (`"2 tau"`)
 - tone offsets that are not three distinct non-zero offsets inside the blocker offset, or a tone on the image of another
 - a folder or a file that is not UTF-8 text
+
+A cmim larger than one MIM device may be (5,625 um2, rule MIM.g) is split into equal tiles in parallel, ceil(w / 75 um) columns by ceil(l / 75 um) rows. The sizing record keeps w and l of the whole capacitor, which is what C_F is worked out from, and adds `tiles`, `tile_w` and `tile_l`. The schematic repeats the instance once per tile, so a 110 um by 110 um C_F becomes `XCF0_0` to `XCF0_3` with w=55u and l=55u each, and the layout places the tiles 0.6 um apart (MIM.b) under one Metal5 and one TopMetal1 plate. A side of 110.005 um stops the build, because its 55.0025 um tiles would be off the grid.
 
 Everything is written to a scratch folder first and moved into place at the end, so a failure or a SIGTERM leaves `build/` as it was and no KLayout process behind. `--no-layout` writes the netlists and decks only, and removes an earlier layout of the band from its build folder, which the build then says.
 
