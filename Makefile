@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all kit setup build signoff test accuracy gmid bankcheck loadcheck lef pending clean
+.PHONY: all kit setup build signoff test accuracy gmid bankcheck loadcheck parasitics losssplit lef pending clean
 
 all: build signoff
 
@@ -49,6 +49,17 @@ bankcheck: kit setup
 # The article's load check and the bank's three forms, numbers only
 loadcheck: setup
 	$(VENV)/bin/python -m kranpath.loadcheck
+
+# Per-net parasitics of the last extraction (signoff run ... --only pex), written as a report
+parasitics: setup
+	$(VENV)/bin/python -m kranpath.parasitics build/signoff/$(BAND)/netlists/$(BAND).spice build/$(BAND)/$(BAND).spice \
+		--json build/$(BAND)/parasitics.json --markdown doc/parasitics.md \
+		--label "extracted by signoff run signoff/$(BAND).toml --only pex at commit $$(git rev-parse --short HEAD)"
+
+# Extraction loss split by cause, outside CI: 20 twotone runs of 0.5 to 3 CPU minutes, one core each
+losssplit: kit setup parasitics
+	$(VENV)/bin/python -m kranpath.losssplit designs/$(BAND).toml build/$(BAND)/$(BAND).spice build/$(BAND)/parasitics.json \
+		build/signoff/$(BAND)/netlists/$(BAND).spice build/losssplit
 
 # Refresh the committed LEF from the last build
 lef:

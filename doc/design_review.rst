@@ -195,6 +195,16 @@ These weaknesses were found and left. None of them is hidden by a passing check.
      - The same extracted run took 126 CPU s in a batch of seven runs on eight cores and 210 to 222 s among eighteen, so the CPU seconds of a CI run depend on how many runs share the machine. The budget is therefore held in Newton iterations, converted once at the cost of an iteration measured with the run alone (1.077 ms). That cost changes with the netlist, so the conversion has to be measured again when the layout changes.
    * - KLU's operating point rests on a first guess
      - The twotone bench runs KLU from the schematic's operating point of its corner (nodesets, one guess for each group of corners that the deck can tell apart, the ss corners sharing the mean of theirs). On the extraction of 2026-12-23 every corner converged in 10 to 12 iterations, and CI fails a run that needed stepping. A corner added to the limits file that shares supply and res section with another gets their mean, and one the deck does not know gets the tt guess; neither is checked until CI runs it.
+   * - The wiring of R_B in the pre-layout netlist is taken from one extraction
+     - ``[wiring] rb = "140 ohm"`` in the band file and the 10 um by which RBS is drawn short come from the extraction of commit d92c0fa (the extracted block then draws 3.58 mA at tt against the design's 3.57 mA). Nothing ties the value to a new extraction: a layout change that moves the heads or the bars of R_B needs ``make parasitics`` and the value taken again by reading the table.
+   * - The input feed and the cascode node still cost more than 0.2 dB
+     - In the loss split of doc/layout.md the input feed costs 0.47 dB and the cascode node 0.39 dB at tt and 1.5 GHz. What remains is one Via2 column at the end of each gate rail (14 ohm from C_IN to the M1 gates, 14.6 ohm from C_P to the M5 gates), the coupling of INP to gp, xp and gpp (4.6, 3.9 and 3.8 fF), and on the cascode node the Metal1 over the 40 drain fingers and 7.4 ohm that take 12 mV of M1's V_DS.
+   * - The lumped model of the loss split is a star per net
+     - Each net's terminal groups get resistors to one centre, fitted to the extracted pairs, so a net whose groups lie far apart (OUTP with R_S) is modelled only roughly. All causes together read within 0.16 dB of the extracted gain and 0.07 dB of its selectivity; a single cause is not checked against anything finer.
+   * - The floorplan is checked on four records
+     - ``tests/test_floorplan.py`` builds the band file's record, the smallest and largest of the issue's ranges and C_F of 80 um (the first tiled size), and runs signoff's DRC and LVS on them. The eight C_F sizes of doc/layout.md were built and checked the same way once, outside the tests, and that run found a TopMetal1 spacing error at 80 um that is now fixed. Other mixes of C_F, switch width and input fingers are not built.
+   * - The common-mode loop is further out of range at ss_hot and ff_hot
+     - With R_B made up for its wiring the extracted block draws the design current, and the loop gain at DC fell from -12.6 and -9.8 dB to -19.9 and -16.0 dB at ss_hot and ff_hot. The bleed range is for the sizing flow (``npath_gm:spec:cm_pm_deg``).
    * - A switch at the gap level is not fully off
      - At ff_hot the record's switch draws 4.2 uA with 0.25 VDD on its gate and 50 mV across it, a third of the 100 nA per square that the LO test takes as its threshold, while the next phase has started to rise. The test holds the switch under that threshold, not at zero.
    * - The harmonic sum and the article's RLC form part out of band

@@ -17,6 +17,7 @@ RECORDS = {
     "today": ROOT / "designs" / "npath_gm.toml",
     "smallest": CASES / "smallest.toml",
     "largest": CASES / "largest.toml",
+    "tiled": CASES / "tiled.toml",
 }
 
 

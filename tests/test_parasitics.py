@@ -201,7 +201,7 @@ def test_missing_file(tmp_path):
     ("Rw4 g__r g__c 40", "Rw4 g__r 0 40", "Rw4 joins nets g and 0"),
     ("X0 OUT__d1 g__f1 VSS__s1 VSS__b sg13_lv_nmos", "X0 OUT__d1 g__f1 VSS__s1 VSS__b sg13_lv_nmos m=2",
      "X0 has m=2"),
-    ("* tiny, extracted", ".include nokit.lib\n* tiny, extracted", "'.include nokit.lib' outside the .subckt"),
+    ("* tiny, written", ".include nokit.lib\n* tiny, written", "'.include nokit.lib' outside the .subckt"),
     ("\n.ends tiny\n", "\n", "the .subckt of tiny has no .ends"),
     ("Rw4 g__r g__c 40\n", "", "open on net g: M1.g does not reach RB.a"),
     ("Rw9 IN IN__c 7", "Rw9 IN__x IN__c 7", "the pin IN is no node of the extraction"),

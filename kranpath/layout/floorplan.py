@@ -35,7 +35,6 @@ BANK_X0 = AXIS
 POWER = 1.0  # supply trunks and verticals
 WIDE = 2.0  # core supply trunks
 COLUMN = 3.0  # supply columns between the bias and the core
-LOW = 0.40  # wires that carry the core current
 OUT_TRUNK = 1.0  # output trunks of the core
 C1_TRUNK = 0.8  # cascode node trunks, two rows of Via3 under each drop
 DROP = 0.7  # drops from the rails that carry the core current, two Via2 columns wide
@@ -746,7 +745,8 @@ def wire_grounded(block):
         # Lower plate node: from the TopMetal1 strap of its trunk, up under the upper capacitor
         y = snap(plate_middle("CG2P") - 3.0)
         x = snap(cf2[2] - 11.0)
-        y0 = snap(tab2[3] + 1.2)
+        # Inside the lower TopMetal1 trunk, whatever the capacitor's tab
+        y0 = min(snap(tab2[3] + 1.2), snap(cf2[3] + TM1_SPACE + RF_TRUNK - TOP_HALF))
         block.stack("Metal4", "TopMetal1", flip_box((x - 0.9, y0 - 0.9, x + 0.9, y0 + 0.9)))
         block.vwire("Metal4", flip(x), y0, y)
         block.hwire("Metal4", y, flip(x), flip(x_land))

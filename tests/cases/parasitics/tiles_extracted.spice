@@ -1,4 +1,4 @@
-* tiles, extracted by hand in the form Magic writes
+* tiles, written in the form that Magic writes an extraction
 .subckt tiles A B VSS
 X0 A__t2 B__p cap_cmim l=55u w=55u
 X1 A__t1 B__p cap_cmim l=54.99999u w=54.99999u

@@ -1,4 +1,4 @@
-* tiny, extracted by hand in the form Magic writes
+* tiny, written in the form that Magic writes an extraction
 .subckt tiny IN OUT VDD VSS
 X0 OUT__d1 g__f1 VSS__s1 VSS__b sg13_lv_nmos ad=1p pd=4.4u as=1p ps=4.4u w=2u l=0.13u pre_layout=0
 X1 VSS__s1 g__f2 OUT__d2 VSS__b sg13_lv_nmos ad=1p pd=4.4u as=1p ps=4.4u w=2u l=0.13u pre_layout=0

@@ -11,7 +11,7 @@ make        # builds the default band and runs signoff on it
 make test   # runs the tests
 ```
 
-Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 498b120 took 654 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs used 3,184 CPU s, so a 2-core machine would need about 30 minutes for the default band (worked out from those CPU seconds, not run on 2 cores). `make test` takes under three minutes. CI runs `.ci/run`, which does the same from source and prints the open items.
+Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit d92c0fa took 915 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs took 3,023,477 Newton iterations (4,155 CPU s with eight at a time). At the 1.077 ms an iteration measured with one run alone (doc/starting_point.md) that is 3,256 CPU s, about 27 minutes on 2 cores, and the whole CI would take about 40 minutes there (worked out, not run on 2 cores). `make test` takes about four and a half minutes, a minute and a half of it in the floorplan tests. CI runs `.ci/run`, which does the same from source and prints the open items.
 
 The `kranpath` command is installed in the virtual environment. Call it as `.venv/bin/kranpath`, or activate the environment first (`. .venv/bin/activate`). The Makefile puts `.venv/bin` on its own PATH, so its targets need neither.
 
@@ -60,12 +60,15 @@ The band file is checked before anything is written. Each of these stops the bui
 - a device that is not one of the schematic's roles, a missing role, or a kind that does not fit its role (M1 must be nmos, RD rppd)
 - a size under the kit's minimum (gate length 0.13 um, cmim 1.14 um, rppd and rsil 0.5 um, rhigh 0.5 um wide and 0.96 um long), a MOS finger under the 0.26 um that the layout can contact, a size off the kit's grid, a cmim side that does not split into tiles on the 5 nm grid
 - a size over the largest that the kit's PCell parameters take: gate length 10 um, 100 fingers, a MOS wider than 100 fingers of 10 um, a resistor or cmim side of 1 mm (a MOS finger over 10 um is still taken, see `signoff/pending`)
-- a finger count that the interdigitated rows of the layout cannot draw
+- a finger count that the interdigitated rows of the layout cannot draw (the input pair takes any even count, drawn as finger pairs in an ABBA row with a dummy pair at each end)
+- a negative resistance in `[wiring]`
 - a load, window, settle, lookback, blocker offset or designed current of zero or less, or a settle or lookback that is not a count of bank time constants (`"2 tau"`)
 - tone offsets that are not three distinct non-zero offsets inside the blocker offset, or a tone on the image of another
 - a folder or a file that is not UTF-8 text
 
 A cmim larger than one MIM device may be (5,625 um2, rule MIM.g) is split into equal tiles in parallel, ceil(w / 75 um) columns by ceil(l / 75 um) rows. The sizing record keeps w and l of the whole capacitor, which is what C_F is worked out from, and adds `tiles`, `tile_w` and `tile_l`. The schematic repeats the instance once per tile, so a 110 um by 110 um C_F becomes `XCF0_0` to `XCF0_3` with w=55u and l=55u each, and the layout places the tiles 0.6 um apart (MIM.b) under one Metal5 and one TopMetal1 plate. A side of 110.005 um stops the build, because its 55.0025 um tiles would be off the grid.
+
+The optional `[wiring]` section gives the wiring of the layout that pre-layout runs add to the schematic. Today it holds one value, `rb`, the resistor heads and wiring that the extraction puts in series with R_B (140 ohm, from the parasitic table of the extracted block). The record draws RBS that much short, so that the extracted block draws the designed current, and the pre-layout netlist (`netlist.schematic(rec, wiring=True)`, `build/npath_gm/npath_gm_wiring.spice`) puts the 140 ohm back as an ideal resistor. The operating-point checks and the twotone bench's first guesses run on that netlist. The LVS netlist `build/npath_gm/npath_gm.spice` has no ideal element.
 
 Everything is written to a scratch folder first and moved into place at the end, so a failure or a SIGTERM leaves `build/` as it was and no KLayout process behind. `--no-layout` writes the netlists and decks only, and removes an earlier layout of the band from its build folder, which the build then says.
 
@@ -90,7 +93,9 @@ The sizing flow reads its transistor figures from the gm/ID tables in `data/gmid
 
 ## Layout
 
-The floorplan, the wiring of the bank paths on the thick metals and the pins are described in `doc/layout.md`. The starting sizes and how they were reached are in `doc/starting_point.md`, and the review findings with what covers them in `doc/design_review.rst`.
+The floorplan, the wiring of the RF paths, the extracted parasitics and their cost by cause, and the pins are described in `doc/layout.md`. The frame of the floorplan is derived from the modules' outlines and the record's sizes, so the box grows and shrinks with C_F, the switches and the input pair. `tests/test_floorplan.py` builds four records, the band file's, the smallest of the ranges the sizing flow may use (C_F 50 um, 8 um switches, a 10-finger input pair), the largest (C_F 110 um, 40 um switches, 30 fingers) and C_F of 80 um, the first size drawn as tiles, and runs `signoff run --only drc,lvs` on each in a scratch copy of the sign-off files. These tests are marked slow, take about a minute and a half together, and `make test` runs them.
+
+`make parasitics` writes `doc/parasitics.md` from the last extraction (`python -m kranpath.parasitics EXTRACTED SCHEMATIC`): capacitance to ground and coupling per schematic net, and the series resistance between the terminal groups of each net, each group shorted over its fingers. `--json` writes the same figures for the sizing flow. `make losssplit` (outside CI, 20 twotone runs, about 4 minutes on 8 cores) adds lumped equivalents of the extracted wiring to the schematic one cause at a time and runs the twotone bench at 1.5 GHz, at tt for the gain and at ss_hot for the selectivity (`kranpath.losssplit`). The starting sizes and how they were reached are in `doc/starting_point.md`, and the review findings with what covers them in `doc/design_review.rst`.
 
 ## Benches
 

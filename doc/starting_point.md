@@ -58,7 +58,17 @@ The gain rows hold at 0.7 GHz and at ff_cold, 1.1 GHz, and miss at the other 1.1
 - The output node and the bank side of C_C carry about 50 fF each of plate and wiring capacitance that the schematic lacks. In schematic runs at ss_hot and 1.1 GHz, 50 fF added on OUTP or on the bank side cost 0.6 dB of gain and 0.55 dB of selectivity each. This part grows with f_LO.
 - Each bank node has 4 to 6 ohm of wiring between switch and path capacitor, most of it inside the switch. In schematic runs 5 ohm per segment cost 0.45 dB of selectivity at ss_hot and 1.5 GHz.
 
-The loss has not been split by cause beyond these runs. Re-centring the point (R_B against its extracted value, R_D and the bleed against the output capacitance) is the work of the sizing flow.
+The layout was then reworked (doc/layout.md, wiring and loss split), and RBS drawn 10 um short to make up for the 140 ohm of heads and wiring in series with R_B. From `.ci/run` on a clean clone of commit d92c0fa (8 cores, 2026-12-23, 915 s in all):
+
+| Corner | gain_db 0.7 GHz | gain_db 1.1 GHz | gain_db 1.5 GHz | sel_db 0.7 GHz | sel_db 1.1 GHz | sel_db 1.5 GHz | idd_ma |
+|---|---|---|---|---|---|---|---|
+| tt | 18.65 | 16.61 | 14.83 | 13.47 | 12.65 | 11.61 | 3.58 |
+| ss_hot | 18.52 | 16.47 | 14.66 | 12.04 | 11.08 | 9.98 | 3.94 |
+| ss_cold | 18.47 | 16.38 | 14.55 | 12.79 | 11.92 | 10.87 | 2.91 |
+| ff_cold | 19.39 | 17.31 | 15.44 | 14.76 | 13.91 | 12.83 | 3.33 |
+| ff_hot | 18.47 | 16.34 | 14.46 | 13.23 | 12.08 | 10.86 | 3.58 |
+
+Eight mismatch samples at tt and 1.5 GHz gave gain_db 14.36 to 15.26 and sel_db 11.62 to 11.69. The gain rows now hold at 0.7 and 1.1 GHz and at ff_cold, 1.5 GHz. At 1.5 GHz the gain misses by 0.17 to 0.54 dB, and the selectivity still misses at 1.5 GHz at every corner but ff_cold and at ss_hot and ss_cold at 1.1 GHz. What extraction still takes is mostly at the switched node (C_C's bottom plate, the switches and the bank's bus) and in the bank paths, which the sizing flow must size against.
 
 ## The twotone bench: LO, solver set-up and accuracy
 
