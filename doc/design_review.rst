@@ -198,7 +198,7 @@ These weaknesses were found and left. None of them is hidden by a passing check.
    * - The wiring of R_B in the pre-layout netlist is taken from one extraction
      - ``[wiring] rb = "140 ohm"`` in the band file and the 10 um by which RBS is drawn short come from the extraction of commit d92c0fa (the extracted block then draws 3.58 mA at tt against the design's 3.57 mA). Nothing ties the value to a new extraction: a layout change that moves the heads or the bars of R_B needs ``make parasitics`` and the value taken again by reading the table.
    * - The input feed and the cascode node still cost more than 0.2 dB
-     - In the loss split of doc/layout.md the input feed costs 0.47 dB and the cascode node 0.39 dB at tt and 1.5 GHz. What remains is one Via2 column at the end of each gate rail (14 ohm from C_IN to the M1 gates, 14.6 ohm from C_P to the M5 gates), the coupling of INP to gp, xp and gpp (4.6, 3.9 and 3.8 fF), and on the cascode node the Metal1 over the 40 drain fingers and 7.4 ohm that take 12 mV of M1's V_DS.
+     - In the loss split of doc/layout.md the input feed costs 0.47 dB and the cascode node 0.39 dB at tt and 1.5 GHz, against the 0.2 dB each that was aimed at. What remains is one Via2 column at the end of each gate rail (14 ohm from C_IN to the M1 gates, 14.6 ohm from C_P to the M5 gates), the coupling of gpp to gpn and xp and of gp to c1p (4.6, 3.1 and 4.2 fF), and on the cascode node the Metal1 over the 40 drain fingers and 7.4 ohm that take 12 mV of M1's V_DS.
    * - The lumped model of the loss split is a star per net
      - Each net's terminal groups get resistors to one centre, fitted to the extracted pairs, so a net whose groups lie far apart (OUTP with R_S) is modelled only roughly. All causes together read within 0.16 dB of the extracted gain and 0.07 dB of its selectivity; a single cause is not checked against anything finer.
    * - The floorplan is checked on four records

@@ -2,8 +2,9 @@
 
 Runs outside CI (make accuracy). Each point runs twice on the same netlist,
 models and LO. The finer run has a quarter of the step cap, twice the settle
-time and ngspice's default tolerances; gain_db and sel_db of the chosen bench
-must lie within LIMIT_DB of it.
+time and ngspice's default tolerances, but keeps the bench's pivot tolerance,
+which guards KLU against a bad node order rather than setting an accuracy;
+gain_db and sel_db of the chosen bench must lie within LIMIT_DB of it.
 """
 
 import argparse
@@ -22,7 +23,7 @@ FIGURES = ("gain_db", "sel_db")
 POINTS = (("tt", 7e8), ("tt", 1.1e9), ("tt", 1.5e9), ("ff_cold", 7e8), ("ss_cold", 1.5e9))
 FINER = 4
 FINER_SETTLE = 2
-FINER_OPTIONS = "klu"
+FINER_OPTIONS = "klu pivrel=0.1"
 
 
 class AccuracyError(Exception):

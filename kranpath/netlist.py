@@ -21,7 +21,7 @@ STEP = 10e-12
 STEPS_PER_PERIOD = 66.67
 STEP_CAP_MAX = "15p"
 TMAX = f"min({STEP_CAP_MAX}, 1/({STEPS_PER_PERIOD:g}*flo))"
-OPTIONS = "klu abstol=1e-9"
+OPTIONS = "klu abstol=1e-9 pivrel=0.1"
 STARTUP_OPTIONS = "sparse"
 
 # LO: 10 to 90% edge as a fraction of the period, and the level (fraction

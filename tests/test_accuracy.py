@@ -53,7 +53,7 @@ def test_finer_deck(tmp_path):
     chosen = accuracy.deck(rec, benchrun.corner("tt"), 7e8, tmp_path / "cells.spice")
     finer = accuracy.deck(rec, benchrun.corner("tt"), 7e8, tmp_path / "cells.spice", finer=True)
     assert f".csparam tmax='{netlist.TMAX}'" in chosen and f".options {netlist.OPTIONS}\n" in chosen
-    assert f".csparam tmax='({netlist.TMAX})/4'" in finer and ".options klu\n" in finer
+    assert f".csparam tmax='({netlist.TMAX})/4'" in finer and ".options klu pivrel=0.1\n" in finer
     assert finer.splitlines()[1].startswith(".lib ") and ".param flo=700000000" in finer
     # twice the settle time, the same window and lookback
     bench = rec["bench"]

@@ -55,6 +55,10 @@ def test_frame_grows_with_the_record(frames):
     assert small["AXIS"] <= today["AXIS"] < large["AXIS"]
     assert large["VSS_COLUMN"] - large["AXIS"] < today["VSS_COLUMN"] - today["AXIS"]
     assert large["RF_PITCH"] >= today["RF_PITCH"]
+    # a narrower core keeps the columns clear of the bias row instead of following the core in
+    assert small["VSS_COLUMN"] - small["AXIS"] == pytest.approx(today["VSS_COLUMN"] - today["AXIS"])
+    assert small["SPINE_COLUMN"] - small["AXIS"] == pytest.approx(today["SPINE_COLUMN"] - today["AXIS"])
+    assert large["SPINE_COLUMN"] - large["AXIS"] > today["SPINE_COLUMN"] - today["AXIS"]
 
 
 def test_short_path_capacitors_lift_their_row_over_the_banks(frames):

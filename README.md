@@ -101,7 +101,7 @@ The floorplan, the wiring of the RF paths, the extracted parasitics and their co
 
 | Bench | Figures | Method |
 |---|---|---|
-| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 1/66.67 of the LO period and never over 15 ps (10 ps at 1.5 GHz, 13.6 ps at 1.1 GHz, 15 ps at 0.7 GHz) with KLU and abstol 1 nA (`.options klu abstol=1e-9`), Newton started from the schematic's operating point of the run's corner (`.nodeset` on every internal net, from `kranpath.opcheck.guesses` in the build; table below), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
+| twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 1/66.67 of the LO period and never over 15 ps (10 ps at 1.5 GHz, 13.6 ps at 1.1 GHz, 15 ps at 0.7 GHz) with KLU, abstol 1 nA and a pivot tolerance of 0.1 (`.options klu abstol=1e-9 pivrel=0.1`), Newton started from the schematic's operating point of the run's corner (`.nodeset` on every internal net, from `kranpath.opcheck.guesses` in the build; table below), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
 | startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the default sparse solver and no first guess, so that its operating point can find a dead state |
 | cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported (`kranpath.cmloop`) |
 
@@ -127,7 +127,7 @@ KLU finds the twotone operating point only from a first guess. The build runs th
 | 3 | ff_cold | vdd 1.32 V, rsh_rppd 286 |
 | 4 | tt, and any corner the deck does not know | `.else` |
 
-`make accuracy` runs the twotone bench on the extracted block at tt (0.7, 1.1 and 1.5 GHz), ff_cold (0.7 GHz) and ss_cold (1.5 GHz) twice: as chosen, and finer, with a quarter of the step cap, twice the settle time and ngspice's default tolerances. It fails when gain_db or sel_db differs by more than 0.03 dB (`kranpath.accuracy`); its last result is in `doc/starting_point.md`. It is not part of CI: the ten runs take 2 to 10 CPU minutes each.
+`make accuracy` runs the twotone bench on the extracted block at tt (0.7, 1.1 and 1.5 GHz), ff_cold (0.7 GHz) and ss_cold (1.5 GHz) twice: as chosen, and finer, with a quarter of the step cap, twice the settle time and ngspice's default tolerances (with the bench's pivot tolerance of 0.1, which is not a tolerance on the result). It fails when gain_db or sel_db differs by more than 0.03 dB (`kranpath.accuracy`); its last result is in `doc/starting_point.md`. It is not part of CI: the ten runs take 2 to 10 CPU minutes each.
 
 `.venv/bin/python -m kranpath.runtime build/signoff/npath_gm/spec/twotone` prints the cost table of the twotone runs of the last sign-off run: for each run the CPU seconds, the accepted and rejected time points, the Newton iterations (operating point included), the circuit equations, the devices and transistors, and whether its operating point needed gmin or source stepping, all read from the `rusage all` and `inventory` lines and the notes that ngspice writes into each run log. A run log without one of these lines, or with a garbled or repeated one, fails with the run folder named. CI prints the table for the twotone and the startup runs, fails when a twotone operating point needed stepping (`--direct-op`), and holds the band's Newton iterations to the budget (`--budget-iterations`, exit status 3) unless `kranpath:bench:cpu_budget` stands on `signoff/pending`. The budget is counted in iterations because CPU seconds move with the load on the machine.
 

@@ -117,6 +117,7 @@ Now all causes together read within 0.16 dB of the extracted gain and 0.07 dB of
 
 - The R_B row is what the heads and wiring cost against a schematic that runs 13% hot because RBS is drawn short. In the extracted block the two cancel, and it draws the design's current (3.58 mA against 3.57 mA at tt).
 - The output and bank nodes are one switched node, and most of their capacitance is the bottom plate of C_C (47.7 fF from the kit's plate capacitance), the switch diffusion and the Metal1 over it, and the bus and column of the bank. The sizing flow can take C_C and the switches smaller.
+- The input feed keeps 0.47 dB. Runs with one part of it at a time lost 0.08 and 0.07 dB to the 14 ohm from C_IN to the M1 gates and the 14.6 ohm from C_P to the M5 gates (one Via2 column at the end of each gate rail), 0.07 dB to the 36.8 fF of gp to ground, and 0.10 and 0.13 dB to the coupling of gp and gpp. The largest of those couplings are gpp to gpn (4.6 fF, which counts twice), gpp to the bank node xp (3.1 fF, across M5 from gate to drain) and gp to c1p (4.2 fF, across M1). A gate rail fed from both ends, more room between the plates of CPP and CPN and between the xp column and CPP would each buy a few hundredths of a dB.
 - The cascode node keeps 0.39 dB. A run with the cascode node's resistance alone lost 0.23 dB, so about that much is the 7.4 ohm between the input drains and the cascode sources, which carries the 1.56 mA of M1 and takes 12 mV of its 110 mV of V_DS margin at tt, and the rest is the Metal1 over 40 drain fingers.
 - The bank paths keep 4 to 6 ohm between a switch and its capacitor, most of it inside the switch (one Via1 column and one Metal1 stripe per drain).
 

@@ -166,6 +166,8 @@ Every figure lies within the 0.03 dB of the check; the largest difference is the
 
 **First guess at every corner.** With the tt guess alone the extracted block's operating point needed dynamic gmin stepping at ss_cold (180 iterations, 2026-12-23), and ss_cold was the corner that hung on an earlier extraction. The guess of each corner's own operating point, or of the ss corners' mean, converged at every corner in 10 to 12 iterations on the extracted netlist and in 8 to 11 on the schematic. At ss_cold the guesses of tt, ff_cold and ff_hot all needed gmin stepping (180 to 190 iterations), and at ss_hot the ff_cold guess took 95 iterations, so the deck picks the guess of its own corner (README, twotone bench). Nets that join only the kit's resistors get no guess: KLU cannot add the diagonal that a nodeset needs there, and the schematic's deck failed on sb2 until this was mended.
 
+**Pivot tolerance.** Two sign-off runs of the same GDS (commit d92c0fa and 777fb68, whose layouts are equal shape for shape) wrote the extracted netlist with the VDD wiring nodes named and ordered differently. With ngspice's default pivot tolerance for KLU (pivrel 1e-3), the second took 19 times the Newton iterations of the first in an 80 ns run at tt and 0.7 GHz (259,341 against 13,804, 1,133 rejected points against none, 242 against 25 CPU s), and in CI its runs at 0.7 and 1.1 GHz had not finished after 20 to 28 CPU minutes, so that CI run was stopped. With pivrel 0.1 both netlists took 12,822 and 12,824 iterations for the same 80 ns, and 0.5 gave 12,822 and 12,862. Whole 591 ns runs with pivrel 0.1 took 94,545 and 94,546 iterations (99,743 with the default on the first netlist in CI) and read gain_db 18.6448 dB and sel_db 13.4744 and 13.4745 dB, against 18.6450 and 13.4746 dB with the default. The bench and the finer run of `make accuracy` therefore use pivrel 0.1. The singular matrix in the cascode wiring that once stopped KLU's operating point on a reordered extraction (above) may have had the same cause; that was not run again.
+
 **The CI run.** `.ci/run` on a clean clone of commit 498b120 with an empty HOME, alone on this 8-core machine, 2026-12-23: exit 0 in 654 s, SIGNOFF OPEN, every figure within 0.011 dB of the CI run before the change. The cost table it printed (CPU seconds with eight runs at a time):
 
 | Runs | Newton iterations a run | Time points a run (rejected) | Iterations a point | CPU s a run |
