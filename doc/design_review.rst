@@ -205,6 +205,8 @@ These weaknesses were found and left. None of them is hidden by a passing check.
      - ``tests/test_floorplan.py`` builds the band file's record, the smallest and largest of the issue's ranges and C_F of 80 um (the first tiled size), and runs signoff's DRC and LVS on them. The eight C_F sizes of doc/layout.md were built and checked the same way once, outside the tests, and that run found a TopMetal1 spacing error at 80 um that is now fixed. Other mixes of C_F, switch width and input fingers are not built.
    * - The common-mode loop is further out of range at ss_hot and ff_hot
      - With R_B made up for its wiring the extracted block draws the design current, and the loop gain at DC fell from -12.6 and -9.8 dB to -19.9 and -16.0 dB at ss_hot and ff_hot. The bleed range is for the sizing flow (``npath_gm:spec:cm_pm_deg``).
+   * - The extraction's node names change between runs of the same GDS
+     - Two sign-off runs of one layout named and ordered the VDD wiring nodes differently, and with KLU's default pivot tolerance the second took 19 times the Newton iterations of the first (doc/starting_point.md, pivot tolerance). The bench now takes pivrel 0.1, with which both orders cost the same within 0.02%. Only those two orders were tried, so the iteration count of a CI run can still move with the order, and the budget row is held in iterations of whatever order that run got.
    * - A switch at the gap level is not fully off
      - At ff_hot the record's switch draws 4.2 uA with 0.25 VDD on its gate and 50 mV across it, a third of the 100 nA per square that the LO test takes as its threshold, while the next phase has started to rise. The test holds the switch under that threshold, not at zero.
    * - The harmonic sum and the article's RLC form part out of band

@@ -11,7 +11,7 @@ make        # builds the default band and runs signoff on it
 make test   # runs the tests
 ```
 
-Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit d92c0fa took 915 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs took 3,023,477 Newton iterations (4,155 CPU s with eight at a time). At the 1.077 ms an iteration measured with one run alone (doc/starting_point.md) that is 3,256 CPU s, about 27 minutes on 2 cores, and the whole CI would take about 40 minutes there (worked out, not run on 2 cores). `make test` takes about four and a half minutes, a minute and a half of it in the floorplan tests. CI runs `.ci/run`, which does the same from source and prints the open items.
+Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 9725c9e took 776 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs took 2,964,890 Newton iterations (3,639 CPU s with eight at a time). At the 1.077 ms an iteration measured with one run alone (doc/starting_point.md) that is 3,193 CPU s, about 27 minutes on 2 cores, and the whole CI would take about 40 minutes there (worked out, not run on 2 cores). `make test` takes three and a half to four and a half minutes, a minute and a half of it in the floorplan tests. CI runs `.ci/run`, which does the same from source and prints the open items.
 
 The `kranpath` command is installed in the virtual environment. Call it as `.venv/bin/kranpath`, or activate the environment first (`. .venv/bin/activate`). The Makefile puts `.venv/bin` on its own PATH, so its targets need neither.
 
