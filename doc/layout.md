@@ -33,7 +33,7 @@ Fingers are long (18 um in the input pair, 20 um in the cascodes and bleeds), wi
 
 The lanes and gaps are the ones the first drawn layout had, so the band file's record gets exactly that frame back (`tests/test_floorplan.py`). The test also builds the smallest record of the ranges that the sizing flow may use, C_F 50 um, 8 um switches and a 10-finger input pair (`tests/cases/layout/smallest.toml`), the largest, C_F 110 um, 40 um switches in four fingers and a 30-finger input pair (`largest.toml`), and C_F of 80 um (`tiled.toml`), and runs signoff's DRC and LVS on each. Other mixes of the three are not built.
 
-A capacitor over the 5,625 um2 that one MIM device may have (MIM.g) is drawn as equal tiles 0.6 um apart under one Metal5 and one TopMetal1 plate, and netlisted as one instance per tile (README, "How a band is built"). C_F of 80 um and more is drawn as 2 by 2 tiles.
+A capacitor over the 5,625 um2 that one MIM device may have (MIM.g) is drawn as equal tiles 0.6 um apart under one Metal5 and one TopMetal1 plate, and netlisted as one instance per tile (README, "How a band is built"). A square C_F over 75 um is drawn as 2 by 2 tiles.
 
 ### How the box grows with C_F
 
