@@ -40,9 +40,9 @@ BAND_KEYS = {
     "idd_design": "current",
 }
 MARGIN_KEYS = {"gain": "ratio_db", "sel": "ratio_db", "idd": "percent", "area": "percent"}
-# settle and lookback count the bank's envelope time constant of the record
 # Layout wiring that pre-layout runs add to the schematic (the LVS netlist has none)
 WIRING_KEYS = {"rb": "resistance"}
+# settle and lookback count the bank's envelope time constant of the record
 BENCH_KEYS = {"settle": "bank_tau", "window": "time", "lookback": "bank_tau", "tone_offsets": "frequency_list"}
 
 # Each device kind and the sizes it takes

@@ -120,7 +120,7 @@ def record(design, source):
             "tone_offsets_hz": bench["tone_offsets"],
             "step_s": STEP,
         },
-        "wiring": {"rb_ohm": design.get("wiring", {}).get("rb", 0.0)},
+        "wiring": {"rb_ohm": design["wiring"]["rb"]},
         "devices": devices,
     }
 

@@ -10,11 +10,11 @@ from dataclasses import dataclass, field
 
 from .draw import WIRE
 from .route import cut_array, snap
-from .rules import VIAS
+from .rules import RULES, VIAS
 
 PITCH = 0.60  # WIRE plus the wide-metal spacing, rounded up
 SPACE = PITCH - WIRE  # between verticals, and between trunks
-ENDCAP = 0.05  # Vn.c1 and Mn.c1
+ENDCAP = max(RULES["Vn.c1"], RULES["Mn.c1"])  # of a via array on both its metals
 
 
 @dataclass

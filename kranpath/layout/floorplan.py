@@ -12,7 +12,7 @@ from . import modules
 from .channel import PITCH, SPACE, Net, Terminal, levels_of, route
 from .draw import WIRE, Block
 from .route import cut_array, grow, snap
-from .rules import VIAS
+from .rules import RULES, VIAS
 
 # Columns: left capacitors, channel, centre, channel, right capacitors. Rows:
 # inputs and bias, gm core, banks, common-mode capacitors. The frame below is
@@ -57,7 +57,7 @@ PAD_WIDTH = 3.92  # drain and source rails extended to this width for the via ar
 BUS = 3.5  # source bus of a bank, Metal4 to TopMetal1
 BUS_CLEARANCE = 3.4  # from the top plate of C_P to the bus
 FEED = 3.0  # TopMetal2 input feed and its via stacks
-TM1_SPACE = 1.64  # TM1.b
+TM1_SPACE = RULES["TM1.b"]
 # Paths of the P bank from the outside in; the N bank is the mirror image, with
 # phases 0 and 1 and phases 2 and 3 swapped, so that each vertical meets the
 # path capacitor on its own side
@@ -545,7 +545,7 @@ def rail_cuts(block, rail, x0, x1):
     """A row of Via2 along a one-cut-high gate rail between x0 and x1."""
     y = middle(rail)[1]
     half = VIAS["Via2"].size / 2
-    cut_array(block.cell, VIAS["Via2"], (x0 + 0.05, y - half, x1 - 0.05, y + half))
+    cut_array(block.cell, VIAS["Via2"], (x0 + RULES["Vn.c1"], y - half, x1 - RULES["Vn.c1"], y + half))
 
 
 def mirror_box(box):
@@ -636,16 +636,15 @@ def wire_paths(block, banks):
     cf0_plate = block.port("CF0", "PLUS")
     tab2 = block.port("CF2", "MINUS")
     tab0 = block.port("CF0", "MINUS")
-    tm1_space = 1.64  # TM1.b
 
     # Trunk levels, bottom up: Metal5 (M) and TopMetal1 (T)
     m1 = (tab2[1], snap(tab2[1] + RF_TRUNK))
-    t1 = (snap(cf2[3] + tm1_space), snap(cf2[3] + tm1_space + RF_TRUNK))
+    t1 = (snap(cf2[3] + TM1_SPACE), snap(cf2[3] + TM1_SPACE + RF_TRUNK))
     m2 = (snap(m1[1] + 0.6), snap(m1[1] + 0.6 + RF_TRUNK))
-    t2 = (snap(t1[1] + tm1_space + 0.01), snap(t1[1] + tm1_space + 0.01 + RF_TRUNK))
+    t2 = (snap(t1[1] + TM1_SPACE + 0.01), snap(t1[1] + TM1_SPACE + 0.01 + RF_TRUNK))
     m3 = (snap(m2[1] + 0.6), snap(m2[1] + 0.6 + RF_TRUNK))
     m4 = (snap(m3[1] + 0.6), snap(m3[1] + 0.6 + RF_TRUNK))
-    if m4[1] + 0.6 > tab0[1] or t2[1] + tm1_space > cf0_plate[1]:
+    if m4[1] + 0.6 > tab0[1] or t2[1] + TM1_SPACE > cf0_plate[1]:
         raise ValueError(f"the bank node trunks need the capacitor rows further apart (gap from {gap_bottom})")
 
     x_v = {name: banks[name] for name in banks if name.startswith("S")}
@@ -695,7 +694,7 @@ def wire_paths(block, banks):
         flip_box = (lambda box: box) if side == "P" else mirror_box
         plate = block.port("CCP", "PLUS")
         corner = (snap(plate[2] - 8.0), snap(plate[3] - 8.0))
-        column = (snap(channel + tm1_space + 0.2), corner[1], snap(channel + tm1_space + 0.2 + 6.0), bus[1])
+        column = (snap(channel + TM1_SPACE + 0.2), corner[1], snap(channel + TM1_SPACE + 0.2 + 6.0), bus[1])
         block.box("TopMetal1", flip_box((corner[0], corner[1], column[2], plate[3])))
         block.box("TopMetal1", flip_box(column))
         block.box("TopMetal1", flip_box((column[0], bus[0], banks["bus_P"][0] + 1.0, bus[1])))

@@ -23,7 +23,6 @@ TAP_HEIGHT = 1.0
 RING_WIDTH = 1.0
 RING_CLEARANCE = 0.5
 CAP_TAB = 2.5
-MIM_SPACE = 0.60  # MIM.b
 
 M2 = LAYERS["Metal2"]
 
@@ -62,11 +61,11 @@ def boxes_on(cell, layer):
                    for polygon in cell.get_polygons(layer=number, datatype=datatype)})
 
 
-def copy_device(target, device):
+def copy_device(target, device, offset=(0, 0)):
     """Device shapes without pins and labels, which the top cell owns."""
     for polygon in device.get_polygons():
         if polygon.datatype != PIN_DATATYPE:
-            target.add(polygon.copy())
+            target.add(polygon.copy().translate(*offset))
 
 
 def read_mos(device):
@@ -437,14 +436,12 @@ def capacitor_tiles(name, device, columns, rows, tab=CAP_TAB):
         raise DeviceCellError(f"{device.name}: expected one MIM with one Metal5 and one TopMetal1 plate")
     if columns < 1 or rows < 1:
         raise ValueError(f"{name}: {columns} x {rows} tiles")
-    pitch_x = snap(width_of(mims[0]) + MIM_SPACE)
-    pitch_y = snap(height_of(mims[0]) + MIM_SPACE)
+    pitch_x = snap(width_of(mims[0]) + RULES["MIM.b"])
+    pitch_y = snap(height_of(mims[0]) + RULES["MIM.b"])
     cell = gdstk.Cell(name)
     for column in range(columns):
         for row in range(rows):
-            for polygon in device.get_polygons():
-                if polygon.datatype != PIN_DATATYPE:
-                    cell.add(polygon.copy().translate(column * pitch_x, row * pitch_y))
+            copy_device(cell, device, (column * pitch_x, row * pitch_y))
 
     # Join the plates with TopMetal1 over every gap along its whole length.
     # Straps over part of a gap would leave notches of the gap plus two plate

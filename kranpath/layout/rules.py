@@ -109,6 +109,7 @@ RULES = {
     "TM2.a": 2.00,
     "TM2.b": 2.00,
     # MIM
+    "MIM.b": 0.60,  # space
     "MIM.c": 0.60,  # Metal5 enclosure of MIM
     "MIM.e": 0.60,  # TopMetal1 space to MIM
     "MIM.g": 5625.0,  # largest MIM area of one device
