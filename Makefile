@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all kit setup build signoff test accuracy gmid bankcheck loadcheck parasitics losssplit lef pending clean
+.PHONY: all kit setup size build signoff prediction test accuracy gmid bankcheck loadcheck parasitics losssplit lef pending clean
 
 all: build signoff
 
@@ -22,11 +22,20 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
+# The sizing flow alone: build/BAND/sizing.json, exit 1 on a predicted miss
+size: kit setup
+	kranpath size designs/$(BAND).toml
+
 build: kit setup
 	kranpath build designs/$(BAND).toml
 
 signoff: kit setup
 	signoff run signoff/$(BAND).toml
+
+# The sizing flow's predictions against the last sign-off run, written as a report
+prediction: setup
+	$(VENV)/bin/python -m kranpath.prediction build/$(BAND)/sizing.json build/signoff/$(BAND)/spec/values.csv \
+		--markdown doc/prediction.md --label "signoff run signoff/$(BAND).toml at commit $$(git rev-parse --short HEAD)"
 
 test: kit setup
 	$(VENV)/bin/python -m pytest -q
@@ -53,12 +62,12 @@ loadcheck: setup
 # Per-net parasitics of the last extraction (signoff run ... --only pex), written as a report
 parasitics: setup
 	$(VENV)/bin/python -m kranpath.parasitics build/signoff/$(BAND)/netlists/$(BAND).spice build/$(BAND)/$(BAND).spice \
-		--json build/$(BAND)/parasitics.json --markdown doc/parasitics.md \
+		--json data/parasitics/$(BAND).json --markdown doc/parasitics.md \
 		--label "extracted by signoff run signoff/$(BAND).toml --only pex at commit $$(git rev-parse --short HEAD)"
 
 # Extraction loss split by cause, outside CI: 20 twotone runs of 0.5 to 3 CPU minutes, one core each
 losssplit: kit setup parasitics
-	$(VENV)/bin/python -m kranpath.losssplit designs/$(BAND).toml build/$(BAND)/$(BAND).spice build/$(BAND)/parasitics.json \
+	$(VENV)/bin/python -m kranpath.losssplit designs/$(BAND).toml build/$(BAND)/$(BAND).spice data/parasitics/$(BAND).json \
 		build/signoff/$(BAND)/netlists/$(BAND).spice build/losssplit
 
 # Refresh the committed LEF from the last build

@@ -15,18 +15,18 @@ Each finding of the plan's design review has a row here, with what was done abou
    * - O1
      - serious
      - The benches measure the real output node, with the 50 fF load, the extracted wiring and the harmonics that the bank sees. The harmonic-sum model is ``equations.bank_load_ohm``, with the node capacitance split into its output and bank sides and the series C_C. It reduces to the article's R_N with no node capacitance, reproduces this finding's case (407 against 544 ohm), and is held against the article's RLC form, an exact solution of the resistive bank and transients of a bank alone at 1.5 and 0.4 GHz (``doc/equations.md``).
-     - ``tests/test_equations.py``, ``tests/test_bankcheck.py`` (transients at 1.5 and 0.4 GHz with the ideal LO and at 1.5 GHz with the bench LO, within 1 dB), ``make bankcheck`` outside CI, and the twotone bench on the extracted netlist at every corner and band point (``signoff run``). The model's predictions against signoff are ``kranpath:proof:equations``.
-     - open until the sizing flow predicts with it
+     - ``tests/test_equations.py``, ``tests/test_bankcheck.py`` (transients at 1.5 and 0.4 GHz with the ideal LO and at 1.5 GHz with the bench LO, within 1 dB), ``make bankcheck`` outside CI, and the twotone bench on the extracted netlist at every corner and band point (``signoff run``). The sizing flow predicts with the switched form of the same bank (``kranpath.stage``), and CI compares its predictions with the extracted figures at every corner and band point (``kranpath.prediction``, failing over 2 dB; ``doc/prediction.md``). The equations' own proof against ngspice is ``kranpath:proof:equations``.
+     - closed
    * - O2
      - serious
-     - The starting sizes were moved together (R_D, bleed, switch width, C_C and the path capacitors) against schematic twotone runs at all corners and band points, see ``doc/starting_point.md``. The joint sizing with an end check of every row is not built.
-     - The sizing flow (``kranpath:sizing:from_band``). Until then the spec rows of ``signoff run``.
-     - open
+     - The sizing flow (``kranpath.sizing``, ``doc/sizing.md``) sizes the pair, cascode, R_D, C_IN, switches, C_C, C_F and RAS together, scores every candidate at every corner and band point against every gain and selectivity row, and checks its best candidates' own operating points.
+     - ``tests/test_sizing.py``, the record's predicted misses, and the spec rows of ``signoff run`` on the extracted block. The rows it misses stand on ``signoff/pending``.
+     - closed
    * - O3
      - serious
      - The path capacitors float between the same-phase nodes of the two banks, so the tank left at 80 MHz is a quarter of that of grounded capacitors of the same area. C_C is 7.8 pF.
-     - ``sel_db`` at every corner and band point on the extracted netlist.
-     - open until the sizing flow sizes C_B from the full out-of-band impedance
+     - ``sel_db`` at every corner and band point on the extracted netlist. The sizing flow sizes C_F and C_C with the switched model of the whole node, blocker included.
+     - closed
    * - O4
      - moderate
      - Three in-band tones at -5, +2.5 and +7.5 MHz, whose images miss each other, and a quadratic fit of 1/\|A_V\|^2 that gives the gain at f_LO. The fit is exact for a first-order bank only. With R_D beside the bank and C_C in series it reads low when the tones lie outside the bank's bandwidth (see the listed misses).
@@ -35,8 +35,8 @@ Each finding of the plan's design review has a row here, with what was done abou
    * - L1
      - serious
      - A current-reuse PMOS bleed carries most of the current, and a common-mode loop sets the output level at 0.66 VDD. M1 is 360 um and M3 120 um, so that every transistor keeps 50 mV above V_Dsat at 1.08 V. The bleed master's sink is a resistor (RAS), which needs no headroom of its own, and the bias diode MR1 takes its source from the ground under the input pair, so the core's ground drop does not come off V_GS(M1).
-     - ``tests/test_opcheck.py`` runs the schematic's operating point at all five corners and fails a transistor with less than 50 mV above V_Dsat (V_DS keeps its sign, so a reversed device fails) or a reference more than 20% away from tt. The smallest margin is 83 mV (MB6 at ss_hot). The extracted block is not judged this way, and at ss_hot and ff_hot its outputs sit at 0.545 V, 120 mV under the schematic's (see the common-mode loop below). The check at every corner inside the sizing flow is not built.
-     - open until the sizing flow checks it
+     - ``tests/test_opcheck.py`` runs the schematic's operating point at all five corners and fails a transistor with less than 50 mV above V_Dsat (V_DS keeps its sign, so a reversed device fails) or a reference more than 20% away from tt. The smallest margin is 83 mV (MB6 at ss_hot). The sizing flow holds the same 50 mV at every corner on its candidates' own operating points, and keeps the common-mode loop in range (the sense side carrying 0.25 to 0.9 of its tail). The extracted block is not judged this way. Its outputs sit 56 to 118 mV under the pre-layout netlist's, because the bleeds' sources lie 18 ohm of VDD wiring from the pin and their master does not (``doc/sizing.md``, attempt 2).
+     - open: the bleeds' supply drop (``kranpath:layout:bleed_supply``)
    * - L2
      - serious
      - Not built. The switch width is near the selectivity optimum in the starting point.
@@ -50,13 +50,13 @@ Each finding of the plan's design review has a row here, with what was done abou
    * - B1
      - serious
      - The starting point was worked from ngspice operating points of each device at its own density. The gm/ID tables in ``data/gmid/`` give g_m/I_D and every capacitance at each density, at every MOS corner and temperature of the locked corners.
-     - ``tests/test_gmid.py``, and ``kranpath:sizing:from_band`` for their use.
-     - open until the sizing flow reads them
+     - ``tests/test_gmid.py``. The sizing flow reads them for the switches' conductance along the LO and for the V_GS moves of the cascode and its replica; the stage's small-signal values come from operating points of the candidates themselves (``doc/sizing.md``).
+     - closed
    * - B2
      - serious
      - Floating path capacitors (7.8 pF between the banks, 15.6 pF per side for a differential signal) plus 0.6 pF to ground per node.
-     - ``sel_db`` at ss_hot, the corner with the lowest R and C.
-     - open until the sizing flow sizes C_B at that corner
+     - ``sel_db`` at ss_hot, the corner with the lowest R and C. The sizing flow scores C_F at every corner with the corner's cap section; ss_hot and 1.5 GHz binds, and the row stands on ``signoff/pending``.
+     - closed
    * - B3
      - serious
      - The capacitors are sized with the area in view. The bounding box is measured by ``signoff`` from the layout.
@@ -74,18 +74,18 @@ Each finding of the plan's design review has a row here, with what was done abou
      - closed
    * - R1
      - serious
-     - C_C is in every bench, in the harmonic-sum model and in the transient of a bank alone (4 pF, ``doc/equations.md``). It is sized and its area counted by the sizing flow, which is not built.
-     - ``tests/test_equations.py`` (``test_coupling_capacitor_costs_selectivity``), ``tests/test_bankcheck.py``, and ``kranpath:sizing:from_band``.
-     - open until the sizing flow sizes C_C
+     - C_C is in every bench, in the harmonic-sum model and in the transient of a bank alone (4 pF, ``doc/equations.md``). The sizing flow sizes it with its Metal5 plate on the output, and the layout trial counts its area.
+     - ``tests/test_equations.py`` (``test_coupling_capacitor_costs_selectivity``), ``tests/test_bankcheck.py``, ``tests/test_sizing.py`` (the plate by hand).
+     - closed
    * - R2
      - serious
-     - The starting switch width (16 um) was chosen from runs at 8, 12, 16 and 20 um. ``make bankcheck`` sweeps 4 to 48 um in the model and in transients of a bank alone: with the ideal LO both peak at 16 um at 1.5 GHz and at 12 um at 0.4 GHz, and with the bench's LO the transient's flat peak lies at 24 um (``doc/equations.md``). The choice of W in the sizing flow is not built.
-     - ``kranpath:sizing:from_band`` and ``kranpath:fault:switch_w_halved``.
-     - open
+     - The starting switch width (16 um) was chosen from runs at 8, 12, 16 and 20 um. ``make bankcheck`` sweeps 4 to 48 um in the model and in transients of a bank alone: with the ideal LO both peak at 16 um at 1.5 GHz and at 12 um at 0.4 GHz, and with the bench's LO the transient's flat peak lies at 24 um (``doc/equations.md``). The sizing flow takes, for each choice of the other sizes, the smallest width within 0.2 dB of that choice's best worst-case selectivity (32 um in the band file's sizing).
+     - ``tests/test_sizing.py`` and ``kranpath:fault:switch_w_halved``.
+     - open until the fault is planted
    * - R3
      - serious
-     - The bleed is 80 um at L = 0.2 um. Its drain capacitance is counted by the extracted benches. The trade against C_node from the tables is not built.
-     - ``kranpath:sizing:from_band``.
+     - The bleed is 80 um at L = 0.2 um. Its drain capacitance is on the output node of the sizing flow's model, and its output conductance, the largest on that node, comes from the candidates' operating points. The bleed itself is a topology cell; a longer bleed was studied in the review of attempt 3 and reads -0.13 to -0.66 dB of gain for at most +0.04 dB of selectivity.
+     - ``kranpath:sizing:bias`` for the bleed's size.
      - open
    * - R4
      - moderate
@@ -164,6 +164,46 @@ The common-mode loop has its own bench (``cmloop``, ``kranpath/cmloop.py``) and 
 
 The loop is stable wherever it regulates. At ss_hot and ff_hot on the extracted netlist it does not regulate: the outputs sit at 0.545 V against vref at 0.706 V, MA1 is off and vbp rests on the floor that MA3 and RAS set, so the bleeds are fully on and still too weak. On the schematic the same corners sit 43 mV under vref, near the same floor. The range of the bleed (RAS against MA3) is a lever of the sizing flow. The row stands on ``signoff/pending`` as ``npath_gm:spec:cm_pm_deg``.
 
+Review of attempt 3: banks DC-coupled to a low output common mode
+-----------------------------------------------------------------
+
+The third sizing attempt (``doc/sizing.md``) proposed a complementary stage with the switches on the outputs at 0.25 to 0.3 V, to take C_C's plate and the bank node off the switched node. Before any layout the proposal and its estimate (``kranpath/dcbank.py``) were reviewed by a reviewer who had no part in them. The reviewer read ``kranpath/dcbank.py``, ``kranpath/stage.py``, the model parts of ``kranpath/sizing.py``, ``equations.bank_load_switched_ohm``, the gm/ID lookup and the parasitic table, ran ``python -m kranpath.dcbank`` on the record of attempt 2, ran variants of the same stage model in memory and read the gm/ID tables. No layout, extraction or transient was run for the review. Its verdict was that the change is not worth laying out, more firmly than the estimate shows. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 57
+
+   * - Finding
+     - Severity
+     - Done
+   * - The NMOS bleed at V_DS = 0.25 V has g_ds/I_D of about 1.0 /V against 0.42 /V for today's PMOS bleed, so r_out falls from 575 to about 330 ohm and selectivity by about 1.7 dB. The estimate left it out.
+     - serious
+     - Taken into the verdict. The corrected best case is about 14.2 / 10.6 dB at ss_hot and 1.5 GHz, so the change was not laid out.
+   * - The PMOS pair at the same g_m is 2.48 times as wide, and its gate through C_IN costs about 1.5 dB of gain.
+     - serious
+     - Taken into the verdict, as above.
+   * - The switch gap is today's, but with the source at V_CM the LO edge turns the switch on later (0.0525 of the period against 0.0443).
+     - moderate
+     - Taken into the verdict. ``dcbank`` keeps today's gap and says so.
+   * - The bank-node bus is held at the 32 um layout's 70 fF while the switches grow to 64 to 96 um.
+     - moderate
+     - Named in ``doc/sizing.md``. Not modelled.
+   * - Today's error amplifier cannot sense a 0.25 V common mode at ss_hot.
+     - moderate
+     - Taken into the verdict.
+   * - The bank node's series resistance, 2.4 ohm from C_C's plate to each switch drain, is missing from R_SW.
+     - moderate
+     - Fixed in ``kranpath/stage.py`` (``bank_node_resistance``).
+   * - Every coupling is taken to ground. OUTP to xp lies across C_C and is counted twice, and OUTP to OUTN should count twice for a differential signal.
+     - moderate
+     - Fixed in ``kranpath/stage.py``. The coupling across C_C adds to C_C, and the one to the other side counts twice. OUTP to c1p across the cascode is still taken to ground.
+   * - A narrower cascode (+0.20 dB of selectivity at two thirds of today's width), a compact bank-node bus (+0.37 dB for half its wiring) and lower series resistance from the switches to C_F (+0.23 dB at 2 ohm) are worth about +0.8 dB together, inside today's architecture.
+     - serious
+     - The cascode's finger width (10, 15 or 20 um, with MC at the same width) is in the search. The search keeps the pair's margin, and with it the band file's sizing keeps 20 um. The bus and the path straps are floorplan work that is not done (listed below).
+   * - LO feedthrough, headroom of the PMOS stack, the DC level of the path capacitors, a shield or a denser C_C, a flipped C_C and R_X.
+     - minor
+     - None needs action. A flipped C_C reads -0.04 dB, and R_X removed reads +0.05 dB.
+
 Listed misses
 -------------
 
@@ -225,3 +265,19 @@ These weaknesses were found and left. None of them is hidden by a passing check.
      - The three in-band tones span -5 to +7.5 MHz, wider than a bank's bandwidth, and with R_D beside the bank and C_C in series 1/\|Z_L\|^2 is not quadratic in the offset. In the bank of ``make bankcheck`` (1 kohm, 8 pF, 4 pF C_C) the fit lies 0.01 to 0.10 dB under the harmonic sum's own value at f_LO at 1.5 GHz and 0.25 to 0.51 dB under it at 0.4 GHz, and the transients follow the fit (``doc/equations.md``). A bank with a narrower band reads further low: the switched model with values near the block's (R_D 1.2 kohm, C_B 16.2 pF, C_C 7.8 pF, 170 and 60 fF on the two sides, estimated, not the record's) puts the fit 0.72 dB low at 0.7 GHz, 0.31 dB at 1.1 GHz and 0.16 dB at 1.5 GHz. The specification asks for the gain at f_LO and the bench takes it from the fit, so the sign-off figures understate it, which errs against the block and never in its favour. The sizing flow must predict the fit, not the value at f_LO, which ``kranpath.bankcheck.model`` already does. Tones nearer f_LO need a longer window, which the CPU budget does not have.
    * - The gm/ID tables are swept at 5 um fingers
      - The reference device has two 5 um fingers, while the input pair has 18 um fingers and the cascodes and bleeds 20 um. At equal current density an 18 um finger of sg13_lv_nmos (L 0.13 um, V_DS 0.25 V, tt) has 1.6 to 3.4% more g_m/I_D and a V_GS 28 to 37 mV lower than a 5 um finger, from 1 to 60 uA/um (one DC sweep of both, not kept). The sizing flow must either sweep the finger widths it uses or correct for this.
+   * - The stage model reads gain high on large designs
+     - Against the extraction the model read 0.42 to 0.68 dB of gain high in attempt 1 (22 fingers) and 1.06 to 1.47 dB in attempt 2 (28 fingers, with the model of the band file's sizing), over the 1 dB goal. The per-net table holds no effect of that size, and the attempt-2 extraction's own table moves it by 0.1 dB. The band file's ``[extraction]`` section takes the mean of attempt 2 (-1.34 dB of gain, -0.54 dB of selectivity) as one offset for every corner and band point, although the error spreads over 0.4 dB. The cause is not found. With the offset, attempt 4 read within 0.35 dB of gain and 0.15 dB of selectivity at every point.
+   * - The bleeds lose V_SG to the supply wiring
+     - The bleeds' sources are 18.1 ohm of VDD wiring from the pin, which their 3 mA cross and their master MA3 does not, so the extracted output common mode sits 56 to 118 mV under the pre-layout netlist's and the loop runs out of range at ss_hot. Taking MA3's source from the supply trunk over the bleeds did not help. Modelled in the pre-layout netlist (``[wiring] bleed_vdd``), it leaves no RAS that holds the loop in range at every corner, so the band file does not set it. ``kranpath:layout:bleed_supply``.
+   * - The floorplan reaches only part of the search
+     - The layout draws C_IN up to 55 um (at 60 um its column shorts VDD to VSS, ``test_input_capacitor_past_the_floorplan_reach``, an expected failure) and the cascode row with six fingers only (seven fail M3.b, eight V3.b). ``band.py`` refuses both, so the sizing flow searches inside them. ``kranpath:layout:reach``.
+   * - The sizing flow screens at the reference's binding points
+     - The search scores every candidate at the two gain and two selectivity points that bind the topology's reference, and only its best 24 at every point, so a candidate that would bind elsewhere can be ranked too high. The operating points of the chosen candidate then judge every point.
+   * - Three rounds may not bring the loop into range
+     - RAS is stepped in 1/RAS from the reference, and the rounds end at 20 ngspice runs. When they run out, the flow takes the best candidate it verified and writes its loop shares and failures into the record. The loop window (0.25 to 0.9 of the tail in MA1) rests on what the extractions of attempts 0 and 1 took from the share, not on a bound worked out from the loop.
+   * - The flow sizes no bias cell but MC and RAS
+     - The constant-gm reference with its R_B split, the bleed M5, the mirror rows and the common-mode loop's pair are the topology's. The replica MC follows the cascode's finger width, and RAS sets the loop's range. ``kranpath:sizing:bias``.
+   * - The coupling across the cascode is taken to ground
+     - OUTP to c1p (14.6 fF) lies across M3, so most of its current returns through the cascode; the model loads the output with it. The review of attempt 3 names it.
+   * - The DC-coupled study keeps today's gap, bus and R_X
+     - ``kranpath.dcbank`` takes the switch gap, the bus wiring and R_X from the built node. The review worked out the gap and R_X and found them to move the figures by 0.2 to 0.3 dB and 0.05 dB, and the bus is not modelled.

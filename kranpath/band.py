@@ -1,4 +1,4 @@
-"""Band files: the LO range, bench timing and device sizes of one configuration."""
+"""Band files: the LO range, load, bench timing and margins of one configuration, and the topology's cells."""
 
 import math
 import re
@@ -37,11 +37,12 @@ BAND_KEYS = {
     "flo_points": "frequency_list",
     "blocker_offset": "frequency",
     "load_cap": "capacitance",
-    "idd_design": "current",
 }
 MARGIN_KEYS = {"gain": "ratio_db", "sel": "ratio_db", "idd": "percent", "area": "percent"}
 # Layout wiring that pre-layout runs add to the schematic (the LVS netlist has none)
-WIRING_KEYS = {"rb": "resistance"}
+WIRING_KEYS = {"rb": "resistance", "bleed_vdd": "resistance"}
+# What the extraction takes from gain and selectivity beyond the sizing flow's model
+EXTRACTION_KEYS = {"gain": "ratio_db", "sel": "ratio_db"}
 # settle and lookback count the bank's envelope time constant of the record
 BENCH_KEYS = {"settle": "bank_tau", "window": "time", "lookback": "bank_tau", "tone_offsets": "frequency_list"}
 
@@ -65,7 +66,7 @@ ROLES = {
     "MB1": "nmos", "MB2": "nmos", "RB": "rppd", "RBS": "rsil", "MB3": "pmos", "MB5": "pmos",
     "MS1": "nmos", "MS2": "pmos", "MS3": "nmos", "MR1": "nmos", "MB6": "pmos", "MC": "nmos",
     "RC": "rppd", "CD": "cmim", "RS": "rhigh", "RV1": "rhigh", "RV2": "rhigh", "MA1": "nmos",
-    "MAT": "nmos", "MA4": "pmos", "RAS": "rhigh", "MA3": "pmos",
+    "MAT": "nmos", "MA4": "pmos", "MA5": "pmos", "RAS": "rhigh", "MA3": "pmos",
 }
 
 # Smallest sizes in nm that the SG13G2 PCells draw as asked (sg13g2_tech.json,
@@ -122,6 +123,12 @@ LAYOUT_ROWS = (
 )
 SHARED_ROW = ("MB3", "MB5", "MB6")
 
+# What the floorplan draws so far: the cascode row with the topology's six
+# fingers, and C_IN up to 55 um a side (at 60 um its column shorts VDD to
+# VSS; a listed miss of the layout)
+CASCODE_FINGERS = 6
+CIN_SIDE_MAX = 55e-6
+
 
 class BandError(Exception):
     pass
@@ -145,13 +152,17 @@ def parse_quantity(text, kind, key):
     return value
 
 
-def read_table(data, section, keys):
+def read_table(data, section, keys, default=None):
+    """The keys of one section, each parsed as its kind; with a default, a key left out takes it."""
     table = data.get(section)
     if not isinstance(table, dict):
         raise BandError(f"[{section}]: section missing")
     values = {}
     for key, kind in keys.items():
         name = f"{section}.{key}"
+        if key not in table and default is not None:
+            values[key] = default
+            continue
         if key not in table:
             raise BandError(f"{name}: key missing")
         raw = table[key]
@@ -171,13 +182,20 @@ def read_table(data, section, keys):
     return values
 
 
-def read_devices(data):
-    devices = data.get("device")
-    if not isinstance(devices, dict) or not devices:
-        raise BandError("[device]: section missing")
+# The topology's cells, which the sizing flow starts from
+TOPOLOGY = Path(__file__).resolve().parent / "topology.toml"
+
+
+def read_devices(data, section="device", complete=True):
+    """Device tables of a section; complete asks for every role of the schematic."""
+    devices = data.get(section)
+    if devices is None and not complete:
+        return {}
+    if not isinstance(devices, dict) or (complete and not devices):
+        raise BandError(f"[{section}]: section missing")
     sizes = {}
     for name, entry in devices.items():
-        where = f"device.{name}"
+        where = f"{section}.{name}"
         if name not in ROLES:
             raise BandError(f"{where}: not a device of the npath_gm schematic")
         if not isinstance(entry, dict) or "kind" not in entry:
@@ -205,9 +223,21 @@ def read_devices(data):
         check_kit_size(where, size)
         sizes[name] = size
     missing = [name for name in ROLES if name not in sizes]
-    if missing:
-        raise BandError(f"device.{missing[0]}: device missing")
+    if complete and missing:
+        raise BandError(f"{section}.{missing[0]}: device missing")
     return sizes
+
+
+def topology(path=TOPOLOGY):
+    """The topology's cells: every device of the schematic at its reference size."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BandError(f"{path}: cannot read the topology's cells ({error})") from None
+    unknown = sorted(set(data) - {"device"})
+    if unknown:
+        raise BandError(f"{path}: [{unknown[0]}]: unknown section")
+    return read_devices(data)
 
 
 def on_grid(nanometres, grid):
@@ -275,37 +305,44 @@ def check_tiles(where, size):
         raise BandError(f"{where}: {area:g} um2{tiles} exceeds the {CMIM_AREA_MAX} um2 of one cmim")
 
 
-def check_layout_rows(devices):
+def check_layout_rows(devices, section="device"):
     """The finger counts that the interdigitated rows and the split RBS can draw."""
     fingers = devices["M1"]["fingers"]
     if fingers % 2:
-        raise BandError(f"device.M1.fingers: the input pair is drawn in finger pairs, so {fingers} "
+        raise BandError(f"{section}.M1.fingers: the input pair is drawn in finger pairs, so {fingers} "
                         "fingers cannot be drawn")
+    if devices["M3"]["fingers"] != CASCODE_FINGERS:
+        raise BandError(f"{section}.M3.fingers: the layout row draws M3 with {CASCODE_FINGERS} fingers, "
+                        f"not {devices['M3']['fingers']}")
+    for key in ("w", "l"):
+        if devices["CIN"][key] > CIN_SIDE_MAX + 1e-12:
+            raise BandError(f"{section}.CIN.{key}: the floorplan draws C_IN up to {CIN_SIDE_MAX * 1e6:g} um a side, "
+                            f"not {devices['CIN'][key] * 1e6:g} um")
     for pattern, letters, names in LAYOUT_ROWS:
         counts = modules.finger_counts(pattern, letters)
         for letter, name in zip(letters, names):
             if devices[name]["fingers"] != counts[letter]:
-                raise BandError(f"device.{name}.fingers: the layout row draws {name} with "
+                raise BandError(f"{section}.{name}.fingers: the layout row draws {name} with "
                                 f"{counts[letter]} fingers, not {devices[name]['fingers']}")
     first = devices[SHARED_ROW[0]]
     together = ", ".join(SHARED_ROW[:-1]) + f" and {SHARED_ROW[-1]}"
     for name in SHARED_ROW[1:]:
         if abs(devices[name]["w"] / devices[name]["fingers"] - first["w"] / first["fingers"]) > 1e-12:
-            raise BandError(f"device.{name}.w: {together} share one row, "
+            raise BandError(f"{section}.{name}.w: {together} share one row, "
                             f"so their fingers must be as wide as those of {SHARED_ROW[0]}")
         if abs(devices[name]["l"] - first["l"]) > 1e-12:
-            raise BandError(f"device.{name}.l: {together} share one row, "
+            raise BandError(f"{section}.{name}.l: {together} share one row, "
                             f"so they must have the length of {SHARED_ROW[0]}")
     piece = devices["RBS"]["l"] / block.RBS_SEGMENTS * 1e9
     if piece < SIZE_MIN["rsil"]["l"] - 1e-3:
-        raise BandError(f"device.RBS.l: RBS is drawn as {block.RBS_SEGMENTS} pieces of "
+        raise BandError(f"{section}.RBS.l: RBS is drawn as {block.RBS_SEGMENTS} pieces of "
                         f"{piece / 1e3:g} um, under the {SIZE_MIN['rsil']['l'] / 1e3:g} um minimum of rsil")
 
     # block.check_rows has the last word, should it learn a rule of its own
     try:
         block.check_rows(devices)
     except ValueError as error:
-        raise BandError(f"device: {error}") from None
+        raise BandError(f"{section}: {error}") from None
 
 
 def load(path):
@@ -324,20 +361,29 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise BandError(f"not valid TOML ({error})") from None
 
-    unknown = sorted(set(data) - {"band", "margins", "bench", "device", "wiring"})
+    unknown = sorted(set(data) - {"band", "margins", "bench", "override", "wiring", "extraction"})
     if unknown:
-        raise BandError(f"[{unknown[0]}]: unknown section")
+        hint = "; device sizes come from the sizing flow, or from [override.NAME] for a study" \
+            if unknown[0] == "device" else ""
+        raise BandError(f"[{unknown[0]}]: unknown section{hint}")
     band = read_table(data, "band", BAND_KEYS)
     margins = read_table(data, "margins", MARGIN_KEYS)
     bench = read_table(data, "bench", BENCH_KEYS)
-    wiring = read_table(data, "wiring", WIRING_KEYS) if "wiring" in data else {key: 0.0 for key in WIRING_KEYS}
-    devices = read_devices(data)
+    wiring = read_table(data, "wiring", WIRING_KEYS, default=0.0) if "wiring" in data else \
+        {key: 0.0 for key in WIRING_KEYS}
+    extraction = read_table(data, "extraction", EXTRACTION_KEYS, default=0.0) if "extraction" in data else \
+        {key: 0.0 for key in EXTRACTION_KEYS}
+    for key, value in extraction.items():
+        if value > 0:
+            raise BandError(f"extraction.{key}: must not be positive, the extraction only takes away")
+    overrides = read_devices(data, "override", complete=False)
+    devices = {**topology(), **overrides}
     for key, value in wiring.items():
         if value < 0:
             raise BandError(f"wiring.{key}: must not be negative")
 
     # Positive quantities
-    for section, values, keys in (("band", band, ("blocker_offset", "load_cap", "idd_design")),
+    for section, values, keys in (("band", band, ("blocker_offset", "load_cap")),
                                   ("bench", bench, ("settle", "window", "lookback"))):
         for key in keys:
             if values[key] <= 0:
@@ -365,8 +411,16 @@ def load(path):
                 raise BandError(f"{key}: {value / 1e6:g} MHz is not a whole number of cycles in the {bench['window'] * 1e9:g} ns window")
 
     check_tones(bench["tone_offsets"], band["blocker_offset"], bench["window"])
-    check_layout_rows(devices)
-    return {"name": path.stem, "band": band, "margins": margins, "bench": bench, "wiring": wiring, "devices": devices}
+    check_devices(devices, "override" if overrides else "topology")
+    return {"name": path.stem, "band": band, "margins": margins, "bench": bench, "wiring": wiring, "devices": devices,
+            "overrides": sorted(overrides), "extraction": extraction}
+
+
+def check_devices(devices, section="device"):
+    """Kit sizes and layout rows of a complete device table, such as the sizing flow's."""
+    for name, size in devices.items():
+        check_kit_size(f"{section}.{name}", size)
+    check_layout_rows(devices, section)
 
 
 def check_tones(tones, blocker, window):

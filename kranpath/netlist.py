@@ -89,27 +89,46 @@ def environment():
     return env
 
 
-def record(design, source):
-    """The sizing record: every device size, the bench timing and where they came from."""
-    bench = design["bench"]
-    tau = bank_tau(design["devices"])
-
-    # A cmim keeps w and l of the whole and gets the tiles it is drawn as
-    devices = {name: dict(size) for name, size in design["devices"].items()}
+def add_tiles(devices):
+    """A cmim keeps w and l of the whole and gets the tiles it is drawn as."""
     for size in devices.values():
         if size["kind"] == "cmim":
             columns, rows, size["tile_w"], size["tile_l"] = band.cmim_tiles(size["w"], size["l"])
             size["tiles"] = [columns, rows]
+    return devices
+
+
+# Supply current of the topology's reference at tt, which the extracted block
+# draws; the start-up bench's floor when no sizing has run
+REFERENCE_IDD = 3.57e-3
+
+
+def record(design, source, sizing=None):
+    """The sizing record: every device size, the bench timing and where they came from.
+
+    Without a sizing result the record holds the band file's devices (the
+    topology's cells with its overrides), as a study of those sizes."""
+    devices = add_tiles({name: dict(size) for name, size in (sizing["devices"] if sizing else
+                                                             design["devices"]).items()})
+    bench = design["bench"]
+    tau = bank_tau(devices)
+    if sizing:
+        summary = {key: value for key, value in sizing.items() if key != "devices"}
+        idd_design = sizing["idd_design_a"]
+    else:
+        summary = {"flow": "none: the topology's cells with the band file's overrides, "
+                           f"{', '.join(design['overrides']) or 'none'}"}
+        idd_design = REFERENCE_IDD
 
     return {
         "cell": design["band"]["cell"],
         "band": design["name"],
         "source": source,
-        "sizing": "starting values from the band file; no sizing flow has run",
+        "sizing": summary,
         "flo_points_hz": design["band"]["flo_points"],
         "blocker_offset_hz": design["band"]["blocker_offset"],
         "load_cap_f": design["band"]["load_cap"],
-        "idd_design_a": design["band"]["idd_design"],
+        "idd_design_a": idd_design,
         "bench": {
             "bank_tau_s": tau,
             "settle_tau": bench["settle"],
@@ -120,7 +139,7 @@ def record(design, source):
             "tone_offsets_hz": bench["tone_offsets"],
             "step_s": STEP,
         },
-        "wiring": {"rb_ohm": design["wiring"]["rb"]},
+        "wiring": {"rb_ohm": design["wiring"]["rb"], "bleed_vdd_ohm": design["wiring"]["bleed_vdd"]},
         "devices": devices,
     }
 

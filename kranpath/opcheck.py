@@ -349,8 +349,11 @@ def report(point):
 
 
 def schematic(band_path, folder):
-    """Render the pre-layout netlist of a band file, with the layout's wiring, into folder; returns its path and cell."""
-    rec = netlist.record(band.load(band_path), str(band_path))
+    """Size a band file and render its pre-layout netlist, with the layout's wiring, into folder; returns its path and cell."""
+    from . import sizing  # sizing reads this module's margins
+    design, limits, table = sizing.load_inputs(band_path)
+    result = sizing.size(design, limits, table, folder, log=lambda line: None)
+    rec = netlist.record(design, str(band_path), sizing=result)
     path = Path(folder) / f"{rec['cell']}.spice"
     path.write_text(netlist.schematic(rec, wiring=True))
     return path, rec["cell"]
@@ -377,6 +380,7 @@ def check(netlist_path, names, table, cell="npath_gm"):
 
 
 def main(argv=None):
+    from . import sizing  # sizing reads this module's margins
     parser = argparse.ArgumentParser(prog="kranpath.opcheck", description=__doc__)
     parser.add_argument("design", help="band file (.toml) or schematic netlist")
     parser.add_argument("--corner", action="append",
@@ -397,7 +401,7 @@ def main(argv=None):
             else:
                 path, cell = args.design, "npath_gm"
             return check(path, names, table, cell)
-    except (OpError, band.BandError, spice.SpiceError) as error:
+    except (OpError, band.BandError, spice.SpiceError, sizing.SizingError) as error:
         print(f"opcheck: {error}", file=sys.stderr)
         return 1
 

@@ -10,8 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "designs" / "npath_gm.toml"
 
 
+def study_text():
+    """The default band with every device of the topology as an override, as a study writes it."""
+    return DEFAULT.read_text() + "\n" + band.TOPOLOGY.read_text().replace("[device.", "[override.")
+
+
 def edited(tmp_path, old, new, name="npath_gm.toml"):
-    text = DEFAULT.read_text()
+    text = study_text()
     assert re.search(old, text, re.M), old
     path = tmp_path / name
     path.write_text(re.sub(old, new, text, count=1, flags=re.M))
@@ -19,10 +24,10 @@ def edited(tmp_path, old, new, name="npath_gm.toml"):
 
 
 def resized(tmp_path, changes):
-    """The default band with some device keys changed, e.g. {("MS2", "w"): '"0.3 um"'}."""
-    text = DEFAULT.read_text()
+    """The study band with some device keys changed, e.g. {("MS2", "w"): '"0.3 um"'}."""
+    text = study_text()
     for (name, key), value in changes.items():
-        pattern = rf'(\[device\.{name}\]\n(?:[^\[]*?\n)?){key} = [^\n]*'
+        pattern = rf'(\[override\.{name}\]\n(?:[^\[]*?\n)?){key} = [^\n]*'
         text, count = re.subn(pattern, lambda match: f"{match.group(1)}{key} = {value}", text, count=1)
         assert count == 1, (name, key)
     path = tmp_path / "npath_gm.toml"
@@ -62,13 +67,14 @@ def test_quantities(text, value):
     (r'^lookback = .*$', 'lookback = "0.5 mtau"', "bench.lookback: '0.5 mtau' takes no prefix on tau"),
     (r'^window = .*$', 'window = "4 tau"', "bench.window: '4 tau' is a count of bank time constants, such as '2 tau', expected a time"),
     (r'^gain = "2 dB"$', 'gain = "2 mA"', "margins.gain"),
-    (r'^idd_design = "3.57 mA"$', 'idd_design = "3.57 mV"', "band.idd_design"),
-    (r'^idd_design = "3.57 mA"$', 'idd_design = "3.57 mA"\ngain_min = "15 dB"', "band.gain_min: unknown key"),
+    (r'^load_cap = "50 fF"$', 'load_cap = "50 fF"\nidd_design = "3.57 mA"', "band.idd_design: unknown key"),
+    (r'^load_cap = "50 fF"$', 'load_cap = "50 fF"\ngain_min = "15 dB"', "band.gain_min: unknown key"),
+    (r'^\[band\]$', '[device.M1]\nkind = "nmos"\n\n[band]', "[device]: unknown section; device sizes come from the sizing flow"),
     (r'^\[margins\]$', '[limits]\ngain_min = "15 dB"\n\n[margins]', "[limits]: unknown section"),
-    (r'^fingers = 20$', 'fingers = 7.5', "device.M1.fingers"),
-    (r'^w = "360 um"$', 'w = "360 nF"', "device.M1.w"),
-    (r'^w = "360 um"$', 'w = "0 um"', "device.M1.w: must be positive"),
-    (r'^kind = "rppd"$', 'kind = "rvar"', "device.RD.kind: unknown device kind"),
+    (r'^fingers = 20$', 'fingers = 7.5', "override.M1.fingers"),
+    (r'^w = "360 um"$', 'w = "360 nF"', "override.M1.w"),
+    (r'^w = "360 um"$', 'w = "0 um"', "override.M1.w: must be positive"),
+    (r'^kind = "rppd"$', 'kind = "rvar"', "override.RD.kind: unknown device kind"),
     (r'^cell = "npath_gm"$', 'cell = "npath gm"', "band.cell"),
 ])
 def test_bad_band_names_the_key(tmp_path, old, new, message):
@@ -103,7 +109,7 @@ def test_bad_band_writes_nothing(tmp_path, capsys):
 
 def test_failure_keeps_an_earlier_build(tmp_path, monkeypatch):
     build = tmp_path / "build"
-    assert cli.main(["build", str(DEFAULT), "--build", str(build), "--no-layout"]) == 0
+    assert cli.main(["build", str(DEFAULT), "--build", str(build), "--no-layout", "--no-sizing"]) == 0
     before = (build / "npath_gm" / "npath_gm.spice").read_text()
 
     # a failure half-way leaves the earlier build whole and no scratch folder
@@ -111,7 +117,7 @@ def test_failure_keeps_an_earlier_build(tmp_path, monkeypatch):
         raise RuntimeError("deliberate failure in the test")
     monkeypatch.setattr(cli.netlist, "startup", broken)
     with pytest.raises(RuntimeError):
-        cli.main(["build", str(DEFAULT), "--build", str(build), "--no-layout"])
+        cli.main(["build", str(DEFAULT), "--build", str(build), "--no-layout", "--no-sizing"])
     assert (build / "npath_gm" / "npath_gm.spice").read_text() == before
     assert [path.name for path in build.iterdir()] == ["npath_gm"]
 
@@ -155,14 +161,14 @@ def test_kit_limits(tmp_path, name, key, inside, outside, message):
     band.load(resized(tmp_path, {(name, key): inside}))
     with pytest.raises(band.BandError) as caught:
         band.load(resized(tmp_path, {(name, key): outside}))
-    assert str(caught.value).startswith(f"device.{name}.{key}: ")
+    assert str(caught.value).startswith(f"override.{name}.{key}: ")
     assert message in str(caught.value)
 
 
 def test_finger_width_of_a_multi_finger_device(tmp_path):
     # MB2 has four fingers, so 1.04 um is four fingers of 0.26 um
     band.load(resized(tmp_path, {("MB2", "w"): '"1.04 um"'}))
-    with pytest.raises(band.BandError, match="device.MB2.w: finger width 0.25 um"):
+    with pytest.raises(band.BandError, match="override.MB2.w: finger width 0.25 um"):
         band.load(resized(tmp_path, {("MB2", "w"): '"1 um"'}))
 
 
@@ -184,38 +190,38 @@ def test_large_cmim_splits_into_tiles(tmp_path, width, length, tiles):
 # With the kit's 75 um side a tile can be neither too large nor too small, so
 # these checks are tried with other sides
 @pytest.mark.parametrize("width, length, message", [
-    (75.05, 75, r"^device.CC: 5628.75 um2 exceeds the 5625 um2 of one cmim"),
-    (75, 75.05, r"^device.CC: 5628.75 um2 exceeds the 5625 um2 of one cmim"),
-    (150.1, 75, r"^device.CC: 5628.75 um2 in tiles of 75.05 x 75 um exceeds the 5625 um2"),
+    (75.05, 75, r"^override.CC: 5628.75 um2 exceeds the 5625 um2 of one cmim"),
+    (75, 75.05, r"^override.CC: 5628.75 um2 exceeds the 5625 um2 of one cmim"),
+    (150.1, 75, r"^override.CC: 5628.75 um2 in tiles of 75.05 x 75 um exceeds the 5625 um2"),
 ])
 def test_tile_area_guard(monkeypatch, width, length, message):
     monkeypatch.setattr(band, "CMIM_TILE_SIDE", 80000)
-    band.check_kit_size("device.CC", {"kind": "cmim", "w": 75e-6, "l": 75e-6})
-    band.check_kit_size("device.CC", {"kind": "cmim", "w": 150e-6, "l": 75e-6})
+    band.check_kit_size("override.CC", {"kind": "cmim", "w": 75e-6, "l": 75e-6})
+    band.check_kit_size("override.CC", {"kind": "cmim", "w": 150e-6, "l": 75e-6})
     with pytest.raises(band.BandError, match=message):
-        band.check_kit_size("device.CC", {"kind": "cmim", "w": width * 1e-6, "l": length * 1e-6})
+        band.check_kit_size("override.CC", {"kind": "cmim", "w": width * 1e-6, "l": length * 1e-6})
 
 
 def test_tile_minimum_guard(monkeypatch):
     monkeypatch.setattr(band, "CMIM_TILE_SIDE", 2000)
-    band.check_kit_size("device.CD", {"kind": "cmim", "w": 2.28e-6, "l": 2e-6})
-    with pytest.raises(band.BandError, match=r"^device.CD.w: width 2.27 um is drawn as 2 tiles of 1.135 um, "
+    band.check_kit_size("override.CD", {"kind": "cmim", "w": 2.28e-6, "l": 2e-6})
+    with pytest.raises(band.BandError, match=r"^override.CD.w: width 2.27 um is drawn as 2 tiles of 1.135 um, "
                                              r"under the 1.14 um minimum of cmim"):
-        band.check_kit_size("device.CD", {"kind": "cmim", "w": 2.27e-6, "l": 2e-6})
+        band.check_kit_size("override.CD", {"kind": "cmim", "w": 2.27e-6, "l": 2e-6})
 
 
 def test_tiles_keep_the_side_limits(tmp_path):
     # 14 tiles of 71.425 um; 1000 um would be 14 tiles off the grid
     band.load(resized(tmp_path, {("CF", "w"): '"999.95 um"', ("CF", "l"): '"100 um"'}))
-    with pytest.raises(band.BandError, match=r"^device.CF.w: width 1000.01 um is over the 1000 um maximum of cmim"):
+    with pytest.raises(band.BandError, match=r"^override.CF.w: width 1000.01 um is over the 1000 um maximum of cmim"):
         band.load(resized(tmp_path, {("CF", "w"): '"1000.01 um"', ("CF", "l"): '"100 um"'}))
 
 
 @pytest.mark.parametrize("value, message", [
-    ('"0 um"', "device.CF.w: must be positive"),
-    ('"-110 um"', "device.CF.w: must be positive"),
-    ('"110 uF"', "device.CF.w: '110 uF' is a capacitance, expected a length"),
-    ('"2 x 55 um"', "device.CF.w: cannot read '2 x 55 um'"),
+    ('"0 um"', "override.CF.w: must be positive"),
+    ('"-110 um"', "override.CF.w: must be positive"),
+    ('"110 uF"', "override.CF.w: '110 uF' is a capacitance, expected a length"),
+    ('"2 x 55 um"', "override.CF.w: cannot read '2 x 55 um'"),
 ])
 def test_garbled_cmim_size(tmp_path, value, message):
     with pytest.raises(band.BandError) as caught:
@@ -225,7 +231,6 @@ def test_garbled_cmim_size(tmp_path, value, message):
 
 @pytest.mark.parametrize("old, inside, outside, message", [
     (r'^load_cap = .*$', 'load_cap = "0.001 fF"', 'load_cap = "0 fF"', "band.load_cap: must be positive"),
-    (r'^idd_design = .*$', 'idd_design = "0.001 mA"', 'idd_design = "-3.57 mA"', "band.idd_design: must be positive"),
     (r'^settle = .*$', 'settle = "0.001 tau"', 'settle = "0 tau"', "bench.settle: must be positive"),
     (r'^lookback = .*$', 'lookback = "0.001 tau"', 'lookback = "0 tau"', "bench.lookback: must be positive"),
     (r'^window = .*$', 'window = "400 ns"', 'window = "-400 ns"', "bench.window: must be positive"),
@@ -260,18 +265,31 @@ def test_bench_and_band_limits(tmp_path, old, inside, outside, message):
 
 def test_extra_and_missing_device(tmp_path):
     path = tmp_path / "npath_gm.toml"
-    path.write_text(DEFAULT.read_text() + '\n[device.M7]\nkind = "nmos"\nw = "1 um"\nl = "0.13 um"\nfingers = 1\n')
-    with pytest.raises(band.BandError, match="^device.M7: not a device of the npath_gm schematic"):
+    path.write_text(DEFAULT.read_text() + '\n[override.M7]\nkind = "nmos"\nw = "1 um"\nl = "0.13 um"\nfingers = 1\n')
+    with pytest.raises(band.BandError, match="^override.M7: not a device of the npath_gm schematic"):
         band.load(path)
-    path.write_text(re.sub(r"\[device\.MA3\][^\[]*$", "", DEFAULT.read_text()))
-    with pytest.raises(band.BandError, match="^device.MA3: device missing"):
-        band.load(path)
+    # an override may leave devices out; they keep the topology's sizes
+    path.write_text(re.sub(r"\[override\.MA3\][^\[]*$", "", study_text()))
+    design = band.load(path)
+    assert "MA3" not in design["overrides"] and "MA1" in design["overrides"]
+    assert design["devices"]["MA3"] == band.topology()["MA3"]
+    # the topology itself must have every device
+    topology = tmp_path / "topology.toml"
+    topology.write_text(re.sub(r"\[device\.MA3\][^\[]*$", "", band.TOPOLOGY.read_text()))
+    with pytest.raises(band.BandError, match="device.MA3: device missing"):
+        band.topology(topology)
+
+
+def test_override_replaces_the_topology(tmp_path):
+    design = band.load(resized(tmp_path, {("SW", "w"): '"24 um"'}))
+    assert design["devices"]["SW"]["w"] == pytest.approx(24e-6)
+    assert band.topology()["SW"]["w"] == pytest.approx(16e-6)
 
 
 @pytest.mark.parametrize("name, kind", [("M1", "pmos"), ("M5", "nmos"), ("RD", "cmim"), ("RD", "rhigh"),
                                         ("RBS", "rppd"), ("CC", "rsil")])
 def test_kind_must_fit_the_role(tmp_path, name, kind):
-    with pytest.raises(band.BandError, match=f"^device.{name}.kind: {name} must be {band.ROLES[name]}, not '{kind}'"):
+    with pytest.raises(band.BandError, match=f"^override.{name}.kind: {name} must be {band.ROLES[name]}, not '{kind}'"):
         band.load(resized(tmp_path, {(name, "kind"): f'"{kind}"'}))
 
 
@@ -310,7 +328,7 @@ def test_input_pair_takes_any_even_finger_count(tmp_path):
         path = resized(tmp_path, {("M1", "fingers"): fingers, ("M1", "w"): f'"{finger * fingers:g} um"'})
         assert band.load(path)["devices"]["M1"]["fingers"] == fingers
     path = resized(tmp_path, {("M1", "fingers"): 21, ("M1", "w"): f'"{finger * 21:g} um"'})
-    with pytest.raises(band.BandError, match="^device.M1.fingers: the input pair is drawn in finger pairs, so 21"):
+    with pytest.raises(band.BandError, match="^override.M1.fingers: the input pair is drawn in finger pairs, so 21"):
         band.load(path)
 
 
@@ -322,7 +340,7 @@ def test_row_fingers_agree_with_the_layout(tmp_path, name):
     # two fingers more of the same width, so only the count is wrong
     width = size["w"] * 1e6 / fingers * (fingers + 2)
     path = resized(tmp_path, {(name, "fingers"): fingers + 2, (name, "w"): f'"{width:g} um"'})
-    with pytest.raises(band.BandError, match=f"^device.{name}.fingers: the layout row draws {name} with {fingers} fingers"):
+    with pytest.raises(band.BandError, match=f"^override.{name}.fingers: the layout row draws {name} with {fingers} fingers"):
         band.load(path)
     # the layout refuses the same count
     design["devices"][name]["fingers"] = fingers + 2
@@ -333,7 +351,7 @@ def test_row_fingers_agree_with_the_layout(tmp_path, name):
 @pytest.mark.parametrize("name, key, value", [("MB5", "w", '"90 um"'), ("MB6", "w", '"120 um"'),
                                               ("MB5", "l", '"0.6 um"'), ("MB6", "l", '"0.6 um"')])
 def test_shared_mirror_row(tmp_path, name, key, value):
-    with pytest.raises(band.BandError, match=f"^device.{name}.{key}: MB3, MB5 and MB6 share one row"):
+    with pytest.raises(band.BandError, match=f"^override.{name}.{key}: MB3, MB5 and MB6 share one row"):
         band.load(resized(tmp_path, {(name, key): value}))
 
 
@@ -350,5 +368,5 @@ def test_a_new_layout_rule_still_stops_the_band(monkeypatch):
     def stricter(devices):
         raise ValueError("deliberate rule of the test")
     monkeypatch.setattr(block, "check_rows", stricter)
-    with pytest.raises(band.BandError, match="^device: deliberate rule of the test"):
+    with pytest.raises(band.BandError, match="^topology: deliberate rule of the test"):
         band.load(DEFAULT)

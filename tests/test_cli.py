@@ -13,25 +13,27 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "designs" / "npath_gm.toml"
 CASES = ROOT / "tests" / "cases" / "band"
 
+# Band files that build: a partial override keeps the topology's other cells
+VALID = ("partial_override",)
+
 # Broken band files and the start of the message each must give
 BROKEN = {
-    "extra_device": "device.M7: not a device",
-    "missing_device": "device.MB6: device missing",
-    "m1_as_pmos": "device.M1.kind: M1 must be nmos",
-    "rd_as_cmim": "device.RD.kind: RD must be rppd",
-    "short_gate": "device.M3.l: length 0.125 um is under",
-    "narrow_finger": "device.MS2.w: finger width 0.25 um is under the 0.26 um minimum",
-    "odd_narrow_finger": "device.MS2.w: finger width 0.295 um is not a multiple of 10 nm",
-    "off_grid_finger": "device.MA3.w: finger width 0.7225 um is not a multiple of 5 nm",
-    "off_grid_length": "device.MA3.l: length 0.2025 um is not a multiple of 5 nm",
-    "short_rhigh": "device.RBP.l: length 0.955 um is under",
-    "narrow_rppd": "device.RC.w: width 0.495 um is under",
-    "narrow_rsil": "device.RBS.w: width 0.495 um is under",
-    "short_rsil_pieces": "device.RBS.l: RBS is drawn as 2 pieces",
-    "small_cmim": "device.CD.w: width 1.135 um is under",
-    "large_cmim": "device.CC.w: width 75.005 um is drawn as 2 tiles of 37.5025 um, not a multiple of 5 nm",
-    "off_grid_cmim_tile": "device.CF.l: length 110.005 um is drawn as 2 tiles of 55.0025 um, not a multiple",
-    "off_grid_cmim": "device.CD.w: width 20.0025 um is not a multiple of 5 nm",
+    "extra_device": "override.M7: not a device",
+    "m1_as_pmos": "override.M1.kind: M1 must be nmos",
+    "rd_as_cmim": "override.RD.kind: RD must be rppd",
+    "short_gate": "override.M3.l: length 0.125 um is under",
+    "narrow_finger": "override.MS2.w: finger width 0.25 um is under the 0.26 um minimum",
+    "odd_narrow_finger": "override.MS2.w: finger width 0.295 um is not a multiple of 10 nm",
+    "off_grid_finger": "override.MA3.w: finger width 0.7225 um is not a multiple of 5 nm",
+    "off_grid_length": "override.MA3.l: length 0.2025 um is not a multiple of 5 nm",
+    "short_rhigh": "override.RBP.l: length 0.955 um is under",
+    "narrow_rppd": "override.RC.w: width 0.495 um is under",
+    "narrow_rsil": "override.RBS.w: width 0.495 um is under",
+    "short_rsil_pieces": "override.RBS.l: RBS is drawn as 2 pieces",
+    "small_cmim": "override.CD.w: width 1.135 um is under",
+    "large_cmim": "override.CC.w: width 75.005 um is drawn as 2 tiles of 37.5025 um, not a multiple of 5 nm",
+    "off_grid_cmim_tile": "override.CF.l: length 110.005 um is drawn as 2 tiles of 55.0025 um, not a multiple",
+    "off_grid_cmim": "override.CD.w: width 20.0025 um is not a multiple of 5 nm",
     "zero_load_cap": "band.load_cap: must be positive",
     "negative_window": "bench.window: must be positive",
     "negative_wiring": "wiring.rb: must not be negative",
@@ -39,7 +41,7 @@ BROKEN = {
     "wiring_key": "wiring.rd: unknown key",
     "zero_settle": "bench.settle: must be positive",
     "negative_lookback": "bench.lookback: must be positive",
-    "zero_idd_design": "band.idd_design: must be positive",
+    "idd_design_key": "band.idd_design: unknown key",
     "zero_blocker": "band.blocker_offset: must be positive",
     "negative_blocker": "band.blocker_offset: must be positive",
     "two_tones": "bench.tone_offsets: expected three tones",
@@ -49,15 +51,15 @@ BROKEN = {
     "tone_at_blocker": "bench.tone_offsets[2]: 80 MHz must lie strictly inside",
     "tone_beyond_blocker": "bench.tone_offsets[0]: -82.5 MHz must lie strictly inside",
     "tone_on_image": "bench.tone_offsets[1]: 2.5 MHz lies on the image",
-    "input_fingers": "device.M1.fingers: the input pair is drawn in finger pairs, so 19",
-    "mirror_fingers": "device.MB5.fingers: the layout row draws MB5 with 6 fingers",
-    "mirror_finger_width": "device.MB6.w: MB3, MB5 and MB6 share one row",
+    "input_fingers": "override.M1.fingers: the input pair is drawn in finger pairs, so 19",
+    "mirror_fingers": "override.MB5.fingers: the layout row draws MB5 with 6 fingers",
+    "mirror_finger_width": "override.MB6.w: MB3, MB5 and MB6 share one row",
     "repeated_band_point": "band.flo_points[1]: 0.7 GHz repeats band.flo_points[0]",
-    "huge_device": "device.M1.w: width 360000 um is over the 1000 um maximum of nmos",
-    "long_gate": "device.MS2.l: length 10.005 um is over the 10 um maximum",
-    "wide_bleed": "device.M5.w: width 1000.02 um is over the 1000 um maximum",
-    "many_fingers": "device.MB1.fingers: 101 fingers are over the 100 of nmos",
-    "long_rhigh": "device.RX.l: length 1000.5 um is over the 1000 um maximum",
+    "huge_device": "override.M1.w: width 360000 um is over the 1000 um maximum of nmos",
+    "long_gate": "override.MS2.l: length 10.005 um is over the 10 um maximum",
+    "wide_bleed": "override.M5.w: width 1000.02 um is over the 1000 um maximum",
+    "many_fingers": "override.MB1.fingers: 101 fingers are over the 100 of nmos",
+    "long_rhigh": "override.RX.l: length 1000.5 um is over the 1000 um maximum",
     "not_utf8": "not UTF-8 text",
     "is_a_directory": "is a folder, not a band file",
 }
@@ -72,12 +74,12 @@ def snapshot(folder):
 @pytest.fixture
 def earlier(tmp_path):
     build = tmp_path / "build"
-    assert cli.main(["build", str(DEFAULT), "--build", str(build), "--no-layout"]) == 0
+    assert cli.main(["build", str(DEFAULT), "--build", str(build), "--no-layout", "--no-sizing"]) == 0
     return build
 
 
 def test_every_case_is_listed():
-    assert sorted(path.name.removesuffix(".toml") for path in CASES.iterdir()) == sorted(BROKEN)
+    assert sorted(path.name.removesuffix(".toml") for path in CASES.iterdir()) == sorted([*BROKEN, *VALID])
     for path in CASES.glob("*.toml"):
         if path.is_file():
             assert path.read_bytes().startswith(b"# "), path
@@ -100,13 +102,13 @@ def test_no_layout_says_it_removes_the_earlier_layout(earlier, capsys):
     for name in ("devices.gds", "npath_gm.gds", "npath_gm.lef"):
         (earlier / "npath_gm" / name).write_text("earlier layout\n")
     capsys.readouterr()
-    assert cli.main(["build", str(DEFAULT), "--build", str(earlier), "--no-layout"]) == 0
+    assert cli.main(["build", str(DEFAULT), "--build", str(earlier), "--no-layout", "--no-sizing"]) == 0
     out = capsys.readouterr().out
     assert f"removed the earlier layout of {earlier / 'npath_gm'} (devices.gds, npath_gm.gds, npath_gm.lef)" in out
     assert not list((earlier / "npath_gm").glob("*.gds")) and not list((earlier / "npath_gm").glob("*.lef"))
 
     # nothing to remove, nothing said
-    assert cli.main(["build", str(DEFAULT), "--build", str(earlier), "--no-layout"]) == 0
+    assert cli.main(["build", str(DEFAULT), "--build", str(earlier), "--no-layout", "--no-sizing"]) == 0
     assert "removed" not in capsys.readouterr().out
 
 
@@ -118,7 +120,7 @@ def test_layout_error_without_traceback(earlier, monkeypatch, capsys, error):
     monkeypatch.setattr(cli.block, "build", failing)
     before = snapshot(earlier)
     capsys.readouterr()
-    assert cli.main(["build", str(DEFAULT), "--build", str(earlier)]) == 1
+    assert cli.main(["build", str(DEFAULT), "--build", str(earlier), "--no-sizing"]) == 1
     assert capsys.readouterr().err == f"kranpath: {DEFAULT}: layout: {error}\n"
     assert snapshot(earlier) == before
 
@@ -135,7 +137,7 @@ def test_build_folder_follows_the_umask(tmp_path, mask):
     previous = os.umask(mask)
     try:
         assert cli.umask() == mask
-        assert cli.main(["build", str(DEFAULT), "--build", str(tmp_path / "build"), "--no-layout"]) == 0
+        assert cli.main(["build", str(DEFAULT), "--build", str(tmp_path / "build"), "--no-layout", "--no-sizing"]) == 0
     finally:
         os.umask(previous)
     folder = tmp_path / "build" / "npath_gm"
@@ -161,7 +163,7 @@ def processes():
 
 def test_sigterm_leaves_no_scratch_and_no_klayout(earlier):
     before = (earlier / "npath_gm" / "npath_gm.spice").read_bytes()
-    child = subprocess.Popen([sys.executable, "-m", "kranpath", "build", str(DEFAULT), "--build", str(earlier)],
+    child = subprocess.Popen([sys.executable, "-m", "kranpath", "build", str(DEFAULT), "--build", str(earlier), "--no-sizing"],
                              cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     try:
         klayout = []

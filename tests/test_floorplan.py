@@ -84,9 +84,23 @@ def signoff_drc_lvs(record_folder, project):
 @pytest.mark.slow
 @pytest.mark.parametrize("name", list(RECORDS))
 def test_record_builds_drc_and_lvs_clean(name, tmp_path):
-    folder = build(RECORDS[name], tmp_path / "build")
+    # the band file is sized as the build sizes it; the others are studies of their own sizes
+    folder = build(RECORDS[name], tmp_path / "build", size=name == "today")
     run = signoff_drc_lvs(folder.resolve(), tmp_path / "project")
     lines = run.stdout.splitlines()
     assert run.returncode == 0, run.stdout + run.stderr
     for check in ("drc", "lvs"):
         assert any(line.split()[:2] == ["PASS", check] for line in lines), run.stdout
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(reason="listed miss: the floorplan shorts VDD to VSS with C_IN of 60 um, so band.py refuses "
+                          "C_IN over 55 um", strict=True)
+def test_input_capacitor_past_the_floorplan_reach(tmp_path, monkeypatch):
+    monkeypatch.setattr(band, "CIN_SIDE_MAX", 1.0)
+    path = tmp_path / "cin60.toml"
+    path.write_text((ROOT / "designs" / "npath_gm.toml").read_text()
+                    + '\n[override.CIN]\nkind = "cmim"\nw = "60 um"\nl = "60 um"\n')
+    folder = build(path, tmp_path / "build", size=False)
+    run = signoff_drc_lvs(folder.resolve(), tmp_path / "project")
+    assert run.returncode == 0 and "PASS  lvs" in run.stdout, run.stdout

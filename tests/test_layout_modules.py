@@ -280,9 +280,7 @@ def test_tiles_of_a_wrong_device_or_count(library, device, columns, rows, error)
 
 def test_block_draws_a_large_path_capacitor_as_tiles(tmp_path):
     text = (ROOT / "designs" / "npath_gm.toml").read_text()
-    cf = '[device.CF]\nkind = "cmim"\nw = "72 um"\nl = "72 um"\n'
-    assert cf in text
-    (tmp_path / "large.toml").write_text(text.replace(cf, cf.replace("72 um", "110 um")))
+    (tmp_path / "large.toml").write_text(text + '\n[override.CF]\nkind = "cmim"\nw = "110 um"\nl = "110 um"\n')
     dev = netlist.record(band.load(tmp_path / "large.toml"), "large.toml")["devices"]
     entries = {entry["name"]: entry for entry in block.library_entries(dev)}
     assert entries["CF"]["params"] == {"w": "55u", "l": "55u"}

@@ -53,10 +53,8 @@ def test_ports_and_banks(rec):
 
 def tiled_record(tmp_path, width, length):
     text = (ROOT / "designs" / "npath_gm.toml").read_text()
-    cf = '[device.CF]\nkind = "cmim"\nw = "72 um"\nl = "72 um"\n'
-    assert cf in text
     path = tmp_path / "npath_gm.toml"
-    path.write_text(text.replace(cf, f'[device.CF]\nkind = "cmim"\nw = "{width}"\nl = "{length}"\n'))
+    path.write_text(text + f'\n[override.CF]\nkind = "cmim"\nw = "{width}"\nl = "{length}"\n')
     return netlist.record(band.load(path), str(path))
 
 

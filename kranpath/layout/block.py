@@ -64,7 +64,7 @@ def library_entries(dev):
         mos("SWITCH", "nmos", dev["SW"]["fingers"], finger_width(dev["SW"]), um(dev["SW"]["l"])),
         mos("ROW_MIRROR", "pmos", pattern_fingers(MIRROR_PATTERN), finger_width(dev["MB3"]), um(dev["MB3"]["l"])),
     ]
-    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4"):
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4", "MA5"):
         size = dev[name]
         entries.append(mos(name, size["kind"], size["fingers"], finger_width(size), um(size["l"])))
     for name, size in dev.items():
@@ -107,7 +107,7 @@ def modules_of(library, dev):
     cells["switch"] = modules.mos("bank_switch", library["SWITCH"])
     cells["mirror"] = modules.mos_group("pmos_mirrors", library["ROW_MIRROR"], MIRROR_PATTERN, MIRROR_DEVICES,
                                         shared_source=True, dummy_net="S")
-    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4"):
+    for name in ("MB1", "MB2", "MS1", "MS2", "MS3", "MR1", "MC", "MAT", "MA3", "MA4", "MA5"):
         cells[name] = modules.mos(name.lower(), library[name])
     for name, size in dev.items():
         if size["kind"] == "cmim" and size["tiles"] == [1, 1]:

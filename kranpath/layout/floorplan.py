@@ -368,7 +368,7 @@ def place_bias(block, cells):
     mirror_box = block.outline("mirror")
     block.place("MS2", cells["MS2"], mirror_box[2] + 1.0, mirror_box[1])
     block.place("MA3", cells["MA3"], block.outline("MS2")[2] + 1.0, mirror_box[1])
-    block.place("MA5", cells["MA4"], block.outline("MA3")[2] + 1.0, mirror_box[1])
+    block.place("MA5", cells["MA5"], block.outline("MA3")[2] + 1.0, mirror_box[1])
     block.place("MA4", cells["MA4"], block.outline("MA5")[2] + 1.0, mirror_box[1])
 
     # NMOS row below, with room for side taps

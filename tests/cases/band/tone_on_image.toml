@@ -7,9 +7,6 @@ flo_max = "1.5 GHz"
 flo_points = ["0.7 GHz", "1.1 GHz", "1.5 GHz"]
 blocker_offset = "80 MHz"
 load_cap = "50 fF"
-# supply current of the schematic's operating point at tt; the start-up
-# bench fails a block that settles below half of it
-idd_design = "3.57 mA"
 
 # Design margins on top of the limits in signoff/npath_gm.limits.toml, for
 # the sizing flow. The build reads neither limits nor margins.
@@ -26,198 +23,198 @@ lookback = "0.5 tau"
 tone_offsets = ["-2.5 MHz", "2.5 MHz", "7.5 MHz"]
 
 # gm core
-[device.M1]
+[override.M1]
 kind = "nmos"
 w = "360 um"
 l = "0.13 um"
 fingers = 20
 
-[device.M3]
+[override.M3]
 kind = "nmos"
 w = "120 um"
 l = "0.13 um"
 fingers = 6
 
-[device.M5]
+[override.M5]
 kind = "pmos"
 w = "80 um"
 l = "0.2 um"
 fingers = 4
 
-[device.RD]
+[override.RD]
 kind = "rppd"
 w = "2 um"
 l = "11.3 um"
 
-[device.CIN]
+[override.CIN]
 kind = "cmim"
 w = "45 um"
 l = "45 um"
 
-[device.RG]
+[override.RG]
 kind = "rhigh"
 w = "0.5 um"
 l = "8 um"
 
-[device.CP]
+[override.CP]
 kind = "cmim"
 w = "36 um"
 l = "36 um"
 
-[device.RBP]
+[override.RBP]
 kind = "rhigh"
 w = "0.5 um"
 l = "2 um"
 
 # N-path banks
-[device.CC]
+[override.CC]
 kind = "cmim"
 w = "72 um"
 l = "72 um"
 
-[device.RX]
+[override.RX]
 kind = "rhigh"
 w = "0.5 um"
 l = "8 um"
 
-[device.SW]
+[override.SW]
 kind = "nmos"
 w = "16 um"
 l = "0.13 um"
 fingers = 2
 
-[device.CF]
+[override.CF]
 kind = "cmim"
 w = "72 um"
 l = "72 um"
 
-[device.CG]
+[override.CG]
 kind = "cmim"
 w = "20 um"
 l = "20 um"
 
 # constant-gm reference and start-up
-[device.MB1]
+[override.MB1]
 kind = "nmos"
 w = "4 um"
 l = "0.5 um"
 fingers = 1
 
-[device.MB2]
+[override.MB2]
 kind = "nmos"
 w = "16 um"
 l = "0.5 um"
 fingers = 4
 
-[device.RB]
+[override.RB]
 kind = "rppd"
 w = "1 um"
 l = "3.5 um"
 
-[device.RBS]
+[override.RBS]
 kind = "rsil"
 w = "0.5 um"
 l = "70 um"
 
-[device.MB3]
+[override.MB3]
 kind = "pmos"
 w = "64 um"
 l = "0.5 um"
 fingers = 4
 
-[device.MB5]
+[override.MB5]
 kind = "pmos"
 w = "96 um"
 l = "0.5 um"
 fingers = 6
 
-[device.MS1]
+[override.MS1]
 kind = "nmos"
 w = "1 um"
 l = "0.13 um"
 fingers = 1
 
-[device.MS2]
+[override.MS2]
 kind = "pmos"
 w = "0.3 um"
 l = "10 um"
 fingers = 1
 
-[device.MS3]
+[override.MS3]
 kind = "nmos"
 w = "4 um"
 l = "0.13 um"
 fingers = 1
 
 # input and cascode bias
-[device.MR1]
+[override.MR1]
 kind = "nmos"
 w = "18 um"
 l = "0.13 um"
 fingers = 1
 
-[device.MB6]
+[override.MB6]
 kind = "pmos"
 w = "128 um"
 l = "0.5 um"
 fingers = 8
 
-[device.MC]
+[override.MC]
 kind = "nmos"
 w = "20 um"
 l = "0.13 um"
 fingers = 1
 
-[device.RC]
+[override.RC]
 kind = "rppd"
 w = "0.5 um"
 l = "4.4 um"
 
-[device.CD]
+[override.CD]
 kind = "cmim"
 w = "20 um"
 l = "20 um"
 
 # output common mode
-[device.RS]
+[override.RS]
 kind = "rhigh"
 w = "0.5 um"
 l = "11 um"
 
-[device.RV1]
+[override.RV1]
 kind = "rhigh"
 w = "0.5 um"
 l = "11.5 um"
 
-[device.RV2]
+[override.RV2]
 kind = "rhigh"
 w = "0.5 um"
 l = "22 um"
 
-[device.MA1]
+[override.MA1]
 kind = "nmos"
 w = "20 um"
 l = "0.5 um"
 fingers = 4
 
-[device.MAT]
+[override.MAT]
 kind = "nmos"
 w = "2 um"
 l = "0.5 um"
 fingers = 1
 
-[device.MA4]
+[override.MA4]
 kind = "pmos"
 w = "16 um"
 l = "0.5 um"
 fingers = 2
 
-[device.RAS]
+[override.RAS]
 kind = "rhigh"
 w = "0.5 um"
 l = "4 um"
 
-[device.MA3]
+[override.MA3]
 kind = "pmos"
 w = "0.72 um"
 l = "0.2 um"

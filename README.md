@@ -18,8 +18,10 @@ The `kranpath` command is installed in the virtual environment. Call it as `.ven
 | Target | Does |
 |---|---|
 | `make` (`all`) | `build`, then `signoff` |
-| `make build` | `kranpath build designs/$(BAND).toml` into `build/$(BAND)/` |
+| `make size` | `kranpath size designs/$(BAND).toml`: the sizing flow alone, its record in `build/$(BAND)/sizing.json`, exit 1 on a predicted miss |
+| `make build` | `kranpath build designs/$(BAND).toml` into `build/$(BAND)/`, sizing first |
 | `make signoff` | `signoff run signoff/$(BAND).toml` on what was last built |
+| `make prediction` | the sizing flow's predictions against the last sign-off run, written to `doc/prediction.md` |
 | `make test` | the pytest tests |
 | `make gmid` | sweeps the gm/ID tables of `data/gmid/` again, outside CI (under 2 s wall on 8 cores) |
 | `make loadcheck` | prints the article's load check and the bank's three forms (`doc/equations.md`) |
@@ -50,31 +52,36 @@ We looked at pygmid, the Python port of the gm/ID starter kit on the package ind
 
 ## How a band is built
 
-`kranpath build designs/npath_gm.toml` reads the band file, writes the sizing record (`build/npath_gm/sizing.json`), renders the schematic, runs ngspice operating points of it at the corners of `signoff/npath_gm.limits.toml` for the twotone bench's first Newton guesses, renders the bench decks with Jinja2, places the PCells and assembles the block with gdstk, and writes the LEF. The sizes in the band file are starting values until the sizing flow exists. The band file carries no limits of its own. The specification's limits are in `signoff/npath_gm.limits.toml`, and the margins in the band file are for the sizing flow.
+`kranpath build designs/npath_gm.toml` reads the band file and sizes the block against the limits of `signoff/npath_gm.limits.toml` (`kranpath.sizing`, `doc/sizing.md`). It then writes the sizing record (`build/npath_gm/sizing.json`) and renders the schematic. It runs ngspice operating points of the schematic at the corners of the limits file for the twotone bench's first Newton guesses, renders the bench decks with Jinja2, places the PCells, assembles the block with gdstk and writes the LEF. The band file holds the band, the load, the bench, the sizing flow's margins and what the layout adds (`[wiring]`, `[extraction]`). It carries no device sizes and no limits. The cells that the flow does not size are the topology's (`kranpath/topology.toml`), and `[override.NAME]` tables fix any device for a study. A build whose sizing predicts a miss still builds its best design, prints the misses and exits 0, because the sign-off judges the extracted block. `kranpath size` exits 1 instead, and 2 when it cannot size at all. `kranpath build --no-sizing` builds the topology's cells with the band file's overrides as they are.
+
+The sizing flow stops with a message and leaves `build/` as it was when the limits file is missing or garbled, when the band's points are not those of the limits file, or when a corner lies outside the gm/ID tables (a supply over 1.32 V, a corner without a table). It also stops when no candidate keeps the current within its limit less the margin. `python -m kranpath.prediction RECORD VALUES` compares the record's predictions with `build/signoff/npath_gm/spec/values.csv` after `signoff run`, and exits 1 when a gain or selectivity differs by more than 2 dB. CI prints it after the sign-off.
 
 The band file is checked before anything is written. Each of these stops the build with exit 1 and a one-line message naming the key:
 
 - a missing or unknown section or key, a number without its unit or with the wrong one
 - an LO range outside 0.1 to 5 GHz, a band point outside the range, or a band point given twice
 - a frequency that is not a whole number of cycles in the window
-- a device that is not one of the schematic's roles, a missing role, or a kind that does not fit its role (M1 must be nmos, RD rppd)
+- a `[device]` section (sizes come from the sizing flow or from `[override.NAME]`), an override that is not one of the schematic's roles, or a kind that does not fit its role (M1 must be nmos, RD rppd)
 - a size under the kit's minimum (gate length 0.13 um, cmim 1.14 um, rppd and rsil 0.5 um, rhigh 0.5 um wide and 0.96 um long), a MOS finger under the 0.26 um that the layout can contact, a size off the kit's grid, a cmim side that does not split into tiles on the 5 nm grid
 - a size over the largest that the kit's PCell parameters take: gate length 10 um, 100 fingers, a MOS wider than 100 fingers of 10 um, a resistor or cmim side of 1 mm (a MOS finger over 10 um is still taken, see `signoff/pending`)
-- a finger count that the interdigitated rows of the layout cannot draw (the input pair takes any even count, drawn as finger pairs in an ABBA row with a dummy pair at each end)
+- a finger count that the interdigitated rows of the layout cannot draw (the input pair takes any even count, drawn as finger pairs in an ABBA row with a dummy pair at each end, and the cascode row draws six fingers), or a C_IN over 55 um a side, where the floorplan shorts VDD to VSS
+- a positive offset in `[extraction]`
 - a negative resistance in `[wiring]`
-- a load, window, settle, lookback, blocker offset or designed current of zero or less, or a settle or lookback that is not a count of bank time constants (`"2 tau"`)
+- a load, window, settle, lookback or blocker offset of zero or less, or a settle or lookback that is not a count of bank time constants (`"2 tau"`)
 - tone offsets that are not three distinct non-zero offsets inside the blocker offset, or a tone on the image of another
 - a folder or a file that is not UTF-8 text
 
 A cmim larger than one MIM device may be (5,625 um2, rule MIM.g) is split into equal tiles in parallel, ceil(w / 75 um) columns by ceil(l / 75 um) rows. The sizing record keeps w and l of the whole capacitor, which is what C_F is worked out from, and adds `tiles`, `tile_w` and `tile_l`. The schematic repeats the instance once per tile, so a 110 um by 110 um C_F becomes `XCF0_0` to `XCF0_3` with w=55u and l=55u each, and the layout places the tiles 0.6 um apart (MIM.b) under one Metal5 and one TopMetal1 plate. A side of 110.005 um stops the build, because its 55.0025 um tiles would be off the grid.
 
-The optional `[wiring]` section gives the wiring of the layout that pre-layout runs add to the schematic. Today it holds one value, `rb`, the resistor heads and wiring that the extraction puts in series with R_B (140 ohm, from the parasitic table of the extracted block). The record draws RBS that much short, so that the extracted block draws the designed current, and the pre-layout netlist (`netlist.schematic(rec, wiring=True)`, `build/npath_gm/npath_gm_wiring.spice`) puts the 140 ohm back as an ideal resistor. The operating-point checks and the twotone bench's first guesses run on that netlist. The LVS netlist `build/npath_gm/npath_gm.spice` has no ideal element.
+The optional `[wiring]` section gives the wiring of the layout that pre-layout runs add to the schematic. `rb` is the resistor heads and wiring that the extraction puts in series with R_B (140 ohm, from the parasitic table of the extracted block). `bleed_vdd` puts a resistor in series with the bleeds' sources (left at 0 in the band file, see `doc/sizing.md`, attempt 2). The record draws RBS that much short, so that the extracted block draws the designed current, and the pre-layout netlist (`netlist.schematic(rec, wiring=True)`, `build/npath_gm/npath_gm_wiring.spice`) puts the 140 ohm back as an ideal resistor. The operating-point checks and the twotone bench's first guesses run on that netlist. The LVS netlist `build/npath_gm/npath_gm.spice` has no ideal element.
 
 Everything is written to a scratch folder first and moved into place at the end, so a failure or a SIGTERM leaves `build/` as it was and no KLayout process behind. `--no-layout` writes the netlists and decks only, and removes an earlier layout of the band from its build folder, which the build then says.
 
 | Path | Holds |
 |---|---|
-| `kranpath/` | the package: band files, netlists, post steps, operating-point checks, layout, LEF |
+| `kranpath/` | the package: band files, the sizing flow and its stage model, netlists, post steps, operating-point checks, layout, LEF |
+| `kranpath/topology.toml` | the topology's cells, which the sizing flow starts from and keeps where it sizes nothing |
+| `data/parasitics/` | the per-net parasitic table that the sizing flow reads, generated by `make parasitics` from an extraction |
 | `kranpath/templates/` | Jinja2 templates of the cell and the benches |
 | `designs/` | band files |
 | `data/gmid/` | gm/ID tables, with the sweep deck that made them |
@@ -116,7 +123,7 @@ The twotone LO is four 25% phases with raised-cosine edges, each phase centred a
 
 A phase starts to rise only when the one before has fallen to 0.25 VDD, so two adjacent switches never conduct together. `tests/test_lo.py` runs the LO alone in ngspice and checks this, the high time, the edge and the phase order, and runs the record's switch at each corner with 0.25 VDD on its gate and 50 mV across it: it draws 3 nA (ss_cold) to 4.2 uA (ff_hot), under the 12.3 uA of 100 nA per square that the test takes as the switch's threshold.
 
-The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the default band), and the band file gives settle and lookback in units of it (`settle = "1.5 tau"`, `lookback = "0.5 tau"`, so 143 ns and 48 ns, a 591 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D. At ff_cold and 0.7 GHz the tone amplitudes still ring for about 150 ns after the tones start, so one bound (95 ns) failed the settling check there (0.062 dB).
+The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the topology's cells, 121.8 ns for the sized band), and the band file gives settle and lookback in units of it (`settle = "1.5 tau"`, `lookback = "0.5 tau"`, so 183 ns and 61 ns for the sized band, a 644 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D. At ff_cold and 0.7 GHz the tone amplitudes still ring for about 150 ns after the tones start, so one bound (95 ns) failed the settling check there (0.062 dB).
 
 KLU finds the twotone operating point only from a first guess. The build runs the schematic's operating point in the bench's DC state (LO0 high) at every corner of the limits file, and the deck picks the guess of its corner with `.if` on what it can see: the supply `vdd` and the kit's rppd sheet resistance `rsh_rppd`, which the res section of the corner sets. Corners that share both get the mean of their operating points:
 
@@ -131,9 +138,9 @@ KLU finds the twotone operating point only from a first guess. The build runs th
 
 `.venv/bin/python -m kranpath.runtime build/signoff/npath_gm/spec/twotone` prints the cost table of the twotone runs of the last sign-off run: for each run the CPU seconds, the accepted and rejected time points, the Newton iterations (operating point included), the circuit equations, the devices and transistors, and whether its operating point needed gmin or source stepping, all read from the `rusage all` and `inventory` lines and the notes that ngspice writes into each run log. A run log without one of these lines, or with a garbled or repeated one, fails with the run folder named. CI prints the table for the twotone and the startup runs, fails when a twotone operating point needed stepping (`--direct-op`), and holds the band's Newton iterations to the budget (`--budget-iterations`, exit status 3) unless `kranpath:bench:cpu_budget` stands on `signoff/pending`. The budget is counted in iterations because CPU seconds move with the load on the machine.
 
-The startup post step fails a run whose operating point or settled current lies under half the designed supply current (`idd_design` in the band file), because a block whose operating point is itself the dead state would otherwise match it. The cmloop bench fails a corner where the loop gain never crosses unity.
+The startup post step fails a run whose operating point or settled current lies under half the designed supply current (the sizing flow's predicted current at tt, `idd_design_a` in the record), because a block whose operating point is itself the dead state would otherwise match it. The cmloop bench fails a corner where the loop gain never crosses unity.
 
-The operating points of the schematic at the corners, with every transistor's margin above V_Dsat and the reference current against tt, come from
+The operating points of the schematic at the corners, with every transistor's margin above V_Dsat and the reference current against tt, come from the commands below. Given a band file, it sizes the band first.
 
 ```
 .venv/bin/python -m kranpath.opcheck designs/npath_gm.toml              # every corner

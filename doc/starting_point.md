@@ -1,6 +1,6 @@
 # Starting point of npath_gm
 
-The sizes in `designs/npath_gm.toml` are starting values. No sizing flow has run yet, so they were worked out from the first-order design of the plan and then moved with operating points at the five corners (`.venv/bin/python -m kranpath.opcheck designs/npath_gm.toml`) and schematic twotone runs (`signoff sim signoff/npath_gm.toml twotone --schematic`). No figure below rests on the harmonic-sum model of the bank, which came later (`doc/equations.md`). This note records the steps, so that the sizing flow can be held against them.
+This note records the starting sizes, which are now the topology's cells in `kranpath/topology.toml` (the sizing flow of `doc/sizing.md` sizes the core and the banks from them, and attempt 2 changed MA5, RV1 and the loop's target). They were worked out from the first-order design of the plan and then moved with operating points at the five corners (`.venv/bin/python -m kranpath.opcheck designs/npath_gm.toml`) and schematic twotone runs (`signoff sim signoff/npath_gm.toml twotone --schematic`). No figure below rests on the harmonic-sum model of the bank, which came later (`doc/equations.md`). This note records the steps, so that the sizing flow can be held against them.
 
 ## From the plan to the first simulation
 
