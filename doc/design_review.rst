@@ -164,6 +164,8 @@ The common-mode loop has its own bench (``cmloop``, ``kranpath/cmloop.py``) and 
 
 The loop is stable wherever it regulates. At ss_hot and ff_hot on the extracted netlist it does not regulate: the outputs sit at 0.545 V against vref at 0.706 V, MA1 is off and vbp rests on the floor that MA3 and RAS set, so the bleeds are fully on and still too weak. On the schematic the same corners sit 43 mV under vref, near the same floor. The range of the bleed (RAS against MA3) is a lever of the sizing flow. The row stands on ``signoff/pending`` as ``npath_gm:spec:cm_pm_deg``.
 
+Since the sizing flow's second attempt the loop's mirror into vbp (MA5) is three times MA4 and the target 0.58 VDD, and the flow steps RAS until the sense side carries 0.25 to 0.9 of the tail at every corner of the pre-layout netlist. In the clean-clone CI of commit 8fc2bb4 the extracted loop reads 52.5 degrees at tt, 53.7 at ss_cold, 77.4 at ff_hot and 34.3 at ff_cold, where its gain is 22.7 dB and the unity-gain frequency 34.2 MHz. At ss_hot it still has no crossing (-4.3 dB at most), because the bleeds' supply drop takes the outputs under the pre-layout netlist's and the loop out of range there (``kranpath:layout:bleed_supply``).
+
 Review of attempt 3: banks DC-coupled to a low output common mode
 -----------------------------------------------------------------
 

@@ -251,7 +251,8 @@ def run(netlist_path, corner, cell="npath_gm", timeout=300):
     return parse(output, devices, corner)
 
 
-def parse(output, devices, corner):
+def printed(output, corner):
+    """The values that ngspice printed, looked up by name; a missing or non-finite one fails."""
     values = {}
     for name, text in VALUE_LINE.findall(output):
         try:
@@ -265,6 +266,11 @@ def parse(output, devices, corner):
         if not math.isfinite(values[key]):
             raise OpError(f"{key} is not finite at {corner['name']}")
         return values[key]
+    return value
+
+
+def parse(output, devices, corner):
+    value = printed(output, corner)
 
     def voltage(node):
         return value(probe(node)) if probe(node) else 0.0

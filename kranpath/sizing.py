@@ -1,33 +1,4 @@
-"""Sizing of npath_gm from a band file, against the limits of its band.
-
-The flow sizes the input pair (its finger count, and with it the current
-per side), the cascode, R_D, C_IN, the bank switches and the path and
-coupling capacitors. It keeps the topology's cells for the rest (the
-reference, start-up, bias replicas, bleed and common-mode loop, in
-kranpath/topology.toml), and a band file's [override.NAME] sizes.
-
-1. Operating points of the topology's reference at every corner of the
-   limits file (ngspice, the pre-layout netlist with the layout's known
-   wiring), read as small-signal values by kranpath.stage.
-2. A search over the sizes, each scored by the stage model at every corner
-   and band point from those values scaled to the candidate: a transistor's
-   values with its finger count at equal current per finger, the switches'
-   with their width, R_D with its length, the capacitors with their area and
-   the coupling capacitor's bottom plate with its Metal5. The wiring on top
-   comes from the per-net parasitic table of the last extraction. A
-   candidate's score is its worst distance to a gain or selectivity limit;
-   the supply current must stay within its limit less the margin. For each
-   choice of the other sizes the switch is the smallest width within 0.2 dB
-   of that choice's best worst-case selectivity.
-3. The best candidates, in order, get operating points of their own at
-   every corner (the V_DS - V_Dsat margins and the model's figures from
-   their own values) and a layout trial for the area, until one holds the
-   margins and the area.
-
-The record holds every size, the predicted gain_db, sel_db and idd_ma at
-each corner and band point, the predicted area and every predicted miss.
-The flow always returns its best design, also when it misses.
-"""
+"""Sizing of npath_gm from a band file against the limits of its band (doc/sizing.md has the method and the attempts)."""
 
 import argparse
 import itertools
@@ -46,9 +17,6 @@ from . import band, gmid, netlist, opcheck, spice, stage
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FOLDER = ROOT / "signoff"
 PARASITICS = ROOT / "data" / "parasitics"
-
-# Roles that the flow sizes; every other device is the topology's
-SIZED = ("M1", "M3", "MC", "RD", "CIN", "SW", "CC", "CF", "RAS")
 
 # Search grid. Finger widths stay those of the topology (18 um input pair,
 # 2 switch fingers), so that the replicas still copy them; capacitor sides

@@ -38,23 +38,29 @@ def corner_header(corner):
     ]) + "\n"
 
 
-def sheet_resistance(res_corner, material="rppd"):
-    """The kit's sheet resistance (rsh_<material>, ohm per square) in a res section of cornerRES.lib."""
-    path = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+def section_param(library, section, name):
+    """The text of one .param of a section of a corner library of the kit, such as rsh_rppd of res_bcs."""
+    path = kit_root() / "libs.tech" / "ngspice" / "models" / library
     try:
         text = path.read_text()
     except OSError as error:
         raise SpiceError(f"cannot read {path} ({error.strerror})") from None
-    section = re.search(rf"^\.lib\s+res_{re.escape(res_corner)}\s*$(.*?)^\.endl", text, re.I | re.M | re.S)
-    if not section:
-        raise SpiceError(f"{path}: no section res_{res_corner}")
-    values = re.findall(rf"^\s*\.param\s+rsh_{material}\s*=\s*(\S+)\s*$", section.group(1), re.I | re.M)
+    found = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.I | re.M | re.S)
+    if not found:
+        raise SpiceError(f"{path}: no section {section}")
+    values = re.findall(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", found.group(1), re.I | re.M)
     if len(values) != 1:
-        raise SpiceError(f"{path}: res_{res_corner} gives rsh_{material} {len(values)} times, expected once")
+        raise SpiceError(f"{path}: {section} gives {name} {len(values)} times, expected once")
+    return path, values[0]
+
+
+def sheet_resistance(res_corner, material="rppd"):
+    """The kit's sheet resistance (rsh_<material>, ohm per square) in a res section of cornerRES.lib."""
+    path, value = section_param("cornerRES.lib", f"res_{res_corner}", f"rsh_{material}")
     try:
-        return float(values[0])
+        return float(value)
     except ValueError:
-        raise SpiceError(f"{path}: cannot read rsh_{material} = {values[0]!r} in res_{res_corner}") from None
+        raise SpiceError(f"{path}: cannot read rsh_{material} = {value!r} in res_{res_corner}") from None
 
 
 def run(deck, folder, name="deck.sp", timeout=600):

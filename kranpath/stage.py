@@ -1,23 +1,11 @@
 """Small-signal model of the npath_gm stage: operating points from ngspice, gain and selectivity by the bank model.
 
-Each side of the differential stage is one output node: R_D, the output
-resistance of the cascode and the bleed, the common-mode sense resistor and
-the node capacitance, driven by g_m of the input pair through the cascode and
-of the bleed through C_P, and loaded through C_C by one four-phase bank. The
-floating path capacitors C_F act as 2 C_F to the virtual ground of each side
-for a differential signal, so each path has 2 C_F + C_G. The bank is solved
-as a switched linear network with the gaps of the bench's LO
-(equations.bank_load_switched_ohm), and gain and selectivity are read like
-the twotone bench: the quadratic fit of 1/|A_V|^2 over the in-band tones at
-f_LO, and the blocker against it.
-
-The wiring of the layout comes from the per-net parasitic table
-(kranpath.parasitics): the capacitance of each node on top of the devices,
-and the series resistance of the bank paths and the cascode node.
+Each side is one output node with R_D, the device and wiring capacitance,
+and one four-phase bank through C_C; the floating C_F acts as 2 C_F to the
+virtual ground of each side. doc/sizing.md describes the model.
 """
 
 import math
-import re
 import tempfile
 from pathlib import Path
 
@@ -47,23 +35,15 @@ class StageError(Exception):
 
 
 def cap_density(cap_corner):
-    """cap_carea of a cap section of the kit's cornerCAP.lib, F/m2."""
-    path = spice.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
+    """cap_carea of a cap section of the kit's cornerCAP.lib, F/m2; the kit writes it as a product."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise StageError(f"cannot read {path} ({error.strerror})") from None
-    section = re.search(rf"^\.lib\s+cap_{re.escape(cap_corner)}\s*$(.*?)^\.endl", text, re.I | re.M | re.S)
-    if not section:
-        raise StageError(f"{path}: no section cap_{cap_corner}")
-    values = re.findall(r"^\s*\.param\s+cap_carea\s*=\s*(\S+)\s*$", section.group(1), re.I | re.M)
-    if len(values) != 1:
-        raise StageError(f"{path}: cap_{cap_corner} gives cap_carea {len(values)} times, expected once")
-    factors = values[0].split("*")
+        path, value = spice.section_param("cornerCAP.lib", f"cap_{cap_corner}", "cap_carea")
+    except spice.SpiceError as error:
+        raise StageError(str(error)) from None
     try:
-        density = math.prod(float(factor) for factor in factors)
+        density = math.prod(float(factor) for factor in value.split("*"))
     except ValueError:
-        raise StageError(f"{path}: cannot read cap_carea = {values[0]!r} in cap_{cap_corner}") from None
+        raise StageError(f"{path}: cannot read cap_carea = {value!r} in cap_{cap_corner}") from None
     return density / 1e-12
 
 
@@ -108,24 +88,18 @@ print i(vdd) {' '.join(f'v({net})' for net in nets)}
 
 
 def read_op(output, devices, corner):
-    values = {}
-    for name, text in opcheck.VALUE_LINE.findall(output):
-        try:
-            values[name.lower()] = float(text)
-        except ValueError:
-            raise StageError(f"{corner['name']}: cannot read {name} = {text!r}") from None
+    try:
+        return read_values(opcheck.printed(output, corner), devices, corner)
+    except opcheck.OpError as error:
+        raise StageError(f"{corner['name']}: {error}") from None
 
-    def value(key):
-        if key not in values:
-            raise StageError(f"{corner['name']}: {key} missing from the ngspice output")
-        if not math.isfinite(values[key]):
-            raise StageError(f"{corner['name']}: {key} is not finite")
-        return values[key]
 
+def read_values(value, devices, corner):
     point = {"corner": corner["name"], "idd": -value("i(vdd)"),
              "v": {net: value(f"v({net})") for net in ("outp", "xdut.c1p", "xdut.xp", "xdut.vcas", "xdut.gp",
                                                         "xdut.gpp")},
              "devices": {}}
+
     def voltage(node):
         return value(opcheck.probe(node)) if opcheck.probe(node) else 0.0
 

@@ -1,9 +1,7 @@
 """The sizing flow: its limits, its choices, its models against hand calculations, and its command."""
 
 import json
-import math
 import re
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -340,3 +338,17 @@ def test_bleed_supply_wiring_in_the_pre_layout_netlist_only(tmp_path):
     assert "vddb" not in lvs and "Rwiring" not in lvs
     # left out, it is none
     assert band.load(DEFAULT)["wiring"]["bleed_vdd"] == 0.0
+
+
+def test_operating_point_with_a_missing_or_garbled_value():
+    corner = {"name": "tt"}
+    devices = [("M1", "sg13_lv_nmos", "c1p", "VSS")]
+    nets = ("outp", "xdut.c1p", "xdut.xp", "xdut.vcas", "xdut.gp", "xdut.gpp")
+    lines = ["i(vdd) = -3.5e-03"] + [f"v({net}) = 0.5" for net in nets]
+    lines += [f"@n.xdut.xm1.nsg13_lv_nmos[{key}] = 1e-3" for key in stage.OP_VALUES]
+    point = stage.read_op("\n".join(lines), devices, corner)
+    assert point["idd"] == pytest.approx(3.5e-3) and point["margins"]["devices"]["M1"]["vds"] == pytest.approx(0.5)
+    with pytest.raises(stage.StageError, match="tt: @n.xdut.xm1.nsg13_lv_nmos\\[gm\\] missing"):
+        stage.read_op("\n".join(line for line in lines if "[gm]" not in line), devices, corner)
+    with pytest.raises(stage.StageError, match="cannot read i\\(vdd\\)"):
+        stage.read_op("\n".join(["i(vdd) = nope"] + lines[1:]), devices, corner)

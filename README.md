@@ -11,7 +11,7 @@ make        # builds the default band and runs signoff on it
 make test   # runs the tests
 ```
 
-Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 9725c9e took 776 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs took 2,964,890 Newton iterations (3,639 CPU s with eight at a time). At the 1.077 ms an iteration measured with one run alone (doc/starting_point.md) that is 3,193 CPU s, about 27 minutes on 2 cores, and the whole CI would take about 40 minutes there (worked out, not run on 2 cores). `make test` takes three and a half to four and a half minutes, a minute and a half of it in the floorplan tests. CI runs `.ci/run`, which does the same from source and prints the open items.
+Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 8fc2bb4 took 1,239 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs took 3,513,272 Newton iterations (5,159 CPU s with eight at a time), and in `make test` (409 s). At the 1.077 ms an iteration measured with one run alone (doc/starting_point.md) the twotone runs are 3,784 CPU s, about 32 minutes on 2 cores, and the whole CI would take about 45 minutes there (worked out, not run on 2 cores). `make test` takes five to seven minutes, about two of them in the floorplan tests and one in the sizing tests. CI runs `.ci/run`, which does the same from source and prints the open items.
 
 The `kranpath` command is installed in the virtual environment. Call it as `.venv/bin/kranpath`, or activate the environment first (`. .venv/bin/activate`). The Makefile puts `.venv/bin` on its own PATH, so its targets need neither.
 
@@ -123,7 +123,7 @@ The twotone LO is four 25% phases with raised-cosine edges, each phase centred a
 
 A phase starts to rise only when the one before has fallen to 0.25 VDD, so two adjacent switches never conduct together. `tests/test_lo.py` runs the LO alone in ngspice and checks this, the high time, the edge and the phase order, and runs the record's switch at each corner with 0.25 VDD on its gate and 50 mV across it: it draws 3 nA (ss_cold) to 4.2 uA (ff_hot), under the 12.3 uA of 100 nA per square that the test takes as the switch's threshold.
 
-The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the topology's cells, 121.8 ns for the sized band), and the band file gives settle and lookback in units of it (`settle = "1.5 tau"`, `lookback = "0.5 tau"`, so 183 ns and 61 ns for the sized band, a 644 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D. At ff_cold and 0.7 GHz the tone amplitudes still ring for about 150 ns after the tones start, so one bound (95 ns) failed the settling check there (0.062 dB).
+The settle time and the lookback of the settling check come from the record: `bank_tau_s` is the envelope bound 4 R_D (2 C_F + C_G) of one side from the typical sheet values of the kit (94.9 ns for the topology's cells, 118.1 ns for the sized band), and the band file gives settle and lookback in units of it (`settle = "1.5 tau"`, `lookback = "0.5 tau"`, so 178 ns and 60 ns for the sized band, a 638 ns run). The post step fails a run whose tone amplitudes change by more than 0.05 dB between the last window and the one a lookback earlier. The measured envelope time constants of the block are 15 to 30 ns, well inside the bound, because the stage's output resistance shunts R_D. At ff_cold and 0.7 GHz the tone amplitudes still ring for about 150 ns after the tones start, so one bound (95 ns) failed the settling check there (0.062 dB).
 
 KLU finds the twotone operating point only from a first guess. The build runs the schematic's operating point in the bench's DC state (LO0 high) at every corner of the limits file, and the deck picks the guess of its corner with `.if` on what it can see: the supply `vdd` and the kit's rppd sheet resistance `rsh_rppd`, which the res section of the corner sets. Corners that share both get the mean of their operating points:
 

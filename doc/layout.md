@@ -80,7 +80,7 @@ R_B keeps 124.6 ohm of resistor heads and Metal2 bars between its three pieces (
 
 ## Parasitics by net
 
-`make parasitics` totals the extracted capacitance and series resistance per schematic net; `doc/parasitics.md` holds the table of the extraction at commit d92c0fa. The nets that carry signal, before (commit fa692b9) and now:
+`make parasitics` totals the extracted capacitance and series resistance per schematic net; `doc/parasitics.md` now holds the table of the sizing flow's first attempt, which `data/parasitics/npath_gm.json` gives the flow. The nets that carry signal of the band file's record before the sizing flow, at commit fa692b9 and at commit d92c0fa:
 
 | Net | C to ground (fF) | Coupling (fF) | Largest partner (fF) | Before: C to ground, coupling, largest partner (fF) |
 |---|---|---|---|---|

@@ -83,11 +83,18 @@ After the three attempts the flow took the review's two findings on the model: t
 
 With the offsets the predictions held within 0.35 dB of gain and 0.15 dB of selectivity at every corner and band point. The design came out 0.12 dB under attempt 2 on selectivity at ss_hot, and it missed at ss_cold as well (11.94 dB). The common-mode loop crossed unity at every corner (31.9 to 121.1 degrees), with ff_cold under the 45 degrees of its row. The twotone runs took 3,553,567 Newton iterations.
 
-The search had verified only one candidate in attempt 4, because stepping RAS from the topology's 4 um took all three rounds. With the topology's RAS at the 1.45 um that attempt 4 found, the first round held the loop in range and the flow verified two candidates. The band file now gives 28 fingers (504 um), cascode 20 um fingers, R_D 13 um, C_IN 55 um, C_C and C_F 75 um, switches 32 um and RAS 1.45 um. The flow predicts 14.64 (ff_hot) to 15.72 dB (ff_cold) of gain at 1.5 GHz and 11.45 dB of selectivity at ss_hot, offsets included. The extracted figures of CI are in `doc/prediction.md`.
+The search had verified only one candidate in attempt 4, because stepping RAS from the topology's 4 um took all three rounds. With the topology's RAS at the 1.45 um that attempt 4 found, the first round held the loop in range and the flow verified two candidates. The band file now gives 28 fingers (504 um), cascode 20 um fingers, R_D 13 um, C_IN 55 um, C_C and C_F 75 um, switches 32 um and RAS 1.45 um. The clean-clone CI of commit 8fc2bb4 built it and read:
+
+| f_LO 1.5 GHz | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| gain_db predicted / extracted | 15.07 / 14.95 | 14.83 / 14.60 | 14.71 / 14.88 | 15.72 / 15.69 | 14.64 / 14.44 |
+| sel_db predicted / extracted | 12.75 / 12.62 | 11.45 / 11.24 | 12.13 / 12.10 | 13.76 / 13.73 | 12.50 / 12.33 |
+
+Every corner and band point lies within 0.24 dB of gain and 0.21 dB of selectivity of the prediction (`doc/prediction.md`). Selectivity misses at ss_hot and 1.5 GHz only, and gain at 1.5 GHz misses at tt, ss_hot, ss_cold and ff_hot. The block draws 4.93 mA at most (ss_hot) and fills 83,113 um2. Eight mismatch samples at tt and 1.5 GHz read 14.61 to 15.25 dB of gain and 12.55 to 12.71 dB of selectivity. The common-mode loop has 34.3 degrees at ff_cold and no unity-gain crossing at ss_hot, where its gain peaks at -4.3 dB.
 
 ## Out of reach in this topology
 
-Three recorded attempts and the analysis above leave two rows out of reach. Selectivity at ss_hot and 1.5 GHz was 11.34 dB in attempt 1 and 11.29 dB in attempt 2, against 12 dB. Gain at 1.5 GHz was 14.40 to 14.91 dB at tt, ss_hot, ss_cold and ff_hot in attempt 2, against 15 dB. Selectivity at ss_hot does not rise with current, and larger path capacitors add little (C_F from 72 to 90 um: +0.13 dB on the schematic). Wider switches trade gain for selectivity. What is left is the capacitance of the switched node and the VDD drop of the bleed, both layout work. The rows stay on `signoff/pending` with the best figures.
+Three recorded attempts and the analysis above leave two rows out of reach. Selectivity at ss_hot and 1.5 GHz was 11.34 dB in attempt 1, 11.29 dB in attempt 2, 11.17 dB in attempt 4 and 11.24 dB for the band file's design, against 12 dB. Gain at 1.5 GHz was 14.40 to 14.91 dB at tt, ss_hot, ss_cold and ff_hot in attempt 2 and 14.44 to 14.95 dB for the band file's design, against 15 dB. Selectivity at ss_hot does not rise with current, and larger path capacitors add little (C_F from 72 to 90 um: +0.13 dB on the schematic). Wider switches trade gain for selectivity. What is left is the capacitance of the switched node and the VDD drop of the bleed, both layout work. The rows stay on `signoff/pending` with the best figures.
 
 ## Budget of a sizing run
 
