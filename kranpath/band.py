@@ -411,7 +411,8 @@ def load(path):
                 raise BandError(f"{key}: {value / 1e6:g} MHz is not a whole number of cycles in the {bench['window'] * 1e9:g} ns window")
 
     check_tones(bench["tone_offsets"], band["blocker_offset"], bench["window"])
-    check_devices(devices, "override" if overrides else "topology")
+    # read_devices has checked the kit sizes; the rows need the whole table
+    check_layout_rows(devices, "override" if overrides else "topology")
     return {"name": path.stem, "band": band, "margins": margins, "bench": bench, "wiring": wiring, "devices": devices,
             "overrides": sorted(overrides), "extraction": extraction}
 

@@ -144,7 +144,12 @@ def internal_nets(netlist_text, cell):
 
 def seed_deck(netlist_path, cell, corner, nets):
     prints = "\n".join(f"print v(xdut.{net})" for net in nets)
-    return f"""* twotone bench's first Newton guess for {cell} at {corner['name']}
+    return bench_state_deck(netlist_path, cell, corner, f"twotone bench's first Newton guess for {cell}", prints)
+
+
+def bench_state_deck(netlist_path, cell, corner, title, prints):
+    """An operating point of the cell in the twotone bench's DC state (LO0 at VDD, the others low)."""
+    return f"""* {title} at {corner['name']}
 {spice.corner_header(corner)}.include {Path(netlist_path).resolve()}
 xdut {' '.join(NETS)} {cell}
 vdd vdd 0 {{vdd}}

@@ -7,7 +7,6 @@ virtual ground of each side. doc/sizing.md describes the model.
 
 import math
 import tempfile
-from pathlib import Path
 
 import numpy as np
 
@@ -68,23 +67,8 @@ def op_deck(netlist_path, cell, corner, devices):
         nodes = [opcheck.probe(node) for node in (drain, source) if opcheck.probe(node)]
         lines.append("print " + " ".join(nodes + [f"{opcheck.instance(name, model)}[{key}]" for key in OP_VALUES]))
     nets = ("outp", "xdut.c1p", "xdut.xp", "xdut.vcas", "xdut.gp", "xdut.gpp")
-    return f"""* small-signal operating point of {cell} at {corner['name']}, LO0 high as in the twotone bench
-{spice.corner_header(corner)}.include {Path(netlist_path).resolve()}
-xdut {' '.join(opcheck.NETS)} {cell}
-vdd vdd 0 {{vdd}}
-vinp inp 0 0
-vinn inn 0 0
-vlo0 lo0 0 {{vdd}}
-vlo1 lo1 0 0
-vlo2 lo2 0 0
-vlo3 lo3 0 0
-.control
-op
-print i(vdd) {' '.join(f'v({net})' for net in nets)}
-{chr(10).join(lines)}
-.endc
-.end
-"""
+    prints = "\n".join([f"print i(vdd) {' '.join(f'v({net})' for net in nets)}"] + lines)
+    return opcheck.bench_state_deck(netlist_path, cell, corner, f"small-signal operating point of {cell}", prints)
 
 
 def read_op(output, devices, corner):
