@@ -522,7 +522,10 @@ def size(design, limits, table, work, layout_trial=True, log=print):
         model = Model(design, limits, table["nets"], reference_points, design["devices"])
     except (gmid.GmidError, stage.StageError, spice.SpiceError) as error:
         raise SizingError(f"the band lies outside what the models cover: {error}") from None
-    ranked, count, points = search(model, design)
+    try:
+        ranked, count, points = search(model, design)
+    except gmid.GmidError as error:
+        raise SizingError(f"a candidate lies outside the gm/ID tables: {error}") from None
     log(f"sizing: {count} candidates screened at {len(points)} binding points, best {len(ranked)} at every row")
 
     margin_db = {"gain_db": design["margins"]["gain"], "sel_db": design["margins"]["sel"]}

@@ -352,3 +352,13 @@ def test_operating_point_with_a_missing_or_garbled_value():
         stage.read_op("\n".join(line for line in lines if "[gm]" not in line), devices, corner)
     with pytest.raises(stage.StageError, match="cannot read i\\(vdd\\)"):
         stage.read_op("\n".join(["i(vdd) = nope"] + lines[1:]), devices, corner)
+
+
+def test_a_candidate_outside_the_tables_names_the_cause(monkeypatch, tmp_path, capsys):
+    def outside(*args, **kwargs):
+        raise gmid.GmidError("I_D/W = 1e+09 A/m is outside the table")
+    monkeypatch.setattr(sizing.Model, "gate_shift", outside)
+    build = tmp_path / "build"
+    assert sizing.main([str(DEFAULT), "--build", str(build), "--no-layout-trial"]) == 2
+    assert "a candidate lies outside the gm/ID tables: I_D/W" in capsys.readouterr().err
+    assert not build.exists()
