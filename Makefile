@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all kit setup size build signoff prediction test accuracy gmid bankcheck loadcheck parasitics losssplit lef pending clean
+.PHONY: all kit setup size build signoff prediction test accuracy gmid bankcheck loadcheck parasitics losssplit startupbranch lef pending clean
 
 all: build signoff
 
@@ -69,6 +69,13 @@ parasitics: setup
 losssplit: kit setup parasitics
 	$(VENV)/bin/python -m kranpath.losssplit designs/$(BAND).toml build/$(BAND)/$(BAND).spice data/parasitics/$(BAND).json \
 		build/signoff/$(BAND)/netlists/$(BAND).spice build/losssplit
+
+# Start-up branch with test resistors on the last extraction, outside CI:
+# 40 startup runs of one to five CPU seconds, two at a time
+startupbranch: kit setup
+	$(VENV)/bin/python -m kranpath.startupbranch build/$(BAND)/sizing.json build/startupbranch \
+		--netlist build/signoff/$(BAND)/netlists/$(BAND).spice --markdown doc/startup.md \
+		--label "extracted by signoff run signoff/$(BAND).toml, record build/$(BAND)/sizing.json, at commit $$(git rev-parse --short HEAD)"
 
 # Refresh the committed LEF from the last build
 lef:

@@ -35,8 +35,8 @@ Each finding of the plan's design review has a row here, with what was done abou
    * - L1
      - serious
      - A current-reuse PMOS bleed carries most of the current, and a common-mode loop sets the output level at 0.66 VDD. M1 is 360 um and M3 120 um, so that every transistor keeps 50 mV above V_Dsat at 1.08 V. The bleed master's sink is a resistor (RAS), which needs no headroom of its own, and the bias diode MR1 takes its source from the ground under the input pair, so the core's ground drop does not come off V_GS(M1).
-     - ``tests/test_opcheck.py`` runs the schematic's operating point at all five corners and fails a transistor with less than 50 mV above V_Dsat (V_DS keeps its sign, so a reversed device fails) or a reference more than 20% away from tt. The smallest margin is 83 mV (MB6 at ss_hot). The sizing flow holds the same 50 mV at every corner on its candidates' own operating points, and keeps the common-mode loop in range (the sense side carrying 0.25 to 0.9 of its tail). The extracted block is not judged this way. Its outputs sit 56 to 118 mV under the pre-layout netlist's, because the bleeds' sources lie 18 ohm of VDD wiring from the pin and their master does not (``doc/sizing.md``, attempt 2).
-     - open: the bleeds' supply drop (``kranpath:layout:bleed_supply``)
+     - ``tests/test_opcheck.py`` runs the schematic's operating point at all five corners and fails a transistor with less than 50 mV above V_Dsat (V_DS keeps its sign, so a reversed device fails) or a reference more than 20% away from tt. The smallest margin is 83 mV (MB6 at ss_hot). The sizing flow holds the same 50 mV at every corner on its candidates' own operating points, and keeps the common-mode loop in range (the sense side carrying 0.25 to 0.9 of its tail). The extracted block is judged the same way at every corner by the bench ``opmargin`` and its row ``op_margin_mv`` (at least 50 mV, 53.4 mV at ss_hot on MB6 in the run of ``doc/loop.md``), and ``kranpath.cmshift`` holds its output common mode within 20 mV of the pre-layout netlist's in CI (5.7 mV at most).
+     - closed
    * - L2
      - serious
      - Not built. The switch width is near the selectivity optimum in the starting point.
@@ -164,7 +164,39 @@ The common-mode loop has its own bench (``cmloop``, ``kranpath/cmloop.py``) and 
 
 The loop is stable wherever it regulates. At ss_hot and ff_hot on the extracted netlist it does not regulate: the outputs sit at 0.545 V against vref at 0.706 V, MA1 is off and vbp rests on the floor that MA3 and RAS set, so the bleeds are fully on and still too weak. On the schematic the same corners sit 43 mV under vref, near the same floor. The range of the bleed (RAS against MA3) is a lever of the sizing flow. The row stands on ``signoff/pending`` as ``npath_gm:spec:cm_pm_deg``.
 
-Since the sizing flow's second attempt the loop's mirror into vbp (MA5) is three times MA4 and the target 0.58 VDD, and the flow steps RAS until the sense side carries 0.25 to 0.9 of the tail at every corner of the pre-layout netlist. In the clean-clone CI of commit 8fc2bb4 the extracted loop reads 52.5 degrees at tt, 53.7 at ss_cold, 77.4 at ff_hot and 34.3 at ff_cold, where its gain is 22.7 dB and the unity-gain frequency 34.2 MHz. At ss_hot it still has no crossing (-4.3 dB at most), because the bleeds' supply drop takes the outputs under the pre-layout netlist's and the loop out of range there (``kranpath:layout:bleed_supply``).
+Since the sizing flow's second attempt the loop's mirror into vbp (MA5) is three times MA4 and the target 0.58 VDD, and the flow steps RAS until the sense side carries 0.25 to 0.9 of the tail at every corner of the pre-layout netlist. In the clean-clone CI of commit 8fc2bb4 the extracted loop reads 52.5 degrees at tt, 53.7 at ss_cold, 77.4 at ff_hot and 34.3 at ff_cold, where its gain is 22.7 dB and the unity-gain frequency 34.2 MHz. At ss_hot it still has no crossing (-4.3 dB at most), because the bleeds' supply drop takes the outputs under the pre-layout netlist's and the loop out of range there.
+
+The bias work after the review of the block after sizing (S2, S3, S5 below, ``doc/loop.md``) took the bleed master onto the bleeds' own source rail, cut the supply paths, lengthened R_BP to 30 um for a dominant pole near 1 MHz and centred the loop's range with RAS. The extracted loop now reads 85.3 to 95.8 degrees at the five corners, crossing unity once at 3.7 to 6.6 MHz, with the sense side carrying 0.29 to 0.83 of the tail (``cm_share``).
+
+Review of the block after sizing
+--------------------------------
+
+The findings of ``../shared/design-review.md`` on the sized block that the bias work took up. S1 and S4 are floorplan and sizing work, still open on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 44 32 8
+
+   * - Key
+     - Severity
+     - Fix taken
+     - Covered by
+     - State
+   * - S2
+     - serious
+     - The bleed master MA3 stands beside the bleed row with its source on the bleeds' rail, in the layout and in the pre-layout netlist (``[wiring] bleed_vdd``, now 5.1 ohm from pin VDD to M5.s against 18.1 before). The rail reaches the supply trunk on a wide strap with via arrays, and the supply columns, the core ground trunk and the mirror row's feed were widened. RAS is stepped to centre the shares of all corners in the window.
+     - The rows ``cm_share`` (0.25 to 0.9) and ``cm_out_v`` of the cmloop bench, ``kranpath.cmshift`` in CI (20 mV at every corner, 5.7 mV at most) and the row ``op_margin_mv`` on the extracted netlist, in every ``signoff run``. Figures of the run in ``doc/loop.md``.
+     - closed
+   * - S3
+     - serious
+     - R_BP is 30 um of rhigh, about 80 kohm, which puts the loop's dominant pole near 1 MHz with C_P. MA5 stays at three times MA4, because at one time MA4 the loop left its range at three corners. The sizing flow runs the cmloop bench on every candidate it verifies and refuses one under 50 degrees.
+     - The row ``cm_pm_deg`` (at least 45 degrees at every corner, 85.3 to 95.8 in the run of ``doc/loop.md``) and ``tests/test_sizing.py``.
+     - closed
+   * - S5
+     - moderate
+     - MS3 takes its gate from n1, which MS1 does not drive.
+     - ``make startupbranch`` outside CI, on the extraction of the run in ``doc/loop.md`` (``doc/startup.md``): with 52.7 kohm from n1 to VSS the block starts at every corner and ramp and no run hangs half on. The startup row ``startup_us`` in every ``signoff run``.
+     - closed
 
 Review of attempt 3: banks DC-coupled to a low output common mode
 -----------------------------------------------------------------
@@ -218,9 +250,7 @@ These weaknesses were found and left. None of them is hidden by a passing check.
    * - Miss
      - What was seen
    * - The start-up branch is not exercised
-     - A study of the reference alone in batch ngspice (decks not kept in the repository) found no zero-current equilibrium at any corner: with p1 forced to VDD the loop still pulls p1 down with 142 pA at ss_cold and 9 nA at tt, from the off current of MB2, and the loop gain at low current is 5 to 15. The uic ramp of the start-up bench never visits the zero state either, because p1 lags VDD by 0.2 to 0.26 V. Parked in the zero state and released, the whole block without MS1 starts in 834 us at ss_cold and 9.2 us at tt, and with MS1 in 0.25 to 0.60 us. Only with an ideal test resistor that makes the zero state stable could the branch be seen working (61.4 kohm from p1 to VDD: the reference stays dead without MS1 and starts with it at every corner and ramp). The row ``kranpath:startup:branch`` carries this on ``signoff/pending`` since the locked list allows it.
-   * - The start-up release can hang half on
-     - MS3 releases MS1 from vcas, which is mirrored from p1, the node that MS1 pulls down. With the same study's test resistor from n1 to VSS (52.7 kohm), the block stayed stuck on the 10 us ramp at tt, ss_hot, ss_cold and ff_cold (0.11 to 0.20 mA, MS1 half on, a DC state at ss_cold). With the kit's models the design never reaches that state, but the release should be taken from a node that MS1 does not drive. For the sizing flow.
+     - A study of the reference alone in batch ngspice (decks not kept in the repository) found no zero-current equilibrium at any corner: with p1 forced to VDD the loop still pulls p1 down with 142 pA at ss_cold and 9 nA at tt, from the off current of MB2, and the loop gain at low current is 5 to 15. The uic ramp of the start-up bench never visits the zero state either, because p1 lags VDD by 0.2 to 0.26 V. Parked in the zero state and released, the whole block without MS1 starts in 834 us at ss_cold and 9.2 us at tt, and with MS1 in 0.25 to 0.60 us. Only with an ideal test resistor that makes the zero state stable can the branch be seen working. ``make startupbranch`` runs that study on the extraction outside CI (``doc/startup.md``): with 61.4 kohm from p1 to VDD the block starts at every corner and ramp, and the copy without MS1 stays dead on the 10 us ramp but starts by itself on the 10 ns ramp at four corners, because p1 lags VDD there. The row ``kranpath:startup:branch`` carries this on ``signoff/pending`` since the locked list allows it.
    * - A sign swap of vin or vout is not caught
      - The twotone post step uses magnitudes only, so a deck that negated vin or vout would read the same figures. ``tests/test_deck_figure.py`` catches a single-ended vin (6 dB) and a missing input, not a whole sign swap, which does not change any figure.
    * - The stand-in's selectivity is small
@@ -269,14 +299,12 @@ These weaknesses were found and left. None of them is hidden by a passing check.
      - The reference device has two 5 um fingers, while the input pair has 18 um fingers and the cascodes and bleeds 20 um. At equal current density an 18 um finger of sg13_lv_nmos (L 0.13 um, V_DS 0.25 V, tt) has 1.6 to 3.4% more g_m/I_D and a V_GS 28 to 37 mV lower than a 5 um finger, from 1 to 60 uA/um (one DC sweep of both, not kept). The sizing flow must either sweep the finger widths it uses or correct for this.
    * - The stage model reads gain high on large designs
      - Against the extraction the model read 0.42 to 0.68 dB of gain high in attempt 1 (22 fingers) and 1.06 to 1.47 dB in attempt 2 (28 fingers, with the model of the band file's sizing), over the 1 dB goal. The per-net table holds no effect of that size, and the attempt-2 extraction's own table moves it by 0.1 dB. The band file's ``[extraction]`` section takes the mean of attempt 2 (-1.34 dB of gain, -0.54 dB of selectivity) as one offset for every corner and band point, although the error spreads over 0.4 dB. The cause is not found. With the offset, attempt 4 read within 0.35 dB of gain and 0.15 dB of selectivity at every point.
-   * - The bleeds lose V_SG to the supply wiring
-     - The bleeds' sources are 18.1 ohm of VDD wiring from the pin, which their 3 mA cross and their master MA3 does not, so the extracted output common mode sits 56 to 118 mV under the pre-layout netlist's and the loop runs out of range at ss_hot. Taking MA3's source from the supply trunk over the bleeds did not help. Modelled in the pre-layout netlist (``[wiring] bleed_vdd``), it leaves no RAS that holds the loop in range at every corner, so the band file does not set it. ``kranpath:layout:bleed_supply``.
    * - The floorplan reaches only part of the search
      - The layout draws C_IN up to 55 um (at 60 um its column shorts VDD to VSS, ``test_input_capacitor_past_the_floorplan_reach``, an expected failure) and the cascode row with six fingers only (seven fail M3.b, eight V3.b). ``band.py`` refuses both, so the sizing flow searches inside them. ``kranpath:layout:reach``.
    * - The sizing flow screens at the reference's binding points
      - The search scores every candidate at the two gain and two selectivity points that bind the topology's reference, and only its best 24 at every point, so a candidate that would bind elsewhere can be ranked too high. The operating points of the chosen candidate then judge every point.
    * - Three rounds may not bring the loop into range
-     - RAS is stepped in 1/RAS from the reference, and the rounds end at 20 ngspice runs. When they run out, the flow takes the best candidate it verified and writes its loop shares and failures into the record. The loop window (0.25 to 0.9 of the tail in MA1) rests on what the extractions of attempts 0 and 1 took from the share, not on a bound worked out from the loop.
+     - RAS is stepped in 1/RAS to centre the shares of all corners in the window, and the rounds end at 20 ngspice runs. When they run out, the flow takes the best candidate it verified and writes its loop shares and failures into the record. The loop window (0.25 to 0.9 of the tail in MA1) rests on what the extractions of attempts 0 and 1 took from the share, not on a bound worked out from the loop. One length of RAS spreads the share over about half of the window (0.29 to 0.83 after extraction), because RAS's current follows VDD and temperature, so the margin to either end is 0.04 to 0.07. A sink transistor would hold it closer but has no headroom at ss_hot (``doc/loop.md``).
    * - The flow sizes no bias cell but MC and RAS
      - The constant-gm reference with its R_B split, the bleed M5, the mirror rows and the common-mode loop's pair are the topology's. The replica MC follows the cascode's finger width, and RAS sets the loop's range. ``kranpath:sizing:bias``.
    * - The coupling across the cascode is taken to ground

@@ -1,7 +1,8 @@
-"""Common-mode loop bench of npath_gm: loop gain, unity-gain frequency and phase margin."""
+"""Common-mode loop bench of npath_gm: loop gain, unity-gain frequency, phase margin and the loop's operating point."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,13 @@ GATE_NETS = ("gpp", "gpn")
 BIAS_NET = "vbp"
 BREAK_NET = "cmloop_break"
 RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
+
+# Steering device and tail of the loop, by the schematic nets of gate and channel
+NMOS = "sg13_lv_nmos"
+STEER = "MA1"
+TAIL = "MAT"
+LOOP_DEVICES = {STEER: ("cm", {"da", "tl"}), TAIL: ("n1", {"tl", "vss"})}
+VALUE_LINE = re.compile(r"^(\S+) = (\S+)$", re.M)
 
 # Bench
 INPUT_OHMS = 50
@@ -124,6 +132,73 @@ def break_loop(text, cell=CELL):
     return "\n".join(lines) + "\n", returned
 
 
+def find_fingers(text, cell=CELL):
+    """Instance names of the fingers of MA1 and MAT, found by the nets on their terminals.
+
+    Extraction renumbers the devices and splits each into one instance per
+    finger, and a finger may have drain and source swapped, so the channel
+    nets are compared as a set. Dummies sit with every terminal on tl and
+    match neither.
+    """
+    lines = logical_lines(text)
+    start, end = cell_span(lines, cell)
+    fingers = {name: [] for name in LOOP_DEVICES}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() != "x":
+            continue
+        model = [word for word in words[1:] if "=" not in word][-1]
+        if model.lower() != NMOS:
+            continue
+        drain, gate, source = (net_base(name) for name in words[1:4])
+        for name, (gate_net, channel) in LOOP_DEVICES.items():
+            if gate == gate_net and {drain, source} == channel:
+                fingers[name].append(words[0])
+    for name, (gate_net, channel) in LOOP_DEVICES.items():
+        if not fingers[name]:
+            raise LoopError(f"no finger of {name} found (an {NMOS} with gate {gate_net} "
+                            f"between {' and '.join(sorted(channel))})")
+    return fingers
+
+
+def current_vector(finger, copy="xvolt"):
+    return f"@n.{copy}.{finger.lower()}.n{NMOS}[ids]"
+
+
+def op_prints(fingers):
+    """ngspice lines that print the output levels and finger currents of the voltage-injection copy."""
+    lines = ["op", "print v(outpv)", "print v(outnv)"]
+    lines += [f"print {current_vector(finger)}" for name in LOOP_DEVICES for finger in fingers[name]]
+    return lines
+
+
+def printed_value(values, key):
+    if key not in values:
+        raise LoopError(f"{key} missing from the ngspice output")
+    try:
+        number = float(values[key])
+    except ValueError:
+        raise LoopError(f"cannot read {key} = {values[key]!r}") from None
+    if not math.isfinite(number):
+        raise LoopError(f"{key} = {values[key]} is not finite")
+    return number
+
+
+def operating_point(output, fingers):
+    """Output common mode and the share of MAT's current in MA1, from the printed operating point."""
+    values = {}
+    for key, text in VALUE_LINE.findall(output):
+        values.setdefault(key.lower(), text)
+    common = (printed_value(values, "v(outpv)") + printed_value(values, "v(outnv)")) / 2
+
+    # PSP gives ids in the finger's own forward frame, so a swapped finger reads positive as well
+    current = {name: sum(abs(printed_value(values, current_vector(finger))) for finger in fingers[name])
+               for name in LOOP_DEVICES}
+    if not current[TAIL] > 0:
+        raise LoopError(f"{TAIL} carries no current at the operating point")
+    return {"cm_out_v": common, "cm_share": current[STEER] / current[TAIL]}
+
+
 def copy_lines(name, suffix):
     nets = {port: f"{port}{suffix}" for port in ("inp", "inn", "outp", "outn", "fwd", "ret")}
     return [
@@ -136,10 +211,11 @@ def copy_lines(name, suffix):
     ]
 
 
-def deck(state, header, netlist_name):
+def deck(state, header, netlist_name, fingers):
     # Middlebrook's double injection, which holds whatever the impedances on
     # either side of the cut. xvolt takes the series voltage and xcurr the
-    # shunt current, so one .ac run gives both.
+    # shunt current, so one .ac run gives both. Both injections are 0 V and
+    # 0 A at DC, so the op of xvolt is the block's own.
     lo0 = STATES[state]
     data = f"cmloop_{state}.dat"
     lines = [
@@ -161,6 +237,7 @@ def deck(state, header, netlist_name):
     lines += [
         "",
         ".control",
+        *op_prints(fingers),
         f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
         "let fwd_re = real(v(fwdv))",
         "let fwd_im = imag(v(fwdv))",
@@ -269,17 +346,24 @@ def run(netlist_path, header_path, folder):
     folder.mkdir(parents=True, exist_ok=True)
 
     text, returned = break_loop(netlist_path.read_text())
+    fingers = find_fingers(text)
     netlist_name = f"cmloop_{CELL}.spice"
     (folder / netlist_name).write_text(text)
     print(f"loop broken at the vbp heads, injection between {BREAK_NET} and {returned}")
+    for name, found in fingers.items():
+        print(f"{name}: {len(found)} finger{'' if len(found) == 1 else 's'} ({', '.join(found)})")
 
     # Both states run before any failure is raised, so the log shows both
     results, failures = {}, []
     for state in STATES:
         try:
-            spice.run(deck(state, header_path.resolve(), netlist_name), folder, name=f"cmloop_{state}.sp")
+            output = spice.run(deck(state, header_path.resolve(), netlist_name, fingers), folder,
+                               name=f"cmloop_{state}.sp")
+            point = operating_point(output, fingers)
+            print(f"{state}: output common mode {point['cm_out_v']:.4f} V, "
+                  f"{STEER} carries {point['cm_share']:.4f} of the current of {TAIL}")
             frequency, response = read_response(folder / f"cmloop_{state}.dat")
-            results[state] = figures(frequency, loop_gain(response))
+            results[state] = {**figures(frequency, loop_gain(response)), **point}
         except (LoopError, spice.SpiceError) as error:
             failures.append(f"{state}: {error}")
             print(failures[-1])

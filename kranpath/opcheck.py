@@ -28,7 +28,7 @@ SWITCH_REASON = "bank switch, carries no DC current"
 PORTS = ("INP", "INN", "OUTP", "OUTN", "LO0", "LO1", "LO2", "LO3", "VDD", "VSS")
 NETS = ("inp", "inn", "outp", "outn", "lo0", "lo1", "lo2", "lo3", "vdd", "0")
 
-MOS_LINE = re.compile(r"^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.M)
+MOS_LINE = re.compile(r"^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b(.*)$", re.M)
 VALUE_LINE = re.compile(r"^(\S+) = (\S+)$", re.M)
 MODEL_WORD = re.compile(r"^(sg13_lv_[np]mos|rppd|rhigh|rsil|cap_cmim)$")
 NODES = ("OUTP", "OUTN")
@@ -39,9 +39,14 @@ class OpError(Exception):
     pass
 
 
-def transistors(netlist_text):
-    """(name, model, drain, source) of every sg13_lv transistor."""
-    found = [(name, model, drain, source) for name, drain, _, source, _, model in MOS_LINE.findall(netlist_text)]
+def transistor_lines(netlist_text):
+    """Every sg13_lv transistor line: name, model, the four terminals, the parameters as text and the line."""
+    found = []
+    for match in MOS_LINE.finditer(netlist_text):
+        name, drain, gate, source, body, model, rest = match.groups()
+        params = dict(word.lower().split("=", 1) for word in rest.split() if "=" in word)
+        found.append({"name": name, "model": model, "drain": drain, "gate": gate, "source": source,
+                      "body": body, "params": params, "line": match.group(0).strip()})
     mentions = [line for line in netlist_text.splitlines()
                 if re.search(r"\bsg13_lv_[np]mos\b", line) and not line.lstrip().startswith("*")]
     if len(mentions) != len(found):
@@ -52,10 +57,15 @@ def transistors(netlist_text):
     return found
 
 
+def transistors(netlist_text):
+    """(name, model, drain, source) of every sg13_lv transistor."""
+    return [(line["name"], line["model"], line["drain"], line["source"]) for line in transistor_lines(netlist_text)]
+
+
 def transistor_nets(netlist_text):
     """Every net on a terminal of an sg13_lv transistor."""
-    transistors(netlist_text)
-    return {net for match in MOS_LINE.findall(netlist_text) for net in match[1:5]}
+    return {line[terminal] for line in transistor_lines(netlist_text)
+            for terminal in ("drain", "gate", "source", "body")}
 
 
 def check_ports(netlist_text, cell):
@@ -94,7 +104,12 @@ def instance(name, model):
     return f"@n.xdut.x{name.lower()}.n{model}"
 
 
-def deck(netlist_path, cell, corner, devices):
+def deck(netlist_path, cell, corner, devices, header=None, commands=()):
+    """The operating point with every LO low and the inputs at 0 V.
+
+    header replaces the corner's model lines (a sign-off run gives its own),
+    and commands run after the prints."""
+    header = spice.corner_header(corner) if header is None else header
     prints = []
     for name, model, drain, source in devices:
         vectors = [probe(node) for node in (drain, source) if probe(node)]
@@ -102,7 +117,7 @@ def deck(netlist_path, cell, corner, devices):
         prints.append("print " + " ".join(vectors))
     nodes = " ".join(probe(node) for node in NODES)
     return f"""* operating point of {cell} at {corner['name']}
-{spice.corner_header(corner)}.include {Path(netlist_path).resolve()}
+{header}.include {Path(netlist_path).resolve()}
 xdut {' '.join(NETS)} {cell}
 vdd vdd 0 {{vdd}}
 vinp inp 0 0
@@ -114,7 +129,7 @@ vlo3 lo3 0 0
 .control
 op
 print {nodes} i(vdd)
-{chr(10).join(prints)}
+{chr(10).join(prints + list(commands))}
 .endc
 .end
 """

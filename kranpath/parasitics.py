@@ -479,7 +479,7 @@ def parasitics(extracted, schematic):
     device_nets = {net_of(node) for device in extracted.devices for node in device.nodes}
 
     nets = defaultdict(lambda: {"c_ground_f": 0.0, "c_coupling_f": defaultdict(float), "r_count": 0,
-                                "r_sum_ohm": 0.0, "series_ohm": {}})
+                                "r_sum_ohm": 0.0, "series_ohm": {}, "pin_series_ohm": {}})
     for net in schematic_nets | device_nets:
         nets[net]
 
@@ -517,10 +517,17 @@ def parasitics(extracted, schematic):
         on_net[net_of(next(iter(nodes)))].append(name)
     skipped = {}
     for net, names in on_net.items():
-        if net in SUPPLIES and len(names) > SUPPLY_GROUP_LIMIT:
-            skipped[net] = len(names)
-            continue
         edges, root = shorted(wiring[net])
+        if net in SUPPLIES and len(names) > SUPPLY_GROUP_LIMIT:
+            # From the pin only; a tap that meets the rest through the substrate alone has no path
+            skipped[net] = len(names)
+            pin = f"pin {net}"
+            if pin in groups:
+                for other in names:
+                    if other != pin:
+                        nets[net]["pin_series_ohm"][other] = effective_resistance(
+                            edges, {root(node) for node in groups[pin]}, {root(node) for node in groups[other]})
+            continue
         for position, first in enumerate(names):
             for second in names[position + 1:]:
                 ohm = effective_resistance(edges, {root(node) for node in groups[first]},
@@ -625,7 +632,8 @@ def markdown(result, schematic, extracted_path, schematic_path, label_text=None)
     skipped = result["supply_nets_without_pairs"]
     if skipped:
         listed = " and ".join(f"{net} ({count} groups)" for net, count in skipped.items())
-        notes.append(f"Supplies with more than {SUPPLY_GROUP_LIMIT} terminal groups get totals only: {listed}.")
+        notes.append(f"Supplies with more than {SUPPLY_GROUP_LIMIT} terminal groups get paths from their pin "
+                     f"only: {listed}.")
     if result["unmatched"]:
         listed = "; ".join(f"{group} {', '.join(names)}" for group, names in result["unmatched"].items())
         notes.append(f"Extracted devices without a schematic instance: {listed}.")
@@ -640,6 +648,18 @@ def markdown(result, schematic, extracted_path, schematic_path, label_text=None)
         groups = nets[net]["groups"]
         for other in groups[1:]:
             lines.append(f"| {net} | {groups[0]} | {other} | {ohms(nets[net]['series_ohm'][f'{groups[0]}|{other}'])} |")
+
+    # Supplies from the pin, largest first
+    paths = [(net, other, ohm) for net in supply for other, ohm in nets[net]["pin_series_ohm"].items()]
+    if paths:
+        lines += ["", "A supply with many terminal groups is given from its pin to each group that its wiring "
+                  "reaches, largest first.", "", "| net | to | series R (ohm) |", "|---|---|---|"]
+        for net, other, ohm in sorted((path for path in paths if path[2] is not None),
+                                      key=lambda path: (path[0], -path[2], path[1])):
+            lines.append(f"| {net} | {other} | {ohms(ohm)} |")
+        unreached = sorted(f"{other}" for net, other, ohm in paths if ohm is None)
+        if unreached:
+            lines += ["", f"These meet their pin only through the substrate or the well: {', '.join(unreached)}."]
     return "\n".join(lines) + "\n"
 
 

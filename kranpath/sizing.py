@@ -1,6 +1,8 @@
 """Sizing of npath_gm from a band file against the limits of its band (doc/sizing.md has the method and the attempts)."""
 
 import argparse
+import contextlib
+import io
 import itertools
 import json
 import math
@@ -8,11 +10,12 @@ import resource
 import sys
 import tempfile
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import band, gmid, netlist, opcheck, spice, stage
+from . import band, cmloop, gmid, netlist, opcheck, spice, stage
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FOLDER = ROOT / "signoff"
@@ -49,15 +52,29 @@ VERIFY_ROUNDS = 3
 
 # Range of the output common-mode loop: the share of its tail current (MAT)
 # that the sense side (MA1) carries. At 0 the loop is off and the bleed sits
-# at the floor that MA3 and RAS set; at 1 the bleed is off. The extraction
-# moves the share down (by 0.07 to 0.2 at tt and ss_hot, doc/sizing.md), so
-# the flow holds it inside this window at every corner of the pre-layout
-# netlist, and steers it with the length of RAS, which sets the floor.
+# at the floor that MA3 and RAS set; at 1 the bleed is off. The floor current
+# follows VDD and temperature against the bleed's need, so the share spreads
+# over about half the window between ss_hot and ff_cold, and the flow steps
+# RAS, which sets the floor, to put that spread in the middle of the window.
+# A candidate outside it at any corner fails like one short of an
+# operating-point margin. Stepping stops once every corner also keeps the
+# guard from both ends.
 SHARE_MIN = 0.25
 SHARE_MAX = 0.9
-SHARE_TARGET = 0.32
-RAS_STEP_UM = 0.8  # share of the worst corner per 1/um of 1/RAS, first step only
+SHARE_GUARD = 0.03
+RAS_STEP_UM = 0.8  # share per 1/um of 1/RAS at every corner, first step only
 RAS_RANGE_UM = (1.0, 8.0)
+
+# Stability of the output common-mode loop, from the cmloop bench on the
+# pre-layout netlist against the 45 degrees of the sign-off row cm_pm_deg.
+# The extraction took 10.3 degrees off ff_cold while RBP was 2 um (44.6
+# against 34.3), and 2.8 degrees (80.5 against 77.7) when we set RBPP and
+# RBPN of that extracted netlist to the topology's 20 um (doc/sizing.md).
+# The guard covers the latter, and the sign-off judges the extracted block.
+CM_PM_MIN_DEG = 45.0
+CM_PM_GUARD_DEG = 5.0
+CM_FIGURES = ("cm_pm_deg", "cm_ugf_mhz", "cm_loop_db")
+CM_JOBS = 2  # corners at a time, each runs two .ac decks
 
 # Metal5 bottom plate of a cmim, from ihp-sg13g2-extract.tech as Magic
 # extracts it: the plate encloses the MIM by 1.22 um on each side, 7.136
@@ -439,11 +456,17 @@ def cpu_seconds():
 
 # Operating points
 
-def operating_points(design, devices, corners, folder):
-    """stage operating points of a device table at every corner, on its pre-layout netlist."""
+def pre_layout_netlist(design, devices, folder):
+    """The record of a device table and its pre-layout netlist, written into folder."""
     rec = netlist.record({**design, "devices": devices}, design.get("source", "sizing"))
     path = Path(folder) / f"{rec['cell']}_wiring.spice"
     path.write_text(netlist.schematic(rec, wiring=True))
+    return rec, path
+
+
+def operating_points(design, devices, corners, folder):
+    """stage operating points of a device table at every corner, on its pre-layout netlist."""
+    rec, path = pre_layout_netlist(design, devices, folder)
     points = {}
     for name, corner in corners.items():
         try:
@@ -463,6 +486,9 @@ def loop_shares(points):
     """Share of the common-mode loop's tail current in its sense side, per corner."""
     shares = {}
     for name, point in points.items():
+        missing = [device for device in ("MA1", "MAT") if device not in point["devices"]]
+        if missing:
+            raise SizingError(f"{name}: the operating point has no {missing[0]}")
         tail = point["devices"]["MAT"]["ids"]
         if not tail > 0:
             raise SizingError(f"{name}: the common-mode loop's tail carries no current")
@@ -474,24 +500,83 @@ def loop_failures(shares, low=SHARE_MIN, high=SHARE_MAX):
     return {name: share for name, share in shares.items() if not low <= share <= high}
 
 
-def next_ras(history, target=SHARE_TARGET, step=RAS_STEP_UM, span=RAS_RANGE_UM):
-    """RAS length for the next round from (length, lowest share) of the rounds so far.
+def centred(shares, low=SHARE_MIN, high=SHARE_MAX, guard=SHARE_GUARD):
+    """Whether every share keeps the guard from both ends of the window."""
+    return all(low + guard <= share <= high - guard for share in shares.values())
 
-    The floor current that RAS sets, and with it the share, goes nearly as
-    1/RAS, so the step is taken in 1/RAS: a fixed slope first, the secant
-    through the last two rounds after that, at most doubling or halving
-    1/RAS in one round, and kept on the 5 nm grid within the span."""
-    length, share = history[-1]
+
+def next_ras(history, low=SHARE_MIN, high=SHARE_MAX, step=RAS_STEP_UM, span=RAS_RANGE_UM):
+    """RAS length for the next round from (length, least share, greatest share) of the rounds so far.
+
+    The floor current that RAS sets, and with it every share, goes nearly as
+    1/RAS, so the step is taken in 1/RAS. It puts the least and the greatest
+    share equally far inside the window, each moving with a fixed slope
+    first and with the secant through the last two rounds after that. The
+    greatest share moves faster than the least, so the secants differ. At
+    most a doubling or halving of 1/RAS in one round, kept on the 5 nm grid
+    within the span."""
+    length, least, greatest = history[-1]
     g = 1 / length
-    slope = step
+    slopes = [step, step]
     if len(history) > 1 and abs(history[-1][0] - history[-2][0]) > 1e-9:
-        (l0, s0), (l1, s1) = history[-2], history[-1]
-        secant = (s1 - s0) / (1 / l1 - 1 / l0)
-        if secant > 0:
-            slope = secant
-    wanted = min(max(g + (target - share) / slope, g / 2), 2 * g)
+        (l0, a0, b0), (l1, a1, b1) = history[-2], history[-1]
+        run = 1 / l1 - 1 / l0
+        slopes = [secant if secant > 0 else step for secant in ((a1 - a0) / run, (b1 - b0) / run)]
+    # least + s0 d - low = high - (greatest + s1 d)
+    wanted = g + ((high - greatest) - (least - low)) / (slopes[0] + slopes[1])
+    wanted = min(max(wanted, g / 2), 2 * g)
     length = min(max(1 / wanted, span[0]), span[1])
     return round(length * 200) / 200
+
+
+def cm_loop_corner(path, corner, folder):
+    """The cmloop bench at one corner: the figures of its worst LO state, or why it has none, and its ngspice runs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "corner.spice"
+    try:
+        header.write_text(spice.corner_header(corner))
+        state, figures = cmloop.run(path, header, folder)
+        entry = {"state": state, **{key: float(figures[key]) for key in CM_FIGURES}}
+    except (cmloop.LoopError, spice.SpiceError) as error:
+        entry = {"error": str(error)}
+    return entry, len(list(folder.glob("cmloop_*.sp")))
+
+
+def cm_loops(path, corners, folder, jobs=CM_JOBS):
+    """The cmloop bench on one netlist at every corner, jobs at a time: ({corner: entry}, ngspice runs)."""
+    # The bench prints every LO state, and the flow prints its own summary
+    with contextlib.redirect_stdout(io.StringIO()), ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(cm_loop_corner, path, corner, Path(folder) / name)
+                   for name, corner in corners.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    return {name: entry for name, (entry, _) in done.items()}, sum(runs for _, runs in done.values())
+
+
+def cm_loop_failures(loops, limit=CM_PM_MIN_DEG + CM_PM_GUARD_DEG):
+    """Corners whose loop has too little phase margin or none (no single unity-gain crossing, a bench that stopped)."""
+    failures = {}
+    for name, entry in loops.items():
+        margin = entry.get("cm_pm_deg")
+        if "error" in entry:
+            failures[name] = entry["error"]
+        elif not isinstance(margin, (int, float)):
+            failures[name] = "the bench gave no phase margin"
+        elif not margin >= limit:
+            failures[name] = f"phase margin {margin:.2f} deg (at least {limit:g} with the guard)"
+    return failures
+
+
+def cm_loop_worst(loops):
+    """The corner with the least phase margin; one without figures comes before any that has them."""
+    if not loops:
+        raise SizingError("no corner of the common-mode loop to judge")
+
+    def margin(name):
+        value = loops[name].get("cm_pm_deg")
+        return value if isinstance(value, (int, float)) and value == value else -math.inf
+
+    return min(loops, key=margin)
 
 
 def rounded(figures):
@@ -515,6 +600,7 @@ def size(design, limits, table, work, layout_trial=True, log=print):
     """Size one band; returns the sizing result with its devices, predictions and misses."""
     start = cpu_seconds()
     runs = 0
+    cm_runs = 0
     corners = limits["corners"]
     try:
         reference_points = operating_points(design, design["devices"], corners, work)
@@ -548,14 +634,18 @@ def size(design, limits, table, work, layout_trial=True, log=print):
             runs += len(corners)
             rounds += 1
             shares = loop_shares(points_own)
-            history.append((ras, min(shares.values())))
+            history.append((ras, min(shares.values()), max(shares.values())))
             log(f"sizing: round {rounds}: RAS {ras:g} um, common-mode loop share "
                 + ", ".join(f"{name} {share:.2f}" for name, share in shares.items()))
-            if fixed_ras or not loop_failures(shares) or rounds == VERIFY_ROUNDS:
+            if fixed_ras or centred(shares) or rounds == VERIFY_ROUNDS:
                 break
             ras = next_ras(history)
             if abs(ras - history[-1][0]) < 1e-9:
                 break
+        _, path = pre_layout_netlist(design, devices, work)
+        cm, cm_count = cm_loops(path, corners, Path(work) / f"cmloop{len(tried) + 1}")
+        cm_runs += cm_count
+        cm_failed = cm_loop_failures(cm)
         area = None
         if layout_trial:
             with tempfile.TemporaryDirectory(prefix="kranpath-area-") as folder:
@@ -568,17 +658,21 @@ def size(design, limits, table, work, layout_trial=True, log=print):
         loop = loop_failures(shares)
         entry = {"choice": {**choice, "ras_l_um": ras}, "area_um2": area, "figures": figures, "idd": idd,
                  "rows": rows, "margin_failures": failures, "loop_shares": shares, "loop_failures": loop,
-                 "devices": devices}
+                 "cm_loop": cm, "cm_loop_failures": cm_failed, "devices": devices}
         tried.append(entry)
+        least = cm_loop_worst(cm)
         log(f"sizing: candidate {len(tried)}: {entry['choice']}, worst {worst(rows)[0]['name']} "
             f"{worst(rows)[1]:.2f}, area {area if area is None else round(area)}, "
-            f"op margins {'held' if not failures else failures}, loop {'in range' if not loop else loop}")
-        if not failures and not loop and (area is None or area <= area_design):
+            f"op margins {'held' if not failures else failures}, loop {'in range' if not loop else loop}, "
+            + (f"cm loop held, least phase margin {cm[least]['cm_pm_deg']:.1f} deg at {least}" if not cm_failed
+               else f"cm loop fails at {', '.join(cm_failed)}"))
+        if not failures and not loop and not cm_failed and (area is None or area <= area_design):
             chosen = entry
             break
     if chosen is None:
-        # none held all: the best by its worst row among those that hold the margins, else the first
-        holding = [entry for entry in tried if not entry["margin_failures"] and not entry["loop_failures"]]
+        # none held all: the best by its worst row among those that hold the margins and the loop, else the first
+        holding = [entry for entry in tried
+                   if not entry["margin_failures"] and not entry["loop_failures"] and not entry["cm_loop_failures"]]
         chosen = max(holding or tried[:1], key=lambda entry: worst(entry["rows"])[2])
 
     rows = chosen["rows"]
@@ -598,10 +692,16 @@ def size(design, limits, table, work, layout_trial=True, log=print):
                                for name, found in chosen["margin_failures"].items()},
         "loop_shares": {name: round(value, 3) for name, value in chosen["loop_shares"].items()},
         "loop_failures": {name: round(value, 3) for name, value in chosen["loop_failures"].items()},
+        "cm_loop": {name: {key: round(value, 3) if key in CM_FIGURES else value for key, value in entry.items()}
+                    for name, entry in chosen["cm_loop"].items()},
+        "cm_loop_worst": cm_loop_worst(chosen["cm_loop"]),
+        "cm_pm_min_deg": CM_PM_MIN_DEG + CM_PM_GUARD_DEG,
+        "cm_loop_failures": chosen["cm_loop_failures"],
         "candidates_screened": count,
         "screen_points": sorted(f"{corner} {flo / 1e9:g} GHz" for corner, flo in points),
         "candidates_verified": len(tried),
         "ngspice_runs": runs,
+        "cmloop_runs": cm_runs,
         "cpu_s": round(cpu_seconds() - start, 1),
         "idd_design_a": chosen["idd"]["tt"] if "tt" in chosen["idd"] else max(chosen["idd"].values()),
         "devices": chosen["devices"],
@@ -619,17 +719,27 @@ def load_inputs(band_path, limits_file=None, parasitics_folder=PARASITICS):
 
 def summary(result):
     lines = [f"sizing: {result['candidates_screened']} candidates, {result['candidates_verified']} verified, "
-             f"{result['ngspice_runs']} ngspice runs, {result['cpu_s']} CPU s"]
+             f"{result['ngspice_runs']} ngspice runs and {result['cmloop_runs']} of the cmloop bench, "
+             f"{result['cpu_s']} CPU s"]
     lines.append("sizing: " + ", ".join(f"{key} {value:g}" for key, value in result["choice"].items()))
     for where, values in result["predicted"].items():
         lines.append(f"  {where:18s} gain_db {values['gain_db']:7.2f}  sel_db {values['sel_db']:7.2f}")
     lines.append("  idd_ma " + ", ".join(f"{name} {value:.2f}" for name, value in result["predicted_idd_ma"].items()))
     if result["predicted_area_um2"] is not None:
         lines.append(f"  area_um2 {result['predicted_area_um2']:.0f} (design maximum {result['area_design_max_um2']:.0f})")
+    for name, entry in result["cm_loop"].items():
+        if "error" in entry:
+            lines.append(f"  cm loop {name:8s} no figures: {entry['error']}")
+        else:
+            lines.append(f"  cm loop {name:8s} cm_pm_deg {entry['cm_pm_deg']:6.1f}  "
+                         f"cm_ugf_mhz {entry['cm_ugf_mhz']:7.2f}  cm_loop_db {entry['cm_loop_db']:6.2f}  "
+                         f"({entry['state']})")
     for miss in result["misses"]:
         lines.append(f"MISS {miss}")
     for short in result["margin_short"]:
         lines.append(f"margin short {short}")
+    for name, reason in result["cm_loop_failures"].items():
+        lines.append(f"cm loop fails at {name}: {reason}")
     return "\n".join(lines)
 
 

@@ -1,4 +1,4 @@
-"""Tests of the common-mode loop bench: break finder, loop-gain arithmetic and failures."""
+"""Tests of the common-mode loop bench: break finder, loop-gain arithmetic, operating point and failures."""
 
 import math
 import os
@@ -10,6 +10,7 @@ import pytest
 from kranpath import cmloop
 
 CASES = Path(__file__).resolve().parent / "cases" / "cmloop"
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "cmloop"
 STANDIN = CASES / "standin.spice"
 HEADER = CASES / "header.spice"
 
@@ -21,6 +22,7 @@ C_OUT = 15.9e-12 + 50e-15
 R_GATE = 1e3
 C_GATE = 5e-12
 R_SINK = 1e3
+DRIVE = 660e-6
 
 
 def two_pole_figures(dc, first, second):
@@ -138,7 +140,7 @@ def test_break_in_schematic_lines():
     assert returned == "vbp"
     changed = changed_lines(text, broken)
     assert sorted(line.split()[0] for line in changed) == [".subckt", "XRBPN", "XRBPP"]
-    assert "XRAS vbp VSS VSS rhigh w=0.5u l=4u b=0" in broken
+    assert "XRAS vbp VSS VSS rhigh w=0.5u l=1.1u b=0" in broken
     assert "XMA3 vbp vbp VDD VDD sg13_lv_pmos w=0.72u l=0.2u ng=1" in broken
 
 
@@ -155,10 +157,10 @@ def test_break_ports_go_ahead_of_parameters():
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("XRBPP gpp vbp VSS rhigh w=0.5u l=2u b=0\n", "")
-                      .replace("XRBPN gpn vbp VSS rhigh w=0.5u l=2u b=0\n", ""), "no resistor"),
-    (lambda text: text.replace("XRBPN gpn vbp VSS rhigh w=0.5u l=2u b=0\n", ""), "expected one resistor"),
-    (lambda text: text.replace(".ends", "XRBPX gpp vbp VSS rhigh w=0.5u l=2u b=0\n.ends"), "expected one resistor"),
+    (lambda text: text.replace("XRBPP gpp vbp VSS rhigh w=0.5u l=30u b=0\n", "")
+                      .replace("XRBPN gpn vbp VSS rhigh w=0.5u l=30u b=0\n", ""), "no resistor"),
+    (lambda text: text.replace("XRBPN gpn vbp VSS rhigh w=0.5u l=30u b=0\n", ""), "expected one resistor"),
+    (lambda text: text.replace(".ends", "XRBPX gpp vbp VSS rhigh w=0.5u l=30u b=0\n.ends"), "expected one resistor"),
     (lambda text: text.replace("XRBPN gpn vbp", "XRBPN gpp vbp"), "expected one resistor"),
     (lambda text: text.replace(".subckt npath_gm", ".subckt other"), "no .subckt npath_gm"),
     (lambda text: text.replace(".ends npath_gm", ""), "has no .ends"),
@@ -266,3 +268,73 @@ def test_garbled_data_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(cmloop.LoopError, match=message):
         cmloop.read_response(path)
+
+
+# Operating point: output common mode and MA1's share of the tail
+def test_standin_operating_point(monkeypatch, capsys, tmp_path):
+    # The outputs' drive over R_OUT, divided by one plus the DC loop gain of 10,
+    # and MA1 is two of the five equal pair fingers
+    code, printed, error = run_main(monkeypatch, capsys, tmp_path)
+    assert code == 0, error
+    expected = DRIVE * R_OUT / (1 + GM_BLEED * GM_STEER * R_OUT * R_SINK)
+    assert expected == pytest.approx(0.6)
+    assert printed["cm_out_v"] == pytest.approx(expected, abs=1e-4)
+    assert printed["cm_share"] == pytest.approx(2 / 5, abs=1e-4)
+
+
+def test_fingers_in_extracted_lines():
+    text = (FIXTURES / "extracted_pair.spice").read_text()
+    fingers = cmloop.find_fingers(text)
+    # X122 and X145 have drain and source swapped; MA2, MB2 and the dummies on tl stay out
+    assert fingers == {"MA1": ["X32", "X55", "X122", "X145"], "MAT": ["X58"]}
+
+
+def test_fingers_in_schematic_lines():
+    fingers = cmloop.find_fingers((CASES / "schematic_lines.spice").read_text())
+    assert fingers == {"MA1": ["XMA1"], "MAT": ["XMAT"]}
+
+
+@pytest.mark.parametrize("names, message", [
+    (["X58"], "no finger of MAT"),
+    (["X32", "X55", "X122", "X145"], "no finger of MA1"),
+])
+def test_no_fingers_fails(names, message):
+    lines = (FIXTURES / "extracted_pair.spice").read_text().splitlines()
+    text = "\n".join(line for line in lines if line.split()[0] not in names)
+    with pytest.raises(cmloop.LoopError, match=message):
+        cmloop.find_fingers(text)
+
+
+FINGERS = {"MA1": ["X32", "X122"], "MAT": ["X58"]}
+OP_OUTPUT = ("v(outpv) = 6.100000e-01\nv(outnv) = 5.900000e-01\n"
+             "@n.xvolt.x32.nsg13_lv_nmos[ids] = 1.000000e-05\n"
+             "@n.xvolt.x122.nsg13_lv_nmos[ids] = 2.000000e-05\n"
+             "@n.xvolt.x58.nsg13_lv_nmos[ids] = 1.000000e-04\n")
+
+
+def test_operating_point_sums_the_fingers():
+    point = cmloop.operating_point(OP_OUTPUT, FINGERS)
+    assert point["cm_out_v"] == pytest.approx(0.6)
+    assert point["cm_share"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("@n.xvolt.x122", "@n.xvolt.x120"), r"x122.nsg13_lv_nmos\[ids\] missing"),
+    (lambda text: text.replace("v(outnv) = 5.900000e-01\n", ""), r"v\(outnv\) missing"),
+    (lambda text: text.replace("2.000000e-05", "2.0e-0x"), "cannot read"),
+    (lambda text: text.replace("1.000000e-04", "nan"), "not finite"),
+    (lambda text: text.replace("1.000000e-04", "0.000000e+00"), "MAT carries no current"),
+    (lambda text: "", "missing"),
+])
+def test_unread_operating_point_fails(edit, message):
+    with pytest.raises(cmloop.LoopError, match=message):
+        cmloop.operating_point(edit(OP_OUTPUT), FINGERS)
+
+
+def test_unread_finger_current_fails_the_bench(monkeypatch, capsys, tmp_path):
+    # A finger that ngspice does not know makes it stop with an error
+    monkeypatch.setattr(cmloop, "find_fingers", lambda text: {"MA1": ["XMA1A", "XMA9"], "MAT": ["XMATA"]})
+    code, printed, error = run_main(monkeypatch, capsys, tmp_path)
+    assert code == 1
+    assert "ngspice failed" in error and "xma9" in error
+    assert "cm_share" not in printed

@@ -200,11 +200,14 @@ def test_wiring_of_r_b_only_in_the_pre_layout_netlist():
     simulated = netlist.schematic(rec, wiring=True)
     assert "Rwiring_rb" not in lvs and "XRBS sb2 VSS VSS rsil" in lvs
     assert "XRBS sb2 rbw VSS rsil" in simulated and "Rwiring_rb rbw VSS 140" in simulated
-    # the two differ in R_B alone
-    assert [line for line in simulated.splitlines() if line not in lvs.splitlines()] == [
-        "XRBS sb2 rbw VSS rsil w=0.5u l=60u b=0",
-        "* heads and wiring that the extraction adds to R_B; pre-layout runs only, the LVS netlist has none",
-        "Rwiring_rb rbw VSS 140"]
+    # the two differ in R_B and in the bleeds' supply rail alone
+    lines = [line for line in simulated.splitlines() if line not in lvs.splitlines() and not line.startswith("*")]
+    assert lines == ["XRBS sb2 rbw VSS rsil w=0.5u l=60u b=0",
+                     "Rwiring_rb rbw VSS 140",
+                     "XMA3 vbp vbp vddb VDD sg13_lv_pmos w=0.72u l=0.2u ng=1",
+                     "XM5 OUTP gpp vddb VDD sg13_lv_pmos w=80u l=0.2u ng=4",
+                     "XM6 OUTN gpn vddb VDD sg13_lv_pmos w=80u l=0.2u ng=4",
+                     "Rwiring_bleed VDD vddb 5.1"]
 
 
 def test_band_without_wiring_adds_none(tmp_path):

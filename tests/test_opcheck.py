@@ -251,13 +251,17 @@ def test_cascode_stack_adds_up_to_the_output(points):
     op = points["tt"]
     stack = op["devices"]["M1"]["vds"] + op["devices"]["M3"]["vds"]
     assert stack == pytest.approx(op["OUTP"], abs=1e-3)
-    assert op["devices"]["M5"]["vds"] == pytest.approx(op["OUTP"] - op["vdd"], abs=1e-3)
+    # M5 hangs from the bleeds' rail, one wiring resistor below VDD that the bleeds and MA3 share
+    rail = op["vdd"] - band.load(BAND)["wiring"]["bleed_vdd"] * sum(op["devices"][name]["ids"]
+                                                                   for name in ("M5", "M6", "MA3"))
+    assert op["vdd"] - rail > 0.01
+    assert op["devices"]["M5"]["vds"] == pytest.approx(op["OUTP"] - rail, abs=1e-3)
 
 
 def reverse(text):
     """Deliberate test bug: M3 and M5 drawn with drain and source swapped."""
     swaps = {"XM3 OUTP vcas c1p VSS ": "XM3 c1p vcas OUTP VSS ",
-             "XM5 OUTP gpp VDD VDD ": "XM5 VDD gpp OUTP VDD "}
+             "XM5 OUTP gpp vddb VDD ": "XM5 vddb gpp OUTP VDD "}
     for old, new in swaps.items():
         assert old in text
         text = text.replace(old, new)

@@ -142,11 +142,31 @@ def test_supply_group_limit_just_past(tmp_path):
     with pytest.raises(parasitics.ParasiticsError, match="open on net VSS: pin VSS does not reach C10.bottom"):
         run(tmp_path, *supply_case(11))
 
-    # 13 groups: totals only
+    # 13 groups: paths from the pin only, and the open plate has none
     result = run(tmp_path, *supply_case(12))
     assert result["supply_nets_without_pairs"] == {"VSS": 13}
     assert result["nets"]["VSS"]["series_ohm"] == {}
     assert result["nets"]["VSS"]["r_count"] == 11
+    paths = result["nets"]["VSS"]["pin_series_ohm"]
+    assert len(paths) == 12
+    assert paths["C0.bottom"] == pytest.approx(1)
+    assert paths["C11.bottom"] is None
+
+
+def test_supply_paths_from_the_pin_by_hand(tmp_path, monkeypatch):
+    # VDD of the tiny case: the pin reaches RL.a through Rw8, 5 ohm; the VSS
+    # pin reaches M1.s through Rw11 (1 ohm), RB.b through Rw13 (3 ohm) and the
+    # bodies on VSS__b through Rw12 (2 ohm)
+    monkeypatch.setattr(parasitics, "SUPPLY_GROUP_LIMIT", 1)
+    nets = run(tmp_path)["nets"]
+    assert nets["VDD"]["pin_series_ohm"] == pytest.approx({"RL.a": 5})
+    assert nets["VSS"]["pin_series_ohm"] == pytest.approx(
+        {"M1.s": 1, "M1.b": 2, "RB.b": 3, "RB.bulk": 2, "RL.bulk": 2})
+    text = parasitics.markdown(run(tmp_path), parasitics.read_schematic(tmp_path / "schematic.spice"),
+                               "extracted.spice", "schematic.spice")
+    rows = [line for line in text.splitlines() if line.startswith("| VSS | ") and line.count("|") == 4]
+    assert rows == ["| VSS | RB.b | 3.00 |", "| VSS | M1.b | 2.00 |", "| VSS | RB.bulk | 2.00 |",
+                    "| VSS | RL.bulk | 2.00 |", "| VSS | M1.s | 1.00 |"]
 
 
 @pytest.mark.parametrize("length, fits", [("9.9991u", True), ("9.9989u", False)])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kranpath import band, cli, gmid, netlist, sizing, stage
+from kranpath import band, cli, cmloop, gmid, netlist, sizing, stage
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "designs" / "npath_gm.toml"
@@ -97,33 +97,247 @@ def test_prediction_worst_in_both_orders(order):
     assert prediction.worst(rows, "sel_db") is small
 
 
-# The common-mode loop's range and the RAS steps
+# The common-mode loop's range
 
-def test_loop_window_just_past_each_end():
-    assert sizing.loop_failures({"tt": sizing.SHARE_MIN + 1e-3, "ss_hot": sizing.SHARE_MAX - 1e-3}) == {}
-    assert set(sizing.loop_failures({"tt": sizing.SHARE_MIN - 1e-3, "ss_hot": 0.5})) == {"tt"}
-    assert set(sizing.loop_failures({"tt": 0.5, "ss_hot": sizing.SHARE_MAX + 1e-3})) == {"ss_hot"}
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_window_just_past_each_end(order):
+    def failing(low, high):
+        return set(sizing.loop_failures(dict([("tt", low), ("ss_hot", high)][::order])))
+
+    assert (sizing.SHARE_MIN, sizing.SHARE_MAX) == (0.25, 0.9)
+    assert failing(sizing.SHARE_MIN + 1e-3, sizing.SHARE_MAX - 1e-3) == set()
+    assert failing(sizing.SHARE_MIN - 1e-3, 0.5) == {"tt"}
+    assert failing(0.5, sizing.SHARE_MAX + 1e-3) == {"ss_hot"}
+    assert failing(sizing.SHARE_MIN - 1e-3, sizing.SHARE_MAX + 1e-3) == {"tt", "ss_hot"}
 
 
-def test_loop_shares_need_a_tail_current():
-    point = {"devices": {"MAT": {"ids": 0.0}, "MA1": {"ids": 0.0}}}
-    with pytest.raises(sizing.SizingError, match="tail carries no current"):
-        sizing.loop_shares({"tt": point})
+def test_loop_shares_from_the_operating_point():
+    def point(sense, tail):
+        return {"devices": {"MA1": {"ids": sense}, "MAT": {"ids": tail}}}
+
+    shares = sizing.loop_shares({"tt": point(12e-6, 24e-6), "ss_hot": point(6e-6, 24e-6)})
+    assert shares == {"tt": pytest.approx(0.5), "ss_hot": pytest.approx(0.25)}
+
+
+@pytest.mark.parametrize("devices, message", [
+    ({"MAT": {"ids": 0.0}, "MA1": {"ids": 0.0}}, "common-mode loop's tail carries no current"),
+    ({"MAT": {"ids": float("nan")}, "MA1": {"ids": 1e-6}}, "common-mode loop's tail carries no current"),
+    ({"MAT": {"ids": 1e-6}}, "operating point has no MA1"),
+    ({"MA1": {"ids": 1e-6}}, "operating point has no MAT")])
+def test_loop_shares_need_both_sides_and_a_tail_current(devices, message):
+    with pytest.raises(sizing.SizingError, match=f"^tt: the {message}$"):
+        sizing.loop_shares({"tt": {"devices": devices}})
+
+
+def test_garbled_share_fails_the_window():
+    assert set(sizing.loop_failures({"tt": float("nan"), "ss_hot": 0.5})) == {"tt"}
 
 
 def test_ras_steps():
-    # first step: 0.8 of share per 1/um; 0.12 at 4 um wants 0.25 + 0.2 / 0.8 = 0.5 /um, 2 um
-    assert sizing.next_ras([(4.0, 0.12)]) == pytest.approx(2.0)
-    # at most a doubling of 1/RAS in one round: 0.0 at 4 um would want 0.65 /um
-    assert sizing.next_ras([(4.0, 0.0)]) == pytest.approx(2.0)
-    # secant in 1/RAS: 0.12 at 4 um and 0.52 at 3 um are 4.8 per /um, so 0.32 at 0.2917 /um, 3.43 um
-    assert sizing.next_ras([(4.0, 0.12), (3.0, 0.52)]) == pytest.approx(3.43)
-    # a slope of the wrong sign falls back to the fixed one: 0.3333 + 0.22 / 0.8 /um, 1.645 um
-    assert sizing.next_ras([(4.0, 0.12), (3.0, 0.10)]) == pytest.approx(1.645)
+    # first step: 0.8 of share per 1/um at both ends; 0.15 and 0.59 at 2 um sit 0.10 under and 0.31
+    # inside, so 0.5 + (0.31 + 0.10) / 1.6 = 0.75625 /um, 1.3223 um
+    assert sizing.next_ras([(2.0, 0.15, 0.59)]) == pytest.approx(1.32)
+    # at most a doubling of 1/RAS in one round: 0.0 at 4 um would want 0.97 /um
+    assert sizing.next_ras([(4.0, 0.0, 0.0)]) == pytest.approx(2.0)
+    # secants in 1/RAS: 0.147 and 0.588 at 1.45 um, 0.26 and 0.838 at 1.1 um are 0.515 and 1.139 per /um,
+    # so 0.90909 + (0.062 - 0.01) / 1.654 = 0.94053 /um, 1.0632 um
+    assert sizing.next_ras([(1.45, 0.147, 0.588), (1.1, 0.26, 0.838)]) == pytest.approx(1.065)
+    # a secant of the wrong sign falls back to the fixed slope: 0.3333 + (0.5 + 0.15) / (0.8 + 1.2), 1.519 um
+    assert sizing.next_ras([(4.0, 0.12, 0.3), (3.0, 0.10, 0.4)]) == pytest.approx(1.52)
     # the length stays in range
-    assert sizing.next_ras([(1.2, 0.0)]) == pytest.approx(sizing.RAS_RANGE_UM[0])
+    assert sizing.next_ras([(1.2, 0.0, 0.05)]) == pytest.approx(sizing.RAS_RANGE_UM[0])
     # on the 5 nm grid
-    assert round(sizing.next_ras([(4.0, 0.123)]) * 1000) % 5 == 0
+    assert round(sizing.next_ras([(4.0, 0.123, 0.4)]) * 1000) % 5 == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centred_just_past_each_guard(order):
+    low, high = sizing.SHARE_MIN + sizing.SHARE_GUARD, sizing.SHARE_MAX - sizing.SHARE_GUARD
+    assert sizing.SHARE_GUARD == 0.03
+    assert sizing.centred(dict([("tt", low + 1e-3), ("ff_cold", high - 1e-3)][::order]))
+    assert not sizing.centred(dict([("tt", low - 1e-3), ("ff_cold", 0.5)][::order]))
+    assert not sizing.centred(dict([("tt", 0.5), ("ff_cold", high + 1e-3)][::order]))
+
+
+def tt_only():
+    design = band.load(DEFAULT)
+    limits = sizing.read_limits(LIMITS)
+    limits = {**limits, "corners": {"tt": limits["corners"]["tt"]},
+              "rows": [row for row in limits["rows"] if row.get("corner", "tt") == "tt"]}
+    return design, limits
+
+
+def test_ras_steps_until_the_window_is_centred(monkeypatch, tmp_path):
+    # the first round sits under the guard, so RAS is stepped once and the second round holds
+    design, limits = tt_only()
+    first = sizing.reference_choice(design["devices"])
+    ranked = [({**first, "sw_w_um": width}, {}) for width in (16, 20)]
+    monkeypatch.setattr(sizing, "search", lambda model, design: (ranked, 2, {("tt", 1.5e9)}))
+    monkeypatch.setattr(sizing, "cm_loops", lambda path, corners, folder, jobs=2: (
+        {name: loop_entry(80.0) for name in corners}, 2 * len(corners)))
+    lengths = []
+    shares = iter([0.2, 0.5])
+
+    def forced(points):
+        return {name: next(shares) for name in points}
+
+    real = sizing.operating_points
+
+    def recorded(design, devices, corners, folder):
+        lengths.append(devices["RAS"]["l"])
+        return real(design, devices, corners, folder)
+
+    monkeypatch.setattr(sizing, "loop_shares", forced)
+    monkeypatch.setattr(sizing, "operating_points", recorded)
+    monkeypatch.setattr(sizing, "op_margins", lambda points: {})
+    lines = []
+    result = sizing.size(design, limits, sizing.parasitic_table("npath_gm"), tmp_path, layout_trial=False,
+                         log=lines.append)
+    start = design["devices"]["RAS"]["l"] * 1e6
+    step = sizing.next_ras([(start, 0.2, 0.2)])
+    assert [round(length * 1e6, 3) for length in lengths] == [round(start, 3), round(start, 3), step]
+    assert result["candidates_verified"] == 1 and result["choice"] == {**ranked[0][0], "ras_l_um": step}
+    assert result["devices"]["RAS"]["l"] == pytest.approx(step * 1e-6)
+    assert result["loop_shares"] == {"tt": 0.5} and result["ngspice_runs"] == 3
+    assert [line for line in lines if line.startswith("sizing: round ")] == [
+        f"sizing: round 1: RAS {start:g} um, common-mode loop share tt 0.20",
+        f"sizing: round 2: RAS {step:g} um, common-mode loop share tt 0.50"]
+
+
+def test_no_round_inside_the_window_keeps_the_first_candidate(monkeypatch, tmp_path):
+    design, limits = tt_only()
+    first = sizing.reference_choice(design["devices"])
+    ranked = [({**first, "sw_w_um": width}, {}) for width in (16, 20)]
+    monkeypatch.setattr(sizing, "search", lambda model, design: (ranked, 2, {("tt", 1.5e9)}))
+    monkeypatch.setattr(sizing, "cm_loops", lambda path, corners, folder, jobs=2: (
+        {name: loop_entry(80.0) for name in corners}, 2 * len(corners)))
+    monkeypatch.setattr(sizing, "loop_shares", lambda points: {name: 0.1 for name in points})
+    monkeypatch.setattr(sizing, "op_margins", lambda points: {})
+    result = sizing.size(design, limits, sizing.parasitic_table("npath_gm"), tmp_path, layout_trial=False,
+                         log=lambda line: None)
+    # RAS steps down to the end of its span on the first candidate (two rounds), the second candidate gets
+    # the last round, and the first stands with its failure
+    assert result["candidates_verified"] == 2 and result["ngspice_runs"] == 1 + sizing.VERIFY_ROUNDS
+    assert result["choice"]["ras_l_um"] == sizing.RAS_RANGE_UM[0]
+    assert result["choice"]["sw_w_um"] == 16 and result["loop_failures"] == {"tt": 0.1}
+
+
+# The common-mode loop's stability
+
+def loop_entry(margin, state="lo0_high"):
+    return {"state": state, "cm_pm_deg": margin, "cm_ugf_mhz": 9.0, "cm_loop_db": 20.0}
+
+
+def test_phase_margin_just_past_the_row_and_its_guard():
+    guarded = sizing.CM_PM_MIN_DEG + sizing.CM_PM_GUARD_DEG
+    assert sizing.CM_PM_MIN_DEG == 45 and 2 <= sizing.CM_PM_GUARD_DEG <= 10
+    # under the sign-off row itself, with or without the guard
+    assert set(sizing.cm_loop_failures({"ff_cold": loop_entry(44.9)})) == {"ff_cold"}
+    assert set(sizing.cm_loop_failures({"ff_cold": loop_entry(44.9)}, limit=45)) == {"ff_cold"}
+    # just under and just over the row with its guard
+    assert set(sizing.cm_loop_failures({"tt": loop_entry(guarded + 0.1), "ff_cold": loop_entry(guarded - 0.1)})) \
+        == {"ff_cold"}
+    assert sizing.cm_loop_failures({"tt": loop_entry(guarded + 0.1), "ff_cold": loop_entry(guarded + 0.1)}) == {}
+
+
+def test_phase_margin_missing_or_garbled_fails():
+    assert set(sizing.cm_loop_failures({"tt": {"state": "lo0_high", "cm_ugf_mhz": 9.0}})) == {"tt"}
+    assert set(sizing.cm_loop_failures({"tt": loop_entry(float("nan"))})) == {"tt"}
+    assert set(sizing.cm_loop_failures({"tt": loop_entry("80")})) == {"tt"}
+
+
+def test_loop_error_counts_as_failing(monkeypatch, tmp_path):
+    def bench(netlist_path, header_path, folder):
+        if Path(folder).name == "ss_hot":
+            raise cmloop.LoopError("banks_open: no unity-gain crossing from 100 to 1e+10 Hz")
+        return "lo0_high", loop_entry(80.0)
+
+    monkeypatch.setattr(cmloop, "run", bench)
+    corners = sizing.read_limits(LIMITS)["corners"]
+    loops, runs = sizing.cm_loops(tmp_path / "npath_gm_wiring.spice", corners, tmp_path)
+    assert loops["ss_hot"] == {"error": "banks_open: no unity-gain crossing from 100 to 1e+10 Hz"}
+    assert loops["tt"] == loop_entry(80.0)
+    assert sizing.cm_loop_failures(loops) == {"ss_hot": "banks_open: no unity-gain crossing from 100 to 1e+10 Hz"}
+    # a corner without figures is the worst, and no deck ran
+    assert sizing.cm_loop_worst(loops) == "ss_hot" and runs == 0
+
+
+def test_missing_netlist_fails_the_loop(tmp_path):
+    corners = {"tt": sizing.read_limits(LIMITS)["corners"]["tt"]}
+    loops, runs = sizing.cm_loops(tmp_path / "none.spice", corners, tmp_path)
+    assert "file not found" in loops["tt"]["error"] and runs == 0
+    assert set(sizing.cm_loop_failures(loops)) == {"tt"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_phase_margin_in_both_orders(order):
+    loops = dict([("tt", loop_entry(85.3)), ("ff_cold", loop_entry(80.5))][::order])
+    assert sizing.cm_loop_worst(loops) == "ff_cold"
+    with pytest.raises(sizing.SizingError, match="no corner of the common-mode loop"):
+        sizing.cm_loop_worst({})
+
+
+def test_loop_check_through_ngspice(tmp_path):
+    # the topology's cells at ff_cold, the corner with the least margin after extraction; RAS is the
+    # length that holds their own loop in range, the topology's is that of the sized block
+    design = band.load(DEFAULT)
+    corners = {"ff_cold": sizing.read_limits(LIMITS)["corners"]["ff_cold"]}
+    devices = {**design["devices"], "RAS": {**design["devices"]["RAS"], "l": 1.45e-6}}
+    _, path = sizing.pre_layout_netlist(design, devices, tmp_path)
+    loops, runs = sizing.cm_loops(path, corners, tmp_path / "cmloop")
+    entry = loops["ff_cold"]
+    assert runs == 2 and "error" not in entry, entry
+    assert entry["state"] in cmloop.STATES and entry["cm_loop_db"] > 0 and entry["cm_ugf_mhz"] > 0
+    assert sizing.cm_loop_failures(loops) == {}
+
+
+def test_unstable_candidate_gives_way_and_the_result_carries_the_loop(monkeypatch, tmp_path):
+    # two candidates at tt alone: the first is unstable, so the flow verifies and takes the second
+    design = band.load(DEFAULT)
+    limits = sizing.read_limits(LIMITS)
+    limits = {**limits, "corners": {"tt": limits["corners"]["tt"]},
+              "rows": [row for row in limits["rows"] if row.get("corner", "tt") == "tt"]}
+    first = sizing.reference_choice(design["devices"])
+    second = {**first, "sw_w_um": 24}
+    monkeypatch.setattr(sizing, "search", lambda model, design: ([(first, {}), (second, {})], 2, {("tt", 1.5e9)}))
+    netlists = []
+
+    def loops(path, corners, folder, jobs=sizing.CM_JOBS):
+        netlists.append(Path(path).read_text())
+        margin = 44.9 if len(netlists) == 1 else 80.5
+        return {name: loop_entry(margin) for name in corners}, 2 * len(corners)
+
+    monkeypatch.setattr(sizing, "cm_loops", loops)
+    monkeypatch.setattr(sizing, "loop_shares", lambda points: {name: 0.5 for name in points})
+    monkeypatch.setattr(sizing, "op_margins", lambda points: {})
+    result = sizing.size(design, limits, sizing.parasitic_table("npath_gm"), tmp_path, layout_trial=False,
+                         log=lambda line: None)
+    assert len(netlists) == 2 and "Rwiring_rb" in netlists[0]
+    assert result["candidates_verified"] == 2 and result["choice"]["sw_w_um"] == 24
+    assert result["cm_loop"] == {"tt": loop_entry(80.5)} and result["cm_loop_worst"] == "tt"
+    assert result["cm_loop_failures"] == {} and result["cm_pm_min_deg"] == 45 + sizing.CM_PM_GUARD_DEG
+    assert result["cmloop_runs"] == 4 and result["ngspice_runs"] == 3
+    printed = sizing.summary(result)
+    assert "cm loop tt       cm_pm_deg   80.5  cm_ugf_mhz    9.00  cm_loop_db  20.00  (lo0_high)" in printed
+    assert "3 ngspice runs and 4 of the cmloop bench" in printed
+
+
+def test_no_stable_candidate_keeps_the_first_and_prints_why(monkeypatch, tmp_path):
+    design = band.load(DEFAULT)
+    limits = sizing.read_limits(LIMITS)
+    limits = {**limits, "corners": {"tt": limits["corners"]["tt"]},
+              "rows": [row for row in limits["rows"] if row.get("corner", "tt") == "tt"]}
+    first = sizing.reference_choice(design["devices"])
+    second = {**first, "sw_w_um": 24}
+    monkeypatch.setattr(sizing, "search", lambda model, design: ([(first, {}), (second, {})], 2, {("tt", 1.5e9)}))
+    reason = "banks_open: no unity-gain crossing from 100 to 1e+10 Hz"
+    monkeypatch.setattr(sizing, "cm_loops", lambda path, corners, folder, jobs=2: ({"tt": {"error": reason}}, 2))
+    result = sizing.size(design, limits, sizing.parasitic_table("npath_gm"), tmp_path, layout_trial=False,
+                         log=lambda line: None)
+    assert result["candidates_verified"] == 2 and result["choice"]["sw_w_um"] == first["sw_w_um"]
+    assert result["cm_loop_failures"] == {"tt": reason} and result["cmloop_runs"] == 4
+    printed = sizing.summary(result)
+    assert f"cm loop tt       no figures: {reason}" in printed and f"cm loop fails at tt: {reason}" in printed
 
 
 # Hand calculations
@@ -328,16 +542,24 @@ def test_extraction_offsets_refused(tmp_path, value, message):
 
 
 def test_bleed_supply_wiring_in_the_pre_layout_netlist_only(tmp_path):
-    path = tmp_path / "npath_gm.toml"
-    path.write_text(DEFAULT.read_text().replace('rb = "140 ohm"', 'rb = "140 ohm"\nbleed_vdd = "18 ohm"'))
-    rec = netlist.record(band.load(path), str(path))
+    design = band.load(DEFAULT)
+    assert design["wiring"]["bleed_vdd"] == pytest.approx(5.1)
+    rec = netlist.record(design, str(DEFAULT))
     wired = netlist.schematic(rec, wiring=True)
-    assert re.search(r"^XM5 OUTP gpp vddb VDD sg13_lv_pmos", wired, re.M)
-    assert re.search(r"^Rwiring_bleed VDD vddb 18$", wired, re.M)
+    # the bleeds and their master share one source rail behind the wiring
+    for name, drain, gate in (("M5", "OUTP", "gpp"), ("M6", "OUTN", "gpn"), ("MA3", "vbp", "vbp")):
+        assert re.search(rf"^X{name} {drain} {gate} vddb VDD sg13_lv_pmos", wired, re.M), name
+    assert re.search(r"^Rwiring_bleed VDD vddb 5.1$", wired, re.M)
     lvs = netlist.schematic(rec)
     assert "vddb" not in lvs and "Rwiring" not in lvs
-    # left out, it is none
-    assert band.load(DEFAULT)["wiring"]["bleed_vdd"] == 0.0
+    for name, drain, gate in (("M5", "OUTP", "gpp"), ("M6", "OUTN", "gpn"), ("MA3", "vbp", "vbp")):
+        assert re.search(rf"^X{name} {drain} {gate} VDD VDD sg13_lv_pmos", lvs, re.M), name
+    # left out, it is none, and the pre-layout netlist has no rail of its own
+    path = tmp_path / "npath_gm.toml"
+    path.write_text(DEFAULT.read_text().replace('bleed_vdd = "5.1 ohm"\n', ""))
+    design = band.load(path)
+    assert design["wiring"]["bleed_vdd"] == 0.0
+    assert "vddb" not in netlist.schematic(netlist.record(design, str(path)), wiring=True)
 
 
 def test_operating_point_with_a_missing_or_garbled_value():

@@ -11,7 +11,7 @@ import math
 from . import modules
 from .channel import PITCH, SPACE, Net, Terminal, levels_of, route
 from .draw import WIRE, Block
-from .route import cut_array, grow, snap
+from .route import cut_array, grow, snap, snap_down, snap_up
 from .rules import RULES, VIAS
 
 # Columns: left capacitors, channel, centre, channel, right capacitors. Rows:
@@ -35,9 +35,19 @@ BANK_X0 = AXIS
 POWER = 1.0  # supply trunks and verticals
 WIDE = 2.0  # core supply trunks
 COLUMN = 3.0  # supply columns between the bias and the core
+COLUMN_WIDENING = 6.0  # most added to a supply column on its inner side
+WIDENING_CLEAR = 0.45  # widened column to a module's rail: a fat drop's overhang and the wide-metal space
+VSS_WIDENING = VDD_WIDENING = COLUMN_WIDENING
+SUPPLY_SPACE = 0.5  # Metal4 pad under a supply pin to a trunk of the other supply
+STITCH_CLEAR = 0.5  # via arrays on a column stop this far from the router's own cut at its centre
+FAT_CLEAR = 0.8  # a fat drop's centre to a thin column's
+MIRROR_FEEDS = 6
+CORE_GROUND_EXTRA = 3.0  # most added under the core ground trunk
+TRUNK_SPACE = 0.5  # the core ground's widening to the gap's top trunk
 OUT_TRUNK = 1.0  # output trunks of the core
 C1_TRUNK = 0.8  # cascode node trunks, two rows of Via3 under each drop
 DROP = 0.7  # drops from the rails that carry the core current, two Via2 columns wide
+STRAP_SPACE = 0.3  # wide Metal3 strap to the drops beside it
 PAIR_DROP = 0.9  # one drop in place of two columns of the narrow cascodes
 RF_SPACE = 0.6  # added between the trunks of the two sides
 # Trunks between the input row and the bleed row, bottom up: width and added space
@@ -45,6 +55,7 @@ CORE_TRUNKS = {"c1p": (C1_TRUNK, 0.0), "c1n": (C1_TRUNK, RF_SPACE), "vcas": (WIR
                "OUTP": (OUT_TRUNK, 0.0), "OUTN": (OUT_TRUNK, RF_SPACE)}
 TRUNK_FIRST = 0.8  # first trunk over the input row's top
 VBP_STEP = 1.2  # bleed gate bias trunk over the last one
+MASTER_GAP = 1.0  # bleed master to the bleed row, NWells apart
 OUT = 2.0  # Metal5 from an output trunk to its coupling capacitor
 GAP = 3.0  # between small modules, room for side taps
 
@@ -195,8 +206,9 @@ BANK_TOP_ROUTES = 1.0  # over the LO trunks and the drain stacks of the switches
 PATH_TRUNKS = 16.3  # gap between the two rows of path capacitors
 DRAIN_STACK = 6.0  # TopMetal1 stack over a switch's drain pad
 INNER_VERTICAL = 7.1  # innermost TopMetal1 vertical of a bank from the centre line
-CORE = ["input", "M3", "M4", "bleed", "RDP", "RDN", "RSP", "RSN", "RBPP", "RBPN", "MC", "RC"]
+CORE = ["input", "M3", "M4", "bleed", "MA3", "RDP", "RDN", "RSP", "RSN", "RBPP", "RBPN", "MC", "RC"]
 BIAS_RESISTORS = ("RB", "RBS", "RBS", "RG", "RV1", "RV2", "RAS")
+NMOS_ROW = ("MS1", "MS3", "MB2", "MB1", "MR1", "MAT")
 
 
 def frame(cells):
@@ -257,6 +269,10 @@ def assemble(name, cells):
     place_core(block, cells)
     place_bias(block, cells)
     place_banks(block, cells)
+    # The supply columns grow on their left as far as the modules beside them allow
+    bias_top = ROW_B
+    globals().update(VSS_WIDENING=column_room(block, VSS_COLUMN, bias_top),
+                     VDD_WIDENING=column_room(block, VDD_COLUMN, bias_top))
     core = wire_core(block)
     wire_bias(block, core)
     banks = wire_banks(block)
@@ -284,8 +300,7 @@ def union(boxes):
 
 def place_rings(block, core):
     """Guard rings around the core and around the banks, tied to the ground next to them."""
-    rail = ring(block, "ring_core", ["input", "M3", "M4", "bleed", "RDP", "RDN", "RSP", "RSN",
-                                     "RBPP", "RBPN", "MC", "RC"])
+    rail = ring(block, "ring_core", CORE)
     # The ground drops of the input row cross the ring's rail, so a cut there ties it
     for x in core["ground_x"][::4]:
         block.cut("Via2", x, middle(rail)[1])
@@ -355,25 +370,34 @@ def place_core(block, cells):
     width, _ = size(cells["RS"])
     place_pair(block, "RSP", "RSN", cells["RS"], block.outline("RDP")[0] - 3.0 - width, bleed[1])
     width, _ = size(cells["RBP"])
-    place_pair(block, "RBPP", "RBPN", cells["RBP"], block.outline("RSP")[0] - 3.0 - width, bleed[1] + 8.0)
+    place_pair(block, "RBPP", "RBPN", cells["RBP"], block.outline("RSP")[0] - 3.0 - width, bleed[1])
+
+    # The bleed master sits beside the bleeds with its source rail in line with
+    # theirs, so that it sees their source voltage and not the pin's
+    width, _ = size(cells["MA3"])
+    source = cells["MA3"][1]["S"][1]
+    (_, y0), _ = cells["MA3"][0].bounding_box()
+    rail = cells["bleed"][1]["S"][1]
+    (_, bleed_y0), _ = cells["bleed"][0].bounding_box()
+    y = bleed[1] + (rail[1] + rail[3]) / 2 - bleed_y0 - ((source[1] + source[3]) / 2 - y0)
+    block.place("MA3", cells["MA3"], bleed[0] - MASTER_GAP - width, y)
 
 
 def place_bias(block, cells):
     left = LEFT + size(cells["CIN"])[0] + 2.0
     right = WIDTH - size(cells["CIN"])[0] - 2.0
 
-    # PMOS mirrors with the bleed master and the start-up pull-up in one well
+    # PMOS mirrors with the start-up pull-up and the loop's mirror in one well
     width, height = size(cells["mirror"])
     block.place("mirror", cells["mirror"], AXIS - width / 2, ROW_A + 29.0)
     mirror_box = block.outline("mirror")
     block.place("MS2", cells["MS2"], mirror_box[2] + 1.0, mirror_box[1])
-    block.place("MA3", cells["MA3"], block.outline("MS2")[2] + 1.0, mirror_box[1])
-    block.place("MA5", cells["MA5"], block.outline("MA3")[2] + 1.0, mirror_box[1])
+    block.place("MA5", cells["MA5"], block.outline("MS2")[2] + 1.0, mirror_box[1])
     block.place("MA4", cells["MA4"], block.outline("MA5")[2] + 1.0, mirror_box[1])
 
     # NMOS row below, with room for side taps
     x = AXIS - BIAS_ROW
-    for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAT"):
+    for name in NMOS_ROW:
         block.place(name, cells[name], x, ROW_A + 8.0)
         x = block.outline(name)[2] + GAP + 1.0
 
@@ -475,8 +499,8 @@ def wire_core(block):
 
     # Core ground: a wide trunk under the input row, drops from sources and taps all along
     y_vss = snap(block.outline("input")[1] - 1.6)
-    block.hwire("Metal4", y_vss, VSS_COLUMN - COLUMN / 2 + WIDE / 2, SPINE_COLUMN, WIDE)
-    join(block, VSS_COLUMN, y_vss, COLUMN, WIDE)
+    block.hwire("Metal4", y_vss, VSS_COLUMN - COLUMN / 2 - VSS_WIDENING + WIDE / 2, SPINE_COLUMN, WIDE)
+    # its widening below and the landing on the column come with the bias (core_ground)
     join(block, SPINE_COLUMN, y_vss, POWER, WIDE)
     ground_x = free_columns(inp["S"], [x_gate, mirror(x_gate)], step=0.6)
     for index, x in enumerate(ground_x):
@@ -493,12 +517,32 @@ def wire_core(block):
     y_cm = snap(y_vdd + 1.8)
     gate_column = snap(bleed["G_A"][0] + 0.45)
     block.hwire("Metal4", y_vdd, block.outline("RDP")[0], VDD_COLUMN + COLUMN / 2 - WIDE / 2, WIDE)
-    join(block, VDD_COLUMN, y_vdd, COLUMN, WIDE)
+    join(block, VDD_COLUMN - VDD_WIDENING / 2, y_vdd, COLUMN + VDD_WIDENING, WIDE)
     block.drop(rd["PLUS"], middle(rd["PLUS"])[0], y_vdd, layer="Metal4")
     block.drop(block.port("RDN", "PLUS"), mirror(middle(rd["PLUS"])[0]), y_vdd, layer="Metal4")
+    # The bleeds carry most of the core current, so their source rail gets one
+    # wide Metal3 strap with full via arrays between the columns that cross
+    # it. Single-cut drops put 13 ohm there, 43 mV at tt, which their master
+    # did not see.
     taken = [gate_column, mirror(gate_column)] + out_a + out_b
-    for index, x in enumerate(free_columns(bleed["S"], taken, step=0.6, clearance=DROP / 2 + WIRE / 2 + 0.25)):
-        block.drop(bleed["S"] if index % 2 == 0 else bleed["B"], x, y_vdd, layer="Metal4")
+    rail = bleed["S"]
+    x0 = snap_up(max(x for x in taken if x < AXIS) + DROP / 2 + STRAP_SPACE)
+    x1 = snap_down(min(x for x in taken if x > AXIS) - DROP / 2 - STRAP_SPACE)
+    block.box("Metal3", (x0, rail[1], x1, snap(y_vdd + WIDE / 2)))
+    cut_array(block.cell, VIAS["Via2"], (x0 + 0.06, rail[1] + 0.06, x1 - 0.06, rail[3] - 0.06))
+    cut_array(block.cell, VIAS["Via3"], (x0 + 0.06, snap(y_vdd - WIDE / 2) + 0.06, x1 - 0.06,
+                                         snap(y_vdd + WIDE / 2) - 0.06))
+
+    # Body ties from the source rail down to the tap at both ends of the row
+    body = bleed["B"]
+    block.box("Metal2", (body[0], body[1], snap(rail[0] + 0.3), rail[3]))
+    block.box("Metal2", (snap(rail[2] - 0.3), body[1], max(body[2], rail[2]), rail[3]))
+
+    # Bleed master: source on the bleeds' rail, diode down to the gate bias trunk
+    ma3 = mos_ports(block, "MA3")
+    tie(block, ma3["G"], ma3["D"])
+    tie(block, ma3["S"], ma3["B"])
+    block.box("Metal2", (ma3["S"][0], ma3["S"][1], body[0] + 0.3, ma3["S"][3]))
 
     # Common-mode sense ends, then down to the steering pair
     x_rs = middle(rs["PLUS"])[0]
@@ -536,6 +580,7 @@ def wire_core(block):
     block.hwire("Metal4", y_vbp, VBP_COLUMN, mirror(x_rbp))
     block.drop(block.port("RBPP", "MINUS"), x_rbp, y_vbp, layer="Metal4")
     block.drop(block.port("RBPN", "MINUS"), mirror(x_rbp), y_vbp, layer="Metal4")
+    block.drop(ma3["D"], middle(ma3["D"])[0], y_vbp, layer="Metal4")
 
     return {"y_vcas": levels["vcas"], "x_vcas": x_vcas, "y_vdd": y_vdd, "y_cm": y_cm, "y_vbp": y_vbp,
             "y_vss": y_vss, "x_gate": x_gate, "ground_x": ground_x}
@@ -811,24 +856,22 @@ def stack_link(block, rails, x):
 def wire_bias(block, core):
     """The bias under the core: reference, start-up, mirrors, common-mode loop and resistors."""
     mirror_rails = mos_ports(block, "mirror")
-    nmos = {name: mos_ports(block, name) for name in ("MS1", "MS3", "MB2", "MB1", "MR1", "MAT")}
+    nmos = {name: mos_ports(block, name) for name in NMOS_ROW}
     steer = mos_ports(block, "steer")
-    ms2, ma3 = mos_ports(block, "MS2"), mos_ports(block, "MA3")
+    ms2 = mos_ports(block, "MS2")
     ma4, ma5 = mos_ports(block, "MA4"), mos_ports(block, "MA5")
     x_ma4 = [snap(ma4["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
-    x_ma5 = [snap(ma5["S"][0] + 0.45 + 0.6 * index) for index in range(3)]
+    x_ma5 = [snap(ma5["S"][0] + 0.45 + 0.6 * index) for index in range(4)]
     res = {name: mos_ports(block, name) for name in
            ("RB", "RBS1", "RBS2", "RGP", "RGN", "RV1", "RV2", "RAS")}
 
     # Diodes and tied gates inside the modules
     tie(block, nmos["MB1"]["G"], nmos["MB1"]["D"])
     tie(block, nmos["MR1"]["G"], nmos["MR1"]["D"])
-    tie(block, ma3["G"], ma3["D"])
     for name in ("MS1", "MS3", "MB1", "MAT"):
         tie(block, nmos[name]["S"], nmos[name]["B"])
     tie(block, nmos["MB2"]["B"], nmos["MB2"]["B"])
     tie(block, ms2["S"], ms2["B"])
-    tie(block, ma3["S"], ma3["B"])
     tie(block, mirror_rails["S"], mirror_rails["B"])
     left = mirror_rails["D_A"][0]
     stack_link(block, [mirror_rails[name] for name in ("D_A", "G_A", "G_B", "G_C", "G_E")], snap(left + 0.45))
@@ -846,10 +889,11 @@ def wire_bias(block, core):
 
     # Columns the core and the bias share
     x_vss, x_vdd = VSS_COLUMN, VDD_COLUMN
-    block.vwire("Metal3", x_vss, ROW_A + 1.5, core["y_vss"], COLUMN)
-    block.vwire("Metal3", x_vdd, ROW_A + 1.5, core["y_vdd"], COLUMN)
-
-    x_ma3_s, ma3_s = side_tap(block, ma3["S"], "left", 0.8)
+    # The core current runs in the supply columns from the pins on the bottom
+    # edge, so each is widened on the side away from its neighbour column
+    for x, top in ((x_vss, core["y_vss"]), (x_vdd, core["y_vdd"])):
+        block.vwire("Metal3", x, ROW_A + 1.5, top, COLUMN)
+        block.box("Metal3", (x - COLUMN / 2 - widening(x), ROW_A + 1.5 - COLUMN / 2, x, top + COLUMN / 2))
 
     # Side taps where a narrow module has more nets than room for verticals
     x_ms1_g, ms1_g = side_tap(block, nmos["MS1"]["G"], "left", 1.2)
@@ -877,8 +921,15 @@ def wire_bias(block, core):
                     middle(nmos["MR1"]["D"])[0], x_kelvin,
                     snap(x_mat - 0.3), snap(x_mat + 0.3)]
     from_core = [core["x_gate"], mirror(core["x_gate"]), core["x_vcas"], VBP_COLUMN, CM_COLUMN]
-    up = free_columns(mirror_rails["S"], from_core + [x_stack, x_kelvin], step=0.6)[:5]
-    down = free_columns(mirror_rails["D_A"], nmos_columns + up + [x_stack], step=0.6)[:4]
+    up = free_columns(mirror_rails["S"], from_core + [x_stack, x_kelvin], step=0.6)[:1]
+    # The mirrors' sources take the supply on fat drops, because single cuts
+    # put 20 ohm between the pin and MB6, whose headroom sets vcas's ceiling.
+    # The bias row's columns reach up into the mirror row, so the drops keep
+    # clear of them too.
+    feeds = free_columns(mirror_rails["S"], from_core + nmos_columns + [x_stack, x_kelvin] + up, step=1.6,
+                         margin=0.8, clearance=FAT_CLEAR)[:MIRROR_FEEDS]
+    down = [x for x in free_columns(mirror_rails["D_A"], nmos_columns + up + [x_stack], step=0.6)
+            if all(abs(x - feed) >= FAT_CLEAR for feed in feeds)][:3]
 
     # Gap between the bias and the core: nets that go up, one trunk each
     top = block.outline("mirror")[3]
@@ -895,17 +946,19 @@ def wire_bias(block, core):
                      Terminal(up[0], mirror_rails["D_E"]),
                      Terminal(cd[0], None, cd[1])]),
         Net("cm", [Terminal(CM_COLUMN, None, core["y_cm"]), Terminal(x_steer[0], steer["G_A"])]),
-        Net("vbp", [Terminal(VBP_COLUMN, None, core["y_vbp"]),
-                    Terminal(middle(ma3["G"])[0], ma3["G"])]),
+        # the bleed gate bias reaches the mirror row on MA5's drain rail
+        Net("vbp", [Terminal(VBP_COLUMN, None, core["y_vbp"]), Terminal(x_ma5[3], ma5["D"])]),
         Net("VDD", [Terminal(x_vdd, None, None)] + [
-            Terminal(x, mirror_rails["S"]) for x in up[1:5]] + [
-            Terminal(snap(ms2["S"][0] + 1.0), ms2["S"]), Terminal(x_ma3_s, ma3_s),
+            Terminal(x, mirror_rails["S"], width=DROP) for x in feeds] + [
+            Terminal(snap(ms2["S"][0] + 1.0), ms2["S"]),
             Terminal(x_steer[1], steer["D_B"]), Terminal(x_ma4[1], ma4["S"]), Terminal(x_ma5[2], ma5["S"])],
-            width=POWER),
+            width=WIDE),
         Net("gn", [Terminal(middle(res["RGN"]["PLUS"])[0], res["RGN"]["PLUS"]),
                    Terminal(mirror(cin[0]), None, cin[1])]),
     ]
-    route(block, gap, snap(top + 1.2))
+    gap_levels = route(block, gap, snap(top + 1.2))
+    gap_top = max(gap_levels[net.name] + net.width / 2 for net in gap)
+    core_ground(block, core["y_vss"], gap_top)
 
     # Between the NMOS row and the mirrors
     row_top = max(block.outline(name)[3] for name in nmos)
@@ -914,18 +967,17 @@ def wire_bias(block, core):
                    Terminal(snap(x_mb2 - 1.2), nmos["MB2"]["D"]),
                    Terminal(middle(nmos["MS1"]["D"])[0], nmos["MS1"]["D"])]),
         Net("n1", [Terminal(down[1], mirror_rails["D_B"]),
+                   Terminal(x_ms3_g, ms3_g),
                    Terminal(x_mb2, nmos["MB2"]["G"]),
                    Terminal(middle(nmos["MB1"]["D"])[0], nmos["MB1"]["D"]),
                    Terminal(snap(x_mat + 0.3), nmos["MAT"]["G"])]),
         Net("vbn", [Terminal(down[2], mirror_rails["D_C"]),
                     Terminal(middle(nmos["MR1"]["D"])[0], nmos["MR1"]["D"]),
                     Terminal(x_rgp, rgp_low), Terminal(x_rgn, rgn_low)]),
-        Net("vcas", [Terminal(down[3], mirror_rails["D_E"]), Terminal(x_ms3_g, ms3_g)]),
         Net("st", [Terminal(x_ms1_g, ms1_g), Terminal(middle(nmos["MS3"]["D"])[0], nmos["MS3"]["D"]),
                    Terminal(snap(ms2["D"][0] + 2.2), ms2["D"])]),
         Net("vbp", [Terminal(x_ma5[1], ma5["D"]),
-                    Terminal(middle(res["RAS"]["PLUS"])[0], res["RAS"]["PLUS"]),
-                    Terminal(middle(ma3["D"])[0], ma3["D"])]),
+                    Terminal(middle(res["RAS"]["PLUS"])[0], res["RAS"]["PLUS"])]),
         Net("tl", [Terminal(snap(x_mat - 0.3), nmos["MAT"]["D"]), Terminal(x_steer[2], steer["S"])]),
         Net("da", [Terminal(x_ma4[0], ma4["D"]), Terminal(x_ma5[0], ma5["G"]), Terminal(x_steer[3], steer["D_A"])]),
         Net("sb", [Terminal(middle(res["RB"]["PLUS"])[0], res["RB"]["PLUS"]), Terminal(x_rb, rb_plus),
@@ -940,7 +992,7 @@ def wire_bias(block, core):
         Net("VSS", [Terminal(middle(res["RV2"]["PLUS"])[0], res["RV2"]["PLUS"]),
                     Terminal(x_vss, None, None)], width=POWER),
     ]
-    route(block, mid, snap(row_top + 1.4))
+    mid_levels = route(block, mid, snap(row_top + 1.4))
 
     # Ground along the bottom edge
     cd_minus = block.port("CD", "MINUS")
@@ -952,8 +1004,61 @@ def wire_bias(block, core):
         Terminal(middle(res["RAS"]["MINUS"])[0], res["RAS"]["MINUS"]),
         Terminal(middle(res["RBS2"]["MINUS"])[0], res["RBS2"]["MINUS"])] + [
         Terminal(snap(nmos["MB2"]["B"][0] + 0.6), nmos["MB2"]["B"])], width=POWER)]
-    route(block, low, snap(ROW_A + 2.5))
+    low_levels = route(block, low, snap(ROW_A + 2.5))
+
+    # Supply trunks land on the columns through via arrays across their width
+    for x, y, width in ((x_vdd, gap_levels["VDD"], WIDE), (x_vdd, mid_levels["VDD"], POWER),
+                        (x_vss, mid_levels["VSS"], POWER)):
+        stitch(block, x, y, width)
+
+    # Metal5 beside each column from the pin to the core trunk
+    bottom = ROW_A + 1.5 - COLUMN / 2
+    for x, top, pad_top in ((x_vss, core["y_vss"] + WIDE / 2, low_levels["VSS"] + POWER / 2),
+                            (x_vdd, core["y_vdd"] + WIDE / 2, low_levels["VSS"] - POWER / 2 - SUPPLY_SPACE)):
+        x0, x1 = snap(x - COLUMN / 2 - widening(x)), snap(x + COLUMN / 2)
+        block.box("Metal5", (x0, bottom, x1, snap(top)))
+        pad = (x0, bottom, x1, snap(pad_top))
+        block.box("Metal4", pad)
+        cut_array(block.cell, VIAS["Via3"], (x0 + 0.06, pad[1] + 0.06, snap(x - STITCH_CLEAR), pad[3] - 0.06))
+        cut_array(block.cell, VIAS["Via4"], grow(pad, -0.06))
+        cut_array(block.cell, VIAS["Via4"], (x0 + 0.06, snap(top - WIDE) + 0.06, x1 - 0.06, snap(top) - 0.06))
     return {}
+
+
+def core_ground(block, y_vss, below):
+    """The core ground trunk grown downwards as far as the gap's trunks allow, landed on its column.
+
+    The pair's 4 mA run along this trunk to the column. A short frame leaves
+    no room under it, and then the trunk keeps its own width."""
+    bottom = snap(y_vss - WIDE / 2)
+    extra = min(CORE_GROUND_EXTRA, snap_down(bottom - below - TRUNK_SPACE))
+    if extra >= WIDE / 2:
+        block.box("Metal4", (snap(VSS_COLUMN - COLUMN / 2 - VSS_WIDENING), snap(bottom - extra),
+                             SPINE_COLUMN + WIDE / 2, bottom))
+    else:
+        extra = 0.0
+    join(block, VSS_COLUMN - VSS_WIDENING / 2, snap(y_vss - extra / 2), COLUMN + VSS_WIDENING, WIDE + extra)
+    return extra
+
+
+def widening(x):
+    return VSS_WIDENING if x == VSS_COLUMN else VDD_WIDENING
+
+
+def column_room(block, x, top):
+    """How far a supply column may grow on its left: up to the rails of the modules beside it, at most COLUMN_WIDENING."""
+    edge = x - COLUMN / 2
+    rails = [box for name, ports in block.ports.items() if block.outline(name)[2] <= x
+             and block.outline(name)[1] < top for _, box in ports.values()]
+    nearest = max([box[2] for box in rails if box[2] <= edge] + [edge - COLUMN_WIDENING - WIDENING_CLEAR])
+    return max(0.0, min(COLUMN_WIDENING, snap_down(edge - nearest - WIDENING_CLEAR)))
+
+
+def stitch(block, x, y, width):
+    """A trunk of a supply carried across the whole width of its column, on a Via3 array beside the router's cut."""
+    box = (snap(x - COLUMN / 2 - widening(x)), snap(y - width / 2), snap(x + COLUMN / 2), snap(y + width / 2))
+    block.box("Metal4", box)
+    cut_array(block.cell, VIAS["Via3"], (box[0] + 0.06, box[1] + 0.06, snap(x - STITCH_CLEAR), box[3] - 0.06))
 
 
 def wire_gate_feeds(block, core):

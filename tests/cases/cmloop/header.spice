@@ -1,2 +1,3 @@
-* corner header of the stand-in: supply only
+* corner header of the stand-in: typical MOS models, found on the kit's sourcepath, and the supply
+.lib cornerMOSlv.lib mos_tt
 .param vdd=1.2

@@ -27,6 +27,7 @@ The `kranpath` command is installed in the virtual environment. Call it as `.ven
 | `make loadcheck` | prints the article's load check and the bank's three forms (`doc/equations.md`) |
 | `make bankcheck` | both bank models against transients of one bank alone, outside CI (28 points, about 9 CPU minutes) |
 | `make accuracy` | the twotone bench against a finer run (a quarter of the step cap, twice the settle time, default tolerances) on the extracted block, outside CI (about 25 minutes on 8 cores) |
+| `make startupbranch` | the startup bench with a test resistor that makes the reference's zero state stable (61.4 kohm from p1 to VDD, also without MS1, and 52.7 kohm from n1 to VSS) on the last extraction at every corner and both ramps, written to `doc/startup.md`, outside CI (40 runs, under a minute with two at a time) |
 | `make lef` | copies the last built LEF over the committed one in `lef/` |
 | `make pending` | prints `signoff/pending` |
 | `make setup` | makes `.venv` and installs the package with its test extras |
@@ -73,7 +74,7 @@ The band file is checked before anything is written. Each of these stops the bui
 
 A cmim larger than one MIM device may be (5,625 um2, rule MIM.g) is split into equal tiles in parallel, ceil(w / 75 um) columns by ceil(l / 75 um) rows. The sizing record keeps w and l of the whole capacitor, which is what C_F is worked out from, and adds `tiles`, `tile_w` and `tile_l`. The schematic repeats the instance once per tile, so a 110 um by 110 um C_F becomes `XCF0_0` to `XCF0_3` with w=55u and l=55u each, and the layout places the tiles 0.6 um apart (MIM.b) under one Metal5 and one TopMetal1 plate. A side of 110.005 um stops the build, because its 55.0025 um tiles would be off the grid.
 
-The optional `[wiring]` section gives the wiring of the layout that pre-layout runs add to the schematic. `rb` is the resistor heads and wiring that the extraction puts in series with R_B (140 ohm, from the parasitic table of the extracted block). `bleed_vdd` puts a resistor in series with the bleeds' sources (left at 0 in the band file, see `doc/sizing.md`, attempt 2). The record draws RBS that much short, so that the extracted block draws the designed current, and the pre-layout netlist (`netlist.schematic(rec, wiring=True)`, `build/npath_gm/npath_gm_wiring.spice`) puts the 140 ohm back as an ideal resistor. The operating-point checks and the twotone bench's first guesses run on that netlist. The LVS netlist `build/npath_gm/npath_gm.spice` has no ideal element.
+The optional `[wiring]` section gives the wiring of the layout that pre-layout runs add to the schematic. `rb` is the resistor heads and wiring that the extraction puts in series with R_B (140 ohm, from the parasitic table of the extracted block). `bleed_vdd` is the supply wiring from the VDD pin to the bleeds' source rail (5.1 ohm, pin VDD to M5.s in `kranpath.parasitics`), which the bleeds and their master MA3 share in the pre-layout netlist as they do in the layout (`doc/loop.md`). The record draws RBS the 140 ohm short, so that the extracted block draws the designed current, and the pre-layout netlist (`netlist.schematic(rec, wiring=True)`, `build/npath_gm/npath_gm_wiring.spice`) puts the 140 ohm back as an ideal resistor. The operating-point checks and the twotone bench's first guesses run on that netlist. The LVS netlist `build/npath_gm/npath_gm.spice` has no ideal element.
 
 Everything is written to a scratch folder first and moved into place at the end, so a failure or a SIGTERM leaves `build/` as it was and no KLayout process behind. `--no-layout` writes the netlists and decks only, and removes an earlier layout of the band from its build folder, which the build then says.
 
@@ -110,7 +111,8 @@ The floorplan, the wiring of the RF paths, the extracted parasitics and their co
 |---|---|---|
 | twotone | `gain_db`, `sel_db`, `idd_ma` | transient from the operating point with three in-band tones and a blocker at f_LO + 80 MHz, LO of four 25% phases (edges T/40 from 10 to 90%, high 0.222 T above VDD/2, a gap of 0.028 T between the 50% crossings of adjacent phases, none rising before its neighbour is under 0.25 VDD; table below), solver steps of at most 1/66.67 of the LO period and never over 15 ps (10 ps at 1.5 GHz, 13.6 ps at 1.1 GHz, 15 ps at 0.7 GHz) with KLU, abstol 1 nA and a pivot tolerance of 0.1 (`.options klu abstol=1e-9 pivrel=0.1`), Newton started from the schematic's operating point of the run's corner (`.nodeset` on every internal net, from `kranpath.opcheck.guesses` in the build; table below), the solver's points resampled onto a 10 ps grid by cubic interpolation, coherent DFT of a 400 ns window in `kranpath.measure`, gain at f_LO from a quadratic fit of 1/\|A_V\|^2 |
 | startup | `start_us` | VDD ramped from 0 V with every node discharged, in 10 ns and in 10 us, the time until the supply current stays within 10% of its operating point, with the default sparse solver and no first guess, so that its operating point can find a dead state |
-| cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported (`kranpath.cmloop`) |
+| cmloop | `cm_pm_deg`, `cm_loop_db`, `cm_ugf_mhz`, `cm_out_v`, `cm_share` | `.ac` run of the output common-mode loop, cut at the vbp heads of R_BP in a copy of the extracted netlist, loop gain from Middlebrook's double injection, with the LO held low and with LO0 held at VDD, the state with the smaller phase margin reported; from the same deck's operating point the output common mode and MA1's share of the tail MAT, its fingers found by the nets on their terminals (`kranpath.cmloop`) |
+| opmargin | `op_margin_mv` | operating point of the extracted netlist with the LO low, every finger mapped to its schematic device by model, length and terminal nets, the least V_DS over V_Dsat of the devices that `kranpath.opcheck` judges (`kranpath.opmargin`) |
 
 The twotone LO is four 25% phases with raised-cosine edges, each phase centred a quarter period after the one before, LO0 at t = 0:
 
@@ -137,6 +139,8 @@ KLU finds the twotone operating point only from a first guess. The build runs th
 `make accuracy` runs the twotone bench on the extracted block at tt (0.7, 1.1 and 1.5 GHz), ff_cold (0.7 GHz) and ss_cold (1.5 GHz) twice: as chosen, and finer, with a quarter of the step cap, twice the settle time and ngspice's default tolerances (with the bench's pivot tolerance of 0.1, which is not a tolerance on the result). It fails when gain_db or sel_db differs by more than 0.03 dB (`kranpath.accuracy`); its last result is in `doc/starting_point.md`. It is not part of CI: the ten runs take 2 to 10 CPU minutes each.
 
 `.venv/bin/python -m kranpath.runtime build/signoff/npath_gm/spec/twotone` prints the cost table of the twotone runs of the last sign-off run: for each run the CPU seconds, the accepted and rejected time points, the Newton iterations (operating point included), the circuit equations, the devices and transistors, and whether its operating point needed gmin or source stepping, all read from the `rusage all` and `inventory` lines and the notes that ngspice writes into each run log. A run log without one of these lines, or with a garbled or repeated one, fails with the run folder named. CI prints the table for the twotone and the startup runs, fails when a twotone operating point needed stepping (`--direct-op`), and holds the band's Newton iterations to the budget (`--budget-iterations`, exit status 3) unless `kranpath:bench:cpu_budget` stands on `signoff/pending`. The budget is counted in iterations because CPU seconds move with the load on the machine.
+
+`python -m kranpath.cmshift PRELAYOUT EXTRACTED` runs the operating point of both netlists at every corner and fails (exit 1) when their output common modes differ by more than 20 mV at any corner, naming the worst; an input it cannot run or read fails with exit 2. CI runs it on the pre-layout netlist of the build and signoff's extraction, and holds it unless `kranpath:bias:cm_shift` stands on `signoff/pending`.
 
 The startup post step fails a run whose operating point or settled current lies under half the designed supply current (the sizing flow's predicted current at tt, `idd_design_a` in the record), because a block whose operating point is itself the dead state would otherwise match it. The cmloop bench fails a corner where the loop gain never crosses unity.
 

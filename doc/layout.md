@@ -10,7 +10,7 @@ The path capacitors float between the same-phase nodes of the two banks, so the 
 |---|---|---|---|
 | top | CF0 | grounded path capacitors CG (3 by 3, centre free for the LO lines) | CF1 |
 | banks | CF2 | the eight switches with R_X over the current-reuse capacitors CPP and CPN | CF3 |
-| core | CCP | input pair between M3 and M4, then the bleeds with R_D, R_S and R_BP | CCN |
+| core | CCP | input pair between M3 and M4, then the bleeds with their master MA3, R_D, R_S and R_BP | CCN |
 | bottom | CINP | resistors, NMOS bias row, PMOS mirror row, steering pair, vcas decoupling | CINN |
 
 The N half is the mirror image of the P half about the centre line wherever the circuit has two halves. In the switch row the mirror image of S0P is S1N and that of S2P is S3N, because each switch must sit on the side of the path capacitor it reaches through a TopMetal1 trunk. The input pair is one interdigitated row (ABBA in finger pairs, a dummy pair at each end), the bleeds another (ABBA). A ptap guard ring encloses the core and another one the switch row.
@@ -74,13 +74,13 @@ The trunks of the bank nodes lie in the 16 um gap between the two C_F rows: two 
 
 Three changes cut coupling that counts twice in a differential stage. The dummies' gate track of the input row runs between the two gate rails, the channel trunks of gp and gn lie apart, and R_G of the N side mirrors that of the P side, so that gn no longer crosses the bias row. Together they take the coupling between gp and gn from 16.6 fF to 2.6 fF. In the core channel the two sides' cascode and output trunks are 0.9 um apart, and on the narrow cascodes the output columns and the cascode-node columns lie on either side of the vcas column.
 
-The output of each side is the bottom plate of its coupling capacitor, and the top plate faces the bank. The bottom plate holds 48 fF to the substrate at either node, and the two nodes are one at RF, so which plate faces the output moves nothing. The supplies come up from the bottom edge on 3 um Metal3 columns to 2 um Metal4 trunks under the input pair (VSS) and over the bleeds (VDD). The source of the input bias diode MR1 is taken from the core ground under the input pair, not from the bias row, because the core current drops about 8 mV on the way down and M1 would lose that much of V_GS.
+The output of each side is the bottom plate of its coupling capacitor, and the top plate faces the bank. The bottom plate holds 48 fF to the substrate at either node, and the two nodes are one at RF, so which plate faces the output moves nothing. The supplies come up from the bottom edge on 9 um Metal3 columns with a Metal5 strap beside each, stitched to the pin's Metal4 pad and to the core trunk on via arrays, to a 5 um Metal4 trunk under the input pair (VSS) and a 2 um one over the bleeds (VDD). Every supply trunk of the channels lands on its column through a via array across the column's width, and the mirror row takes VDD on six fat drops from a 2 um trunk. The bleeds' source rail reaches the VDD trunk through one Metal3 strap between the columns that cross it, on Via2 and Via3 arrays, and their master MA3 stands beside the bleed row with its source rail on the bleeds' rail, so that both see one source voltage (`doc/loop.md`). The source of the input bias diode MR1 is taken from the core ground under the input pair, not from the bias row, because the core current drops about 8 mV on the way down and M1 would lose that much of V_GS.
 
 R_B keeps 124.6 ohm of resistor heads and Metal2 bars between its three pieces (41.4, 34.4 and 48.8 ohm) and some more on the way to VSS; the heads are what the kit's rsil and rppd ends extract to, and wider pieces would only trade heads for more junctions. The record makes up for them instead. RBS is drawn 10 um (140 ohm) short, and the extracted block then draws 3.58 mA at tt against the 3.57 mA of the design. The band file's `[wiring]` section gives the 140 ohm to the pre-layout netlist (README), so that the operating-point checks see the extracted block's current.
 
 ## Parasitics by net
 
-`make parasitics` totals the extracted capacitance and series resistance per schematic net; `doc/parasitics.md` now holds the table of the sizing flow's first attempt, which `data/parasitics/npath_gm.json` gives the flow. The nets that carry signal of the band file's record before the sizing flow, at commit fa692b9 and at commit d92c0fa:
+`make parasitics` totals the extracted capacitance and series resistance per schematic net; `doc/parasitics.md` holds the table of the layout of `doc/loop.md`, written with `--markdown` alone, and `data/parasitics/npath_gm.json` still gives the flow the table of its first attempt. A supply with more terminal groups than the pairs can list is given from its pin to each group, which is where the bleeds' supply wiring of the band file comes from. The nets that carry signal of the band file's record before the sizing flow, at commit fa692b9 and at commit d92c0fa:
 
 | Net | C to ground (fF) | Coupling (fF) | Largest partner (fF) | Before: C to ground, coupling, largest partner (fF) |
 |---|---|---|---|---|

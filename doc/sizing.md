@@ -1,6 +1,6 @@
 # Sizing of npath_gm
 
-The band file now holds the band, the load, the bench and the margins. `kranpath size designs/npath_gm.toml` (and `kranpath build`, which calls it) sizes the block against the limits of `signoff/npath_gm.limits.toml` and writes the record `build/npath_gm/sizing.json`. The record holds every size, the predicted `gain_db` and `sel_db` at every corner and band point, `idd_ma` per corner, the predicted area, the common-mode loop's state and every predicted miss. The flow always writes its best design, also when it misses, and `kranpath size` then exits 1. A band file can still fix any device in an `[override.NAME]` table for a study, and `kranpath build --no-sizing` builds the topology's cells with those overrides as they are.
+The band file now holds the band, the load, the bench and the margins. `kranpath size designs/npath_gm.toml` (and `kranpath build`, which calls it) sizes the block against the limits of `signoff/npath_gm.limits.toml` and writes the record `build/npath_gm/sizing.json`. The record holds every size, the predicted `gain_db` and `sel_db` at every corner and band point, `idd_ma` per corner, the predicted area, the common-mode loop's state and stability at every corner, and every predicted miss. The flow always writes its best design, also when it misses, and `kranpath size` then exits 1. A band file can still fix any device in an `[override.NAME]` table for a study, and `kranpath build --no-sizing` builds the topology's cells with those overrides as they are.
 
 ## What the flow sizes
 
@@ -19,11 +19,34 @@ The current of the pair follows its finger count at equal current per finger, be
 
 ## How it predicts
 
-One sizing run takes operating points of the topology's reference at the five corners (ngspice, the pre-layout netlist with the layout's known wiring), searches the sizes on a model scaled from them, and then runs operating points of the best candidate itself, up to three rounds. It stops at 20 ngspice runs. On this machine a run took 31 CPU s, ngspice included (the run of the final design below).
+One sizing run takes operating points of the topology's reference at the five corners (ngspice, the pre-layout netlist with the layout's known wiring), searches the sizes on a model scaled from them, and then runs operating points of the best candidates themselves, up to three rounds. A round is a candidate or a step of RAS. It stops at 20 ngspice runs of operating points. On this machine the run of the band file's design took 46.6 CPU s, ngspice and the loop check included (the last row of the budget below).
 
 The model is `kranpath.stage`. Each side of the stage is one output node. Its resistance is R_D in parallel with the bleed's and the cascode's output resistance and the common-mode sense resistor. Its capacitance is the 50 fF load, the drains of M3 and M5, and the wiring from the parasitic table. The node is driven by g_m of M1 through C_IN and the cascode and by g_m of the bleed through C_P. Each gate divider includes the gate's overlap capacitances, and the gate-drain overlaps count with the gain to their drain (Miller). The output is loaded through C_C by one bank, solved as a switched linear network (`equations.bank_load_switched_ohm`) with 2 C_F + C_G per path. R_SW is 1/g_ds of the switch that is on, plus the wiring from C_C's plate to the switch and from the switch to C_F. The switches are taken as on for a time that carries the same charge as the raised-cosine LO. That gap is read from the gm/ID table's g_ds along the LO, 0.042 to 0.044 of the period against 0.028 between 50% crossings. Gain and selectivity are read as the twotone bench reads them, by the quadratic fit over the three in-band tones.
 
-The wiring comes from the per-net parasitic table of the last extraction, `data/parasitics/npath_gm.json` (`make parasitics`, here the extraction of attempt 1). What the table does not hold is taken as a fixed offset from the band file's `[extraction]` section: the mean of what the extraction of attempt 2 read under the model, -1.34 dB of gain and -0.54 dB of selectivity. The search scales a candidate from the reference's operating points. Transistors scale with their finger count at equal current per finger, and the cascode's g_m goes as the square root of its current times its width. The switches scale with their width, R_D with its length, and capacitors and C_C's Metal5 plate with their area (7.136 aF/um2 and 27.527 aF/um, the hand calculation of `tests/test_parasitics.py`). It estimates the margins of M1 and MB6 from the gm/ID table, because the cascode and its replica MC move V_DS of M1. It also checks that the candidate's output common-mode loop stays in range. The sense side MA1 must carry 0.25 to 0.9 of the loop's tail current at every corner, and RAS is stepped in 1/RAS until it does.
+The wiring comes from the per-net parasitic table of the last extraction, `data/parasitics/npath_gm.json` (`make parasitics`, here the extraction of attempt 1). What the table does not hold is taken as a fixed offset from the band file's `[extraction]` section: the mean of what the extraction of attempt 2 read under the model, -1.34 dB of gain and -0.54 dB of selectivity. The search scales a candidate from the reference's operating points. Transistors scale with their finger count at equal current per finger, and the cascode's g_m goes as the square root of its current times its width. The switches scale with their width, R_D with its length, and capacitors and C_C's Metal5 plate with their area (7.136 aF/um2 and 27.527 aF/um, the hand calculation of `tests/test_parasitics.py`). It estimates the margins of M1 and MB6 from the gm/ID table, because the cascode and its replica MC move V_DS of M1.
+
+## Range of the common-mode loop
+
+The loop senses the output common mode on MA1 and compares it with vref on MA2, which share the tail MAT, and MA5 mirrors MA1's current into vbp against the bleed master MA3 and RAS (`doc/loop.md`). The sense side MA1 must carry 0.25 to 0.9 of the tail current at every corner of a candidate's own operating points, or the candidate fails like one short of an operating-point margin. RAS's current follows VDD and temperature against what the bleed needs, so at one length the share spreads over about half of that window, lowest at ss_hot and highest at ff_cold. The flow therefore steps RAS in 1/RAS to put the least and the greatest share equally far inside the window, each with a fixed slope first and its own secant after that, and stops once every corner also keeps 0.03 from both ends. The extraction now moves the share by 0.05 at most, because the bleed master sees the bleeds' own supply (`doc/loop.md`). The run of the band file's design took RAS from the topology's 1.1 um at once:
+
+| Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| MA1 / MAT, pre-layout | 0.688 | 0.294 | 0.618 | 0.855 | 0.438 |
+
+An NMOS sink in place of RAS, fed by a fold of MA2's current, held the share at 0.42 to 0.64 on the same netlist. It was drawn and extracted and then dropped, because vbp falls to 0.15 V at ss_hot and left the sink 86 mV into triode.
+
+## Stability of the common-mode loop
+
+Every candidate that the flow verifies also goes through the cmloop bench (`kranpath.cmloop`, the bench of the sign-off row `cm_pm_deg`) after its operating points. The bench runs on the same pre-layout netlist at every corner of the limits file, two .ac decks a corner and two corners at a time. A candidate fails when its phase margin lies under 50 degrees at any corner, or when its loop gain has no single unity-gain crossing there. It is then passed over like a candidate whose loop share leaves the window. The record keeps the figures of the worst LO state at every corner (`cm_loop`), the corner with the least margin and the corners that failed, and `kranpath size` prints them. The bench's runs are counted in `cmloop_runs`, apart from `ngspice_runs`.
+
+The 50 degrees are the row's 45 and a guard of 5 degrees for the extraction. Before the guard was set, the bench ran on the extracted netlist of the CI of commit 8fc2bb4 (RBP of 2 um) and on the pre-layout netlist of the same sizes, each as it was and with RBPP and RBPN edited to 20 um:
+
+| ff_cold | Pre-layout | Extracted | Lost in the extraction |
+|---|---|---|---|
+| RBP 2 um | 44.6 deg at 43.3 MHz | 34.3 deg at 34.2 MHz | 10.3 deg |
+| RBP 20 um | 80.5 deg at 9.3 MHz | 77.7 deg at 7.9 MHz | 2.8 deg |
+
+On the drawn layout with R_BP at 30 um the extraction took 2.5 to 4.5 degrees at the five corners (`doc/loop.md`). The check does not see the loop run out of range after extraction. That is the share window's task, and it holds because the pre-layout netlist now carries the bleeds' supply wiring.
 
 A hand calculation holds the model's g_m and load product and its switch resistance (`tests/test_sizing.py`). The prediction report below compares the model with the extracted figures at every corner and band point.
 
@@ -92,17 +115,19 @@ The search had verified only one candidate in attempt 4, because stepping RAS fr
 
 Every corner and band point lies within 0.24 dB of gain and 0.21 dB of selectivity of the prediction (`doc/prediction.md`). Selectivity misses at ss_hot and 1.5 GHz only, and gain at 1.5 GHz misses at tt, ss_hot, ss_cold and ff_hot. The block draws 4.93 mA at most (ss_hot) and fills 83,113 um2. Eight mismatch samples at tt and 1.5 GHz read 14.61 to 15.25 dB of gain and 12.55 to 12.71 dB of selectivity. The common-mode loop has 34.3 degrees at ff_cold and no unity-gain crossing at ss_hot, where its gain peaks at -4.3 dB.
 
-## Out of reach in this topology
+## The rows still unmet
 
-Three recorded attempts and the analysis above leave two rows out of reach. Selectivity at ss_hot and 1.5 GHz was 11.34 dB in attempt 1, 11.29 dB in attempt 2, 11.17 dB in attempt 4 and 11.24 dB for the band file's design, against 12 dB. Gain at 1.5 GHz was 14.40 to 14.91 dB at tt, ss_hot, ss_cold and ff_hot in attempt 2 and 14.44 to 14.95 dB for the band file's design, against 15 dB. Selectivity at ss_hot does not rise with current, and larger path capacitors add little (C_F from 72 to 90 um: +0.13 dB on the schematic). Wider switches trade gain for selectivity. What is left is the capacitance of the switched node and the VDD drop of the bleed, both layout work. The rows stay on `signoff/pending` with the best figures.
+Two rows are still unmet after the attempts. Selectivity at ss_hot and 1.5 GHz was 11.34 dB in attempt 1, 11.29 dB in attempt 2, 11.17 dB in attempt 4, 11.24 dB for the band file's design before the bias work of `doc/loop.md` and 11.26 dB after it, against 12 dB. Gain at 1.5 GHz was 14.40 to 14.91 dB at tt, ss_hot, ss_cold and ff_hot in attempt 2 and 14.41 to 14.96 dB now, against 15 dB. Selectivity at ss_hot does not rise with current, and larger path capacitors add little (C_F from 72 to 90 um: +0.13 dB on the schematic). Wider switches trade gain for selectivity. We first called both rows out of reach, but no analysis has given a bound under the limit, and the review after sizing names floorplan levers that were not tried (the switched node's capacitance, the path straps, C_IN and C_F past the floorplan's edges). The bleeds' supply drop, the other lever named here before, is now cut (`doc/loop.md`) and moved neither row by more than 0.1 dB. The rows stay on `signoff/pending` as unmet, with the figures.
 
 ## Budget of a sizing run
 
-| Run | ngspice runs | CPU s (ngspice included) | Candidates screened | Rounds |
-|---|---|---|---|---|
-| attempt 1 | 15 | 14.3 | 108 | 1 |
-| attempt 2 | 20 | 32.6 | 540 | 3 |
-| attempt 4 | 20 | 31.3 | 378 | 3 |
-| the band file now | 15 | 35.7 | 486 | 2 |
+| Run | ngspice runs | cmloop runs | CPU s (ngspice included) | Candidates screened | Rounds |
+|---|---|---|---|---|---|
+| attempt 1 | 15 | 0 | 14.3 | 108 | 1 |
+| attempt 2 | 20 | 0 | 32.6 | 540 | 3 |
+| attempt 4 | 20 | 0 | 31.3 | 378 | 3 |
+| the band file, before the loop check | 15 | 0 | 35.7 | 486 | 2 |
+| the band file, with the loop check | 15 | 20 | 45.1 | 486 | 2 |
+| the band file now | 10 | 10 | 46.6 | 486 | 1 |
 
-The tables, the models and the parasitic table are loaded once. The limit is 20 ngspice runs and 2 minutes on one core.
+The row with the loop check is one `kranpath size designs/npath_gm.toml` into a scratch folder on 2026-12-23, with RBP at 20 um. Its pre-layout loop had 80.5 (ff_cold) to 93.8 degrees (ss_hot), crossing unity at 5.9 to 10.4 MHz. The last row is the build of the sign-off run in `doc/loop.md`, with RBP at 30 um, 5.1 ohm of bleed supply wiring and RAS at 1.1 um. Its first candidate held every check in one round, with 89.7 (ss_cold) to 98.3 degrees (ss_hot) and unity gain at 3.5 to 6.1 MHz, while the sign-off run loaded all eight cores. The tables, the models and the parasitic table are loaded once. The limit is 20 ngspice runs of operating points and 2 minutes on one core. The loop check adds ten short .ac runs for every verified candidate, 30 at most, outside that count.
