@@ -293,10 +293,7 @@ def test_loop_check_through_ngspice(tmp_path):
 
 def test_unstable_candidate_gives_way_and_the_result_carries_the_loop(monkeypatch, tmp_path):
     # two candidates at tt alone: the first is unstable, so the flow verifies and takes the second
-    design = band.load(DEFAULT)
-    limits = sizing.read_limits(LIMITS)
-    limits = {**limits, "corners": {"tt": limits["corners"]["tt"]},
-              "rows": [row for row in limits["rows"] if row.get("corner", "tt") == "tt"]}
+    design, limits = tt_only()
     first = sizing.reference_choice(design["devices"])
     second = {**first, "sw_w_um": 24}
     monkeypatch.setattr(sizing, "search", lambda model, design: ([(first, {}), (second, {})], 2, {("tt", 1.5e9)}))
@@ -323,10 +320,7 @@ def test_unstable_candidate_gives_way_and_the_result_carries_the_loop(monkeypatc
 
 
 def test_no_stable_candidate_keeps_the_first_and_prints_why(monkeypatch, tmp_path):
-    design = band.load(DEFAULT)
-    limits = sizing.read_limits(LIMITS)
-    limits = {**limits, "corners": {"tt": limits["corners"]["tt"]},
-              "rows": [row for row in limits["rows"] if row.get("corner", "tt") == "tt"]}
+    design, limits = tt_only()
     first = sizing.reference_choice(design["devices"])
     second = {**first, "sw_w_um": 24}
     monkeypatch.setattr(sizing, "search", lambda model, design: ([(first, {}), (second, {})], 2, {("tt", 1.5e9)}))

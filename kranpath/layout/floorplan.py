@@ -270,9 +270,8 @@ def assemble(name, cells):
     place_bias(block, cells)
     place_banks(block, cells)
     # The supply columns grow on their left as far as the modules beside them allow
-    bias_top = ROW_B
-    globals().update(VSS_WIDENING=column_room(block, VSS_COLUMN, bias_top),
-                     VDD_WIDENING=column_room(block, VDD_COLUMN, bias_top))
+    globals().update(VSS_WIDENING=column_room(block, VSS_COLUMN, ROW_B),
+                     VDD_WIDENING=column_room(block, VDD_COLUMN, ROW_B))
     core = wire_core(block)
     wire_bias(block, core)
     banks = wire_banks(block)
@@ -1011,7 +1010,7 @@ def wire_bias(block, core):
                         (x_vss, mid_levels["VSS"], POWER)):
         stitch(block, x, y, width)
 
-    # Metal5 beside each column from the pin to the core trunk
+    # Metal5 over each column from the pin to the core trunk
     bottom = ROW_A + 1.5 - COLUMN / 2
     for x, top, pad_top in ((x_vss, core["y_vss"] + WIDE / 2, low_levels["VSS"] + POWER / 2),
                             (x_vdd, core["y_vdd"] + WIDE / 2, low_levels["VSS"] - POWER / 2 - SUPPLY_SPACE)):

@@ -11,7 +11,7 @@ make        # builds the default band and runs signoff on it
 make test   # runs the tests
 ```
 
-Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 8fc2bb4 took 1,239 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs took 3,513,272 Newton iterations (5,159 CPU s with eight at a time), and in `make test` (409 s). At the 1.077 ms an iteration measured with one run alone (doc/starting_point.md) the twotone runs are 3,784 CPU s, about 32 minutes on 2 cores, and the whole CI would take about 45 minutes there (worked out, not run on 2 cores). `make test` takes five to seven minutes, about two of them in the floorplan tests and one in the sizing tests. CI runs `.ci/run`, which does the same from source and prints the open items.
+Both create `.venv` and install the pinned Python packages into it on first use. On this machine (8 cores) `.ci/run` on a clean clone of commit 7dde6cf took 1,600 s on 2026-12-23, most of it in `signoff run`, whose 23 twotone runs took 3,654,865 Newton iterations (6,935 CPU s with eight at a time), and in `make test` (506 s). At the 1.077 ms an iteration measured with one run alone (doc/starting_point.md) the twotone runs are 3,936 CPU s, about 33 minutes on 2 cores, and the whole CI would take about 47 minutes there (worked out, not run on 2 cores). `make test` takes seven to nine minutes, about two of them in the floorplan tests and one in the sizing tests. CI runs `.ci/run`, which does the same from source and prints the open items.
 
 The `kranpath` command is installed in the virtual environment. Call it as `.venv/bin/kranpath`, or activate the environment first (`. .venv/bin/activate`). The Makefile puts `.venv/bin` on its own PATH, so its targets need neither.
 

@@ -74,7 +74,7 @@ The trunks of the bank nodes lie in the 16 um gap between the two C_F rows: two 
 
 Three changes cut coupling that counts twice in a differential stage. The dummies' gate track of the input row runs between the two gate rails, the channel trunks of gp and gn lie apart, and R_G of the N side mirrors that of the P side, so that gn no longer crosses the bias row. Together they take the coupling between gp and gn from 16.6 fF to 2.6 fF. In the core channel the two sides' cascode and output trunks are 0.9 um apart, and on the narrow cascodes the output columns and the cascode-node columns lie on either side of the vcas column.
 
-The output of each side is the bottom plate of its coupling capacitor, and the top plate faces the bank. The bottom plate holds 48 fF to the substrate at either node, and the two nodes are one at RF, so which plate faces the output moves nothing. The supplies come up from the bottom edge on 9 um Metal3 columns with a Metal5 strap beside each, stitched to the pin's Metal4 pad and to the core trunk on via arrays, to a 5 um Metal4 trunk under the input pair (VSS) and a 2 um one over the bleeds (VDD). Every supply trunk of the channels lands on its column through a via array across the column's width, and the mirror row takes VDD on six fat drops from a 2 um trunk. The bleeds' source rail reaches the VDD trunk through one Metal3 strap between the columns that cross it, on Via2 and Via3 arrays, and their master MA3 stands beside the bleed row with its source rail on the bleeds' rail, so that both see one source voltage (`doc/loop.md`). The source of the input bias diode MR1 is taken from the core ground under the input pair, not from the bias row, because the core current drops about 8 mV on the way down and M1 would lose that much of V_GS.
+The output of each side is the bottom plate of its coupling capacitor, and the top plate faces the bank. The bottom plate holds 48 fF to the substrate at either node, and the two nodes are one at RF, so which plate faces the output moves nothing. The supplies come up from the bottom edge on Metal3 columns of up to 9 um (3 um and as much on the inner side as the bias modules beside them leave) with a Metal5 strap over each, stitched to the pin's Metal4 pad and to the core trunk on via arrays, to a Metal4 trunk of up to 5 um under the input pair (VSS, as wide as the gap's trunks below it allow) and a 2 um one over the bleeds (VDD). Every supply trunk of the channels lands on its column through a via array across the column's width, and the mirror row takes VDD on six fat drops from a 2 um trunk. The bleeds' source rail reaches the VDD trunk through one Metal3 strap between the columns that cross it, on Via2 and Via3 arrays, and their master MA3 stands beside the bleed row with its source rail on the bleeds' rail, so that both see one source voltage (`doc/loop.md`). The source of the input bias diode MR1 is taken from the core ground under the input pair, not from the bias row, because the core current drops about 8 mV on the way down and M1 would lose that much of V_GS.
 
 R_B keeps 124.6 ohm of resistor heads and Metal2 bars between its three pieces (41.4, 34.4 and 48.8 ohm) and some more on the way to VSS; the heads are what the kit's rsil and rppd ends extract to, and wider pieces would only trade heads for more junctions. The record makes up for them instead. RBS is drawn 10 um (140 ohm) short, and the extracted block then draws 3.58 mA at tt against the 3.57 mA of the design. The band file's `[wiring]` section gives the 140 ohm to the pre-layout netlist (README), so that the operating-point checks see the extracted block's current.
 

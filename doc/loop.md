@@ -12,7 +12,7 @@ The loop has one pole of its own design: R_BP (30 um of rhigh, about 80 kohm) wi
 
 ### The bleeds' supply
 
-The bleeds carry about 3 mA from VDD, and their source rail sat 18.1 ohm of wiring from the pin, behind single-cut drops from the supply trunk. Their master MA3 sat in the bias row near the pin, so the bleeds lost about 54 mV of V_SG that MA3 did not, and the loop ran out of range at ss_hot. Now MA3 stands beside the bleed row with its source rail on the bleeds' own rail, so master and bleeds see one source voltage. The rail reaches the trunk through one wide Metal3 strap on via arrays, the supply columns from the pins are 9 um of Metal3 with Metal5 beside them, and the mirror row takes its supply on fat drops. From the VDD pin, `kranpath.parasitics` reads:
+The bleeds carry about 3 mA from VDD, and their source rail sat 18.1 ohm of wiring from the pin, behind single-cut drops from the supply trunk. Their master MA3 sat in the bias row near the pin, so the bleeds lost about 54 mV of V_SG that MA3 did not, and the loop ran out of range at ss_hot. Now MA3 stands beside the bleed row with its source rail on the bleeds' own rail, so master and bleeds see one source voltage. The rail reaches the trunk through one wide Metal3 strap on via arrays, the supply columns from the pins are up to 9 um of Metal3 with Metal5 over them, and the mirror row takes its supply on fat drops. From the VDD pin, `kranpath.parasitics` reads:
 
 | Path from the VDD pin | CI of commit 6a2c7b1 | Now |
 |---|---|---|
@@ -24,7 +24,7 @@ The pre-layout netlist puts the bleeds and MA3 behind `[wiring] bleed_vdd` (5.1 
 
 ## Figures per corner
 
-The sign-off run of the working tree for issue 23 on 2026-12-23, `make build` and `make signoff` (record build/npath_gm/sizing.json with RAS 1.1 um, R_D 14.5 um, 28 input fingers). Pre-layout figures are the sizing flow's, on the netlist with `[wiring]`. Extracted figures are the cmloop and opmargin benches' and `kranpath.cmshift`'s, on signoff's extracted netlist.
+The clean-clone CI of commit 7dde6cf on 2026-12-23 (`.ci/run`, 1,600 s on 8 cores), whose record has RAS 1.1 um, R_D 14.5 um and 28 input fingers. Pre-layout figures are the sizing flow's, on the netlist with `[wiring]`. Extracted figures are the cmloop and opmargin benches' and `kranpath.cmshift`'s, on signoff's extracted netlist.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
