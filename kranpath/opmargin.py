@@ -7,6 +7,7 @@ from collections import Counter
 from pathlib import Path
 
 from . import opcheck, parasitics, runtime, spice
+from .cmloop import net_base
 
 CELL = "npath_gm"
 SCHEMATIC = Path("build") / CELL / f"{CELL}.spice"
@@ -20,11 +21,6 @@ TIMEOUT_S = 300
 
 class MarginError(Exception):
     pass
-
-
-def net_base(node):
-    # Extraction names the pieces of net vbp as vbp__a_16444_1212t2 and so on
-    return node.split("__")[0].lower()
 
 
 def transistor(line):

@@ -167,14 +167,20 @@ def tt_only():
     return design, limits
 
 
-def test_ras_steps_until_the_window_is_centred(monkeypatch, tmp_path):
-    # the first round sits under the guard, so RAS is stepped once and the second round holds
+def stable_pair(monkeypatch):
+    """tt alone, two ranked candidates that differ in their switches, and a loop of 80 degrees."""
     design, limits = tt_only()
     first = sizing.reference_choice(design["devices"])
     ranked = [({**first, "sw_w_um": width}, {}) for width in (16, 20)]
     monkeypatch.setattr(sizing, "search", lambda model, design: (ranked, 2, {("tt", 1.5e9)}))
     monkeypatch.setattr(sizing, "cm_loops", lambda path, corners, folder, jobs=2: (
         {name: loop_entry(80.0) for name in corners}, 2 * len(corners)))
+    return design, limits, ranked
+
+
+def test_ras_steps_until_the_window_is_centred(monkeypatch, tmp_path):
+    # the first round sits under the guard, so RAS is stepped once and the second round holds
+    design, limits, ranked = stable_pair(monkeypatch)
     lengths = []
     shares = iter([0.2, 0.5])
 
@@ -205,12 +211,7 @@ def test_ras_steps_until_the_window_is_centred(monkeypatch, tmp_path):
 
 
 def test_no_round_inside_the_window_keeps_the_first_candidate(monkeypatch, tmp_path):
-    design, limits = tt_only()
-    first = sizing.reference_choice(design["devices"])
-    ranked = [({**first, "sw_w_um": width}, {}) for width in (16, 20)]
-    monkeypatch.setattr(sizing, "search", lambda model, design: (ranked, 2, {("tt", 1.5e9)}))
-    monkeypatch.setattr(sizing, "cm_loops", lambda path, corners, folder, jobs=2: (
-        {name: loop_entry(80.0) for name in corners}, 2 * len(corners)))
+    design, limits, ranked = stable_pair(monkeypatch)
     monkeypatch.setattr(sizing, "loop_shares", lambda points: {name: 0.1 for name in points})
     monkeypatch.setattr(sizing, "op_margins", lambda points: {})
     result = sizing.size(design, limits, sizing.parasitic_table("npath_gm"), tmp_path, layout_trial=False,
