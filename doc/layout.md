@@ -76,7 +76,7 @@ Three changes cut coupling that counts twice in a differential stage. The dummie
 
 The output of each side is the bottom plate of its coupling capacitor, and the top plate faces the bank. The bottom plate holds 48 fF to the substrate at either node, and the two nodes are one at RF, so which plate faces the output moves nothing. The supplies come up from the bottom edge on Metal3 columns of up to 9 um (3 um and as much on the inner side as the bias modules beside them leave) with a Metal5 strap over each, stitched to the pin's Metal4 pad and to the core trunk on via arrays, to a Metal4 trunk of up to 5 um under the input pair (VSS, as wide as the gap's trunks below it allow) and a 2 um one over the bleeds (VDD). Every supply trunk of the channels lands on its column through a via array across the column's width, and the mirror row takes VDD on six fat drops from a 2 um trunk. The bleeds' source rail reaches the VDD trunk through one Metal3 strap between the columns that cross it, on Via2 and Via3 arrays, and their master MA3 stands beside the bleed row with its source rail on the bleeds' rail, so that both see one source voltage (`doc/loop.md`). The source of the input bias diode MR1 is taken from the core ground under the input pair, not from the bias row, because the core current drops about 8 mV on the way down and M1 would lose that much of V_GS.
 
-R_B keeps 124.6 ohm of resistor heads and Metal2 bars between its three pieces (41.4, 34.4 and 48.8 ohm) and some more on the way to VSS; the heads are what the kit's rsil and rppd ends extract to, and wider pieces would only trade heads for more junctions. The record makes up for them instead. RBS is drawn 10 um (140 ohm) short, and the extracted block then draws 3.58 mA at tt against the 3.57 mA of the design. The band file's `[wiring]` section gives the 140 ohm to the pre-layout netlist (README), so that the operating-point checks see the extracted block's current.
+R_B keeps 124.6 ohm of resistor heads and Metal2 bars between its three pieces (41.4, 34.4 and 48.8 ohm) and some more on the way to VSS; the heads are what the kit's rsil and rppd ends extract to, and wider pieces would only trade heads for more junctions. The record makes up for them instead. RBS is drawn 10 um (140 ohm) short, so that R_B with its heads and wiring is the record's. The built block, extracted, draws 4.58 mA at tt (`doc/startup.md`). The band file's `[wiring]` section gives the 140 ohm to the pre-layout netlist (README), so that the operating-point checks see the extracted block's current.
 
 ## Parasitics by net
 
@@ -115,7 +115,7 @@ The 52.9 fF on OUTP is almost all the bottom plate of C_C. The kit's Metal5 capa
 
 Now all causes together read within 0.16 dB of the extracted gain and 0.07 dB of its selectivity, which is the check on the lumped model. Before they read 0.43 dB over the gain and 1.23 dB under the selectivity, because the output node had 40 to 71 ohm between its terminals, which a star of resistors models badly. The input feed now costs 0.47 dB of gain against 1.81 dB, the cascode node 0.39 dB against 0.71 dB, and the vcas feed 0.19 dB. What is left does not go in the layout:
 
-- The R_B row is what the heads and wiring cost against a schematic that runs 13% hot because RBS is drawn short. In the extracted block the two cancel, and it draws the design's current (3.58 mA against 3.57 mA at tt).
+- The R_B row is what the heads and wiring cost against a schematic that runs 13% hot because RBS is drawn short. In the extracted block the heads and wiring take the place of the missing 10 um of RBS.
 - The output and bank nodes are one switched node, and most of their capacitance is the bottom plate of C_C (47.7 fF from the kit's plate capacitance), the switch diffusion and the Metal1 over it, and the bus and column of the bank. The sizing flow can take C_C and the switches smaller.
 - The input feed keeps 0.47 dB. Runs with one part of it at a time lost 0.08 and 0.07 dB to the 14 ohm from C_IN to the M1 gates and the 14.6 ohm from C_P to the M5 gates (one Via2 column at the end of each gate rail), 0.07 dB to the 36.8 fF of gp to ground, and 0.10 and 0.13 dB to the coupling of gp and gpp. The largest of those couplings are gpp to gpn (4.6 fF, which counts twice), gpp to the bank node xp (3.1 fF, across M5 from gate to drain) and gp to c1p (4.2 fF, across M1). A gate rail fed from both ends, more room between the plates of CPP and CPN and between the xp column and CPP would each buy a few hundredths of a dB.
 - The cascode node keeps 0.39 dB. A run with the cascode node's resistance alone lost 0.23 dB, so about that much is the 7.4 ohm between the input drains and the cascode sources, which carries the 1.56 mA of M1 and takes 12 mV of its 110 mV of V_DS margin at tt, and the rest is the Metal1 over 40 drain fingers.

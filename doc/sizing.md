@@ -113,7 +113,7 @@ The search had verified only one candidate in attempt 4, because stepping RAS fr
 | gain_db predicted / extracted | 15.07 / 14.95 | 14.83 / 14.60 | 14.71 / 14.88 | 15.72 / 15.69 | 14.64 / 14.44 |
 | sel_db predicted / extracted | 12.75 / 12.62 | 11.45 / 11.24 | 12.13 / 12.10 | 13.76 / 13.73 | 12.50 / 12.33 |
 
-Every corner and band point lies within 0.24 dB of gain and 0.21 dB of selectivity of the prediction (`doc/prediction.md`). Selectivity misses at ss_hot and 1.5 GHz only, and gain at 1.5 GHz misses at tt, ss_hot, ss_cold and ff_hot. The block draws 4.93 mA at most (ss_hot) and fills 83,113 um2. Eight mismatch samples at tt and 1.5 GHz read 14.61 to 15.25 dB of gain and 12.55 to 12.71 dB of selectivity. The common-mode loop has 34.3 degrees at ff_cold and no unity-gain crossing at ss_hot, where its gain peaks at -4.3 dB.
+Every corner and band point lies within 0.24 dB of gain and 0.21 dB of selectivity of the prediction (`doc/prediction.md`). Of the five corners of the limits file, selectivity misses at ss_hot and 1.5 GHz only; at 1.5 GHz it also fails at four crossings of the specification's ranges that CI does not run (`npath_gm:spec:sel_db` on `signoff/pending`), and gain at 1.5 GHz misses at tt, ss_hot, ss_cold and ff_hot. The block draws 4.93 mA at most (ss_hot) and fills 83,113 um2. Eight mismatch samples at tt and 1.5 GHz read 14.61 to 15.25 dB of gain and 12.55 to 12.71 dB of selectivity. The common-mode loop has 34.3 degrees at ff_cold and no unity-gain crossing at ss_hot, where its gain peaks at -4.3 dB.
 
 ## The rows still unmet
 
